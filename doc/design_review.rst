@@ -1,0 +1,178 @@
+=========================
+Design review of the plan
+=========================
+
+1 Review
+========
+
+This document keeps the project's record of the design review of the plan for
+``mux4``. The review was made once on the plan, before any design work, by
+reviewers who each hunted one kind of failure across the whole design: ordinary
+operation (O), limits, errors and mode changes (L), and the budgets (B). Each
+finding changed the plan or was kept with a stated reason, and no requirement
+was eased. Where a finding was raised under more than one kind, the other ids
+are given in parentheses.
+
+Built today are the layout primitives (fet, well tap, guard ring, route), the
+switch core cell ``switch`` with its xschem schematic and LVS netlist, the
+sign-off configuration that runs the kit's DRC, netgen LVS and Magic extraction
+on ``switch``, and a pytest Ron probe of the extracted ``switch`` with an ideal
+boosted gate at one corner. Every other test or run named below is not built
+yet and stands as an open row in ``signoff/pending``.
+
+2 Findings
+==========
+
+The findings, the changes made to the plan and the test or run that the plan
+requires for each are listed in the following table. Sections cited are those
+of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 7 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covering test or run
+   * - B1 (L3, O3)
+     - With DN driven by the plain phase (0 to 1.2 V), DN has no channel
+       above an output of about 0.55 V, while MN still releases its charge.
+       A boosted MN of 6/0.15 with MP 12/0.35 and DP 6/0.35 gave a pedestal
+       from +0.18 mV at 0.1 V to -1.20 mV at 1.1 V at ss_cold, a spread of
+       1.38 mV (1.60 mV at tt, 1.78 mV at ff_hot). Every Wn that meets Ron
+       gave 1.1 to 1.5 mV, against the specification's ped_spread row, at
+       most 1 mV. An ideal boosted DN gate brought the spread down to 0.07 to
+       0.2 mV.
+     - high
+     - DN is boosted to about out + VDD while the channel is off, as a
+       solver choice in two forms (section 1.2). A booster referenced to out
+       has its bottom plate precharged to the input, because charging it
+       from out would take 3 to 6 mV from the hold capacitor.
+     - The study's table of spread for plain and boosted DN at every corner
+       (``doc/study.rst``) and the pedestal bench at every corner after
+       extraction. Not built yet, pending rows mux4:spec:ped_spread and
+       mux4:spec:ped_mid.
+   * - B2
+     - Interleaved source and drain strips with met1 on each strip couple
+       about 0.16 fF/um of finger width at L = 0.15 um and 0.11 fF/um at
+       L = 0.35 um. MN at 6 um with MP at 12 um gives 2.3 fF, which is
+       58.8 dB into 2 pF, against the specification's isolation row, at
+       least 60 dB at 10 MHz. The plan's off-state model had no such term.
+     - high
+     - Strip coupling is a term of the isolation estimate (section 3.2). A
+       T-switch and li1-only strips are solver choices, and the pedestal is
+       predicted for split devices.
+     - A pytest case comparing the estimate with an AC run of one extracted
+       channel, and the isolation bench at every corner after extraction.
+       The extraction of ``switch`` exists, and its in-to-out wiring
+       capacitance can be read from it. The isolation estimate and the bench
+       are not built yet, pending row mux4:spec:isolation.
+   * - B3
+     - With a 120 fF MOS capacitor as CB and MN 6/0.15 at ss_cold, the
+       boosted Vgs is 1.12 V at a 0 V input and 1.06 V at 1.2 V (0.995 V
+       with 4 fF of wiring). A model with a constant Vgs is 6 to 11 % off at
+       the 0 V end, against the specification's ron_model row, at most 10 %.
+     - medium
+     - The gate-node capacitance is split into a part referred to the input
+       and a part referred to ground (section 3.2). CB is sized at a 1.2 V
+       input at ss_cold.
+     - A pytest case comparing the model's Vgs with a booster transient at
+       two input levels, and the ron_model run at every corner. Not built
+       yet, pending row mux4:spec:ron_model.
+   * - B4 (L4, O2)
+     - A booster PMOS between t_k and g_k with its n-well on vdd is forward
+       biased by 1.2 V when t_k reaches 2.4 V at a 1.2 V input. The boost
+       clamps near 1.7 V and MN's Vgs falls to about 0.5 V. Ron at 5.2/10.4
+       um rose to 834 ohm at ss_hot and 916 ohm at ss_cold (ratio 3.0),
+       against the specification's ron_max row, at most 500 ohm. An n+ guard
+       ring inside MP's own well would also act as its tap and hide a dropped
+       well tap.
+     - high
+     - Booster PMOS wells are tied to t_k, and guard rings are drawn in wells
+       of their own (section 1.2). The well-tap check is keyed on each
+       device's bulk net from the schematic (section 4.3).
+     - The well-tap check with a planted ring-in-well case, the ron bench at
+       1.2 V after extraction and the no_well_tap fault. The ``switch``
+       layout already draws its n+ guard ring in a well of its own and the
+       MP/DP tap on vdd in the device well, which the sign-off LVS checks
+       through the vdd port. The well-tap check, its ring-in-well case and
+       the no_well_tap fault are not built yet, pending rows in
+       ``signoff/pending`` including mux4:spec:ron_max.
+   * - B5 (L3)
+     - Without dummies the mid-rail pedestal was -1.27, -1.55 and -1.45 mV
+       (tt, ss_cold, ff_hot), which is inside the specification's ped_mid
+       row, at most 2 mV in magnitude. The no_dummies_mid fault therefore
+       escapes. With the boosted NMOS, cutting the PMOS lowers the ratio
+       (1.45 to 1.29 at ss_hot) because the 1.2 V end is the denominator, and
+       the pmos_cut fault escapes as well.
+     - medium
+     - No change to the design, which is not weakened to make a fault
+       visible. Both faults stay as entries and are listed as misses with
+       their measured figures while they escape (section 4.4).
+     - The faults check of sign-off and the misses listed in
+       ``signoff/pending``. The faults pmos_cut and no_dummies_mid are
+       expected to escape and will stay listed as misses once built. Not
+       built yet.
+   * - L1 (O1)
+     - An off channel with an LVT PMOS 20/0.35 (gate at vdd) and its input at
+       1.2 V gave 22.7 dB of isolation at ff_hot and 15.1 dB at fs_hot,
+       against 92 to 103 dB at 0.6 V and 61.5 dB for the LVT NMOS alone at
+       0 V. pfet_01v8_lvt at L = 0.35 um leaks 274 nA/um at ff_hot and
+       577 nA/um at fs_hot at Vsg = 0, against 1.5 to 4.4 pA/um for
+       pfet_01v8. A bench at 0.6 V alone, or an estimate from capacitance
+       alone, would pass.
+     - high
+     - The isolation bench drives each input at 0, 0.6 and 1.2 V. The
+       estimate takes the off conductance from the tables, and a standard
+       PMOS or none are solver choices (section 1.2).
+     - The isolation bench at twelve points at every corner after
+       extraction, and a pytest case of the estimate against one AC run at
+       1.2 V and 85 C. Not built yet, pending row mux4:spec:isolation.
+   * - L2 (O1)
+     - A boosted 10/0.15 NMOS with an LVT PMOS 20/0.35, three off channels
+       and a 10 kohm load. Every off LVT PMOS leaks into out near 1.2 V, and
+       the load-resistor Ron differs from the direct current by 2.1 to 15.7 %
+       at fs_hot, against the specification's ron_method row, at most 1 %.
+       A held 1.1 V sample drooped 0.31 mV/ns at ff_hot and 0.95 mV/ns at
+       fs_hot, which is 6 to 19 mV inside a 20 ns pedestal window.
+     - high
+     - Leakage counts in the device choice, with pfet_01v8 and nfet_01v8
+       added as candidates. Every bench states the levels of the inputs that
+       it does not drive, and the hold droop is reported (section 3.2).
+     - The ron_method row at every corner after extraction, and the droop
+       figure in the datasheet. Not built yet, pending row
+       mux4:spec:ron_method.
+   * - L5 (O4)
+     - At a 1.2 V input MN's gate-to-bulk voltage is 2.3 to 2.4 V, and a
+       1.95 V rule on every terminal pair would reject the intended circuit.
+       A 1/0.15 cascode and pull-down reach 2.17 V drain-source while
+       conducting at turn-off, which is real hot-carrier stress.
+     - medium
+     - The limit of 1.95 V applies per terminal pair, with gate-bulk counted
+       only while the channel is off, and any junction forward biased by
+       more than 0.3 V is flagged, which also catches B4. The cascode edge is
+       slowed, or a thick-oxide cascode is used (section 1.2).
+     - The safe-operating-area check over one switching sequence at every
+       corner, with a planted case just past 1.95 V. Not built yet, open row
+       in ``signoff/pending``.
+   * - Corner note
+     - When measured, the kit's fs section gives a slow NMOS and a fast PMOS
+       (PMOS leakage 577 nA/um at fs_hot against about 280 nA/um at ff_hot),
+       opposite to the comment at the head of its library file.
+     - not rated
+     - Skew corners are named by what was measured in the study (section 2).
+     - The study's corner table (``doc/study.rst``). Not built yet.
+
+3 Parts found sound
+===================
+
+The reviewers found the lookup-table ranges, the two-reference load-resistor
+scheme and the CI time sound (about 190 ngspice runs, 10 minutes on 8 cores and
+25 to 30 minutes on 2). They also found margin in the mismatch (about 0.01 to
+0.04 mV sigma against the specification's ped_mismatch row, at most 0.3 mV), in
+the Ron ratio with a boosted gate (about 1.4) and in CB's capacitance density
+(7.2 fF/um2 with the bottom plate at 1.2 V). The first enable after power-up
+with CB uncharged was not simulated. Every transient bench therefore starts
+with all enables low, and the long form adds a power-up case (section 4.1).

@@ -1,0 +1,28 @@
+# hydrant-mux
+
+hydrant sizes the CMOS switches of a sensor front end's analog multiplexer on SKY130 (1.2 V supply, 2 pF hold capacitor) from the kit's models. It writes the sizing, the xschem schematics and LVS netlists, and draws the layout with klayout.db from its own primitives. The first block is `mux4`, a 4:1 channel group, which is taken through DRC, LVS and RC extraction. Today the switch core cell `switch` is built and signed off for DRC, LVS and extraction. The rest of `mux4` is listed in `signoff/pending`.
+
+## Use
+
+On a new machine, from the project's root:
+
+    make         # schematics, netlists and GDS from design/mux4.sizing.toml
+    make test    # unit tests and the Ron probe of the extracted switch
+
+`make` needs Python 3.11 or later with klayout and numpy (`pip install .`), xschem, and the sky130A kit under `$PDK_ROOT`. `make test` also needs pytest (`pip install ".[test]"`), ngspice and Magic.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, installed on the machine. `make signoff` (or `signoff run signoff/mux4.toml`) runs the kit's DRC, Magic and netgen LVS, Magic extraction and the benches at every corner of the specification, `signoff/mux4.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, a row each with its reason.
+
+## Layout
+
+| Folder | Content |
+|---|---|
+| hydrant/ | the tool, with its layout primitives in hydrant/layout/ |
+| design/ | the sizing of the switch core |
+| xschem/, netlist/ | generated schematic, symbol and LVS netlist of `switch` |
+| signoff/ | sign-off configuration, the locked specification and the open items |
+| tests/ | unit tests, and test inputs in tests/cases/ |
+| doc/ | the project's table of the design review |
+| runs/ | short reports of sign-off runs |
