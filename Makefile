@@ -37,7 +37,7 @@ $(CELLS:%=build/gds/%.gds) &: $(SIZING) $(SOURCES)
 # ---------------------------------------------------------------------------
 
 test: all
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rP
 
 signoff: all
 	signoff run signoff/mux4.toml

@@ -176,3 +176,24 @@ the Ron ratio with a boosted gate (about 1.4) and in CB's capacitance density
 (7.2 fF/um2 with the bottom plate at 1.2 V). The first enable after power-up
 with CB uncharged was not simulated. Every transient bench therefore starts
 with all enables low, and the long form adds a power-up case (section 4.1).
+
+4 Ron of the extracted switch core
+==================================
+
+The Ron probe (``tests/test_ron_probe.py``, one ngspice run at tt and 27 C)
+drives the ``switch`` extracted by ``signoff extract`` with an ideal gate at
+vin + 1.2 V, at a 0 V input. In the CI run recorded in ``runs/ron-probe.txt``
+it gave 257.6 ohm, against 248.4 ohm by hand from the
+textbook equation (Fundamentals of Electronic Circuits, section 3.5, equation
+3.5.1) with the model card's kp and Vth and the kit's 185 ohm per n-diffusion
+contact. The same deck on the schematic netlist gave 161.0 ohm. Two causes of
+the difference bear on the Ron budget:
+
+* The kit's model treats MN drawn as one device of W = 6 um with three fingers
+  (nf = 3) differently from the three 2 um devices that Magic extracts, and
+  gives the first a lower Ron. A simulation of the schematic netlist is
+  therefore optimistic, and the tool's prediction is to be made per drawn
+  finger, on the extracted form.
+* The kit's Magic rules give 185 ohm per n-diffusion contact and 585 ohm per
+  p-diffusion contact, so the contact count of each strip is a term of the Ron
+  prediction, most of all for the PMOS.

@@ -9,7 +9,7 @@ On a new machine, from the project's root:
     make         # schematics, netlists and GDS from design/mux4.sizing.toml
     make test    # unit tests and the Ron probe of the extracted switch
 
-`make` needs Python 3.11 or later with klayout and numpy (`pip install .`), xschem, and the sky130A kit under `$PDK_ROOT`. `make test` also needs pytest (`pip install ".[test]"`), ngspice and Magic.
+`make` needs Python 3.11 or later with klayout and numpy (`pip install .`), xschem, and the sky130A kit under `$PDK_ROOT`. `make test` also needs pytest (`pip install ".[test]"`), ngspice, and `signoff extract` for the extracted switch.
 
 ## Sign-off
 
