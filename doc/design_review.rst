@@ -16,9 +16,12 @@ are given in parentheses.
 Built today are the layout primitives (fet, well tap, guard ring, route), the
 switch core cell ``switch`` with its xschem schematic and LVS netlist, the
 sign-off configuration that runs the kit's DRC, netgen LVS and Magic extraction
-on ``switch``, and a pytest Ron probe of the extracted ``switch`` with an ideal
-boosted gate at one corner. Every other test or run named below is not built
-yet and stands as an open row in ``signoff/pending``.
+on ``switch``, a pytest Ron probe of the extracted ``switch`` with an ideal
+boosted gate at one corner, the lookup tables of every corner, the Ron
+prediction of the switch core, the first part of the candidate study
+(``doc/study.rst``) and the Ron bench of the switch core in ``make
+characterise``. Every other test or run named below is not built yet and
+stands as an open row in ``signoff/pending``.
 
 2 Findings
 ==========
@@ -127,9 +130,12 @@ of the architecture.
      - The isolation bench drives each input at 0, 0.6 and 1.2 V. The
        estimate takes the off conductance from the tables, and a standard
        PMOS or none are solver choices (section 1.2).
-     - The isolation bench at twelve points at every corner after
-       extraction, and a pytest case of the estimate against one AC run at
-       1.2 V and 85 C. Not built yet, pending row mux4:spec:isolation.
+     - The study's off-current table and its conductance bound on isolation
+       at the hot corners (``doc/study.rst``, sections 3 and 5) cover the
+       leakage of each PMOS flavour. The isolation bench at twelve points at
+       every corner after extraction, and a pytest case of the estimate
+       against one AC run at 1.2 V and 85 C, are not built yet, pending row
+       mux4:spec:isolation.
    * - L2 (O1)
      - A boosted 10/0.15 NMOS with an LVT PMOS 20/0.35, three off channels
        and a 10 kohm load. Every off LVT PMOS leaks into out near 1.2 V, and
@@ -141,9 +147,12 @@ of the architecture.
      - Leakage counts in the device choice, with pfet_01v8 and nfet_01v8
        added as candidates. Every bench states the levels of the inputs that
        it does not drive, and the hold droop is reported (section 3.2).
-     - The ron_method row at every corner after extraction, and the droop
-       figure in the datasheet. Not built yet, pending row
-       mux4:spec:ron_method.
+     - The study's off-current table and its hold droop column at the hot
+       corners (``doc/study.rst``, sections 3 and 5) cover the device choice.
+       The Ron bench of the switch core prints ron_method_pct at every corner
+       in ``make characterise``. The ron_method row on ``mux4`` after
+       extraction and the droop figure in the datasheet are not built yet,
+       pending row mux4:spec:ron_method.
    * - L5 (O4)
      - At a 1.2 V input MN's gate-to-bulk voltage is 2.3 to 2.4 V, and a
        1.95 V rule on every terminal pair would reject the intended circuit.
@@ -163,7 +172,9 @@ of the architecture.
        opposite to the comment at the head of its library file.
      - not rated
      - Skew corners are named by what was measured in the study (section 2).
-     - The study's corner table (``doc/study.rst``). Not built yet.
+     - The study's off-current table (``doc/study.rst``, section 5) shows
+       the fs section's PMOS as the leakiest and the sf section's NMOS as the
+       leakier of the two skews.
 
 3 Parts found sound
 ===================
@@ -177,7 +188,46 @@ the Ron ratio with a boosted gate (about 1.4) and in CB's capacitance density
 with CB uncharged was not simulated. Every transient bench therefore starts
 with all enables low, and the long form adds a power-up case (section 4.1).
 
-4 Ron of the extracted switch core
+4 Second review of the plan
+===========================
+
+A second reading of the plan and the specification found two cases, listed
+in the following table. Both held for the plan as written, and both concern
+parts that are not built yet, so each rule below is part of the description of
+that part and each case stands as a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 40 12
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - Pending row
+   * - 1
+     - In the shared-booster form, MN's booster hands its top plate to d_k at
+       turn-off. While d_k stays boosted, CB cannot be recharged from the
+       supply, and each use loses charge to g_k. With 120 fF and 1.06 V of
+       Vgs at a 1.2 V input, successive uses fall to about 0.59 V and Ron
+       passes 500 ohm. Every bench of the plan precharges and measures a
+       channel's first use, so all rows would pass.
+     - After the hand-over, d_k is isolated from t_k and CB is recharged
+       while the channel is off. The ron and pedestal figures are taken on
+       a channel's fifth consecutive use at the shortest off time that the
+       datasheet allows.
+     - hydrant:case:booster_fifth_use
+   * - 2
+     - The safe-operating-area sequence keeps out following one input. When
+       channel 0 leaves out at 0 V and channel 1 is then enabled at 1.2 V,
+       g_1 heads for about 2.3 V while out is still near 0 V, which puts
+       more than 1.95 V across MN1's gate and out. In reverse, a boosted d_1
+       held near 2.3 V sees out driven to 0 V by channel 0.
+     - The check adds a two-channel sequence: hold 0 V, enable another
+       channel at 1.2 V, open it, then enable the first at 0 V, with in1
+       kept at 1.2 V, and it checks the devices of every channel.
+     - hydrant:case:soa_two_channel
+
+5 Ron of the extracted switch core
 ==================================
 
 The Ron probe (``tests/test_ron_probe.py``, one ngspice run at tt and 27 C)

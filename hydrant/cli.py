@@ -24,6 +24,28 @@ def _layout(args):
         print(f"wrote {path}")
 
 
+def _lut(args):
+    from hydrant.corners import find_corner, load_corners
+    from hydrant.lut import build_tables
+    corners = load_corners(args.limits)
+    if args.corner:
+        corners = [find_corner(corners, name) for name in args.corner]
+    build_tables(corners, args.out, kit=_limits_kit(args.limits), jobs=args.jobs)
+
+
+def _study(args):
+    from hydrant.sizing import load_sizing
+    from hydrant.study import write_study
+    write_study(load_sizing(args.sizing), args.lut, args.limits, args.out)
+    print(f"wrote {args.out}")
+
+
+def _limits_kit(path):
+    import tomllib
+    with open(path, "rb") as handle:
+        return tomllib.load(handle).get("kit", "")
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="hydrant", description="analog multiplexer switch sizing on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -37,6 +59,20 @@ def build_parser():
     layout.add_argument("--sizing", default=SIZING)
     layout.add_argument("--out", default="build/gds")
     layout.set_defaults(run=_layout)
+
+    lut = commands.add_parser("lut", help="build the per-corner device tables with ngspice")
+    lut.add_argument("--limits", default="signoff/mux4.limits.toml")
+    lut.add_argument("--out", default="build/lut")
+    lut.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one per core)")
+    lut.add_argument("--corner", action="append", help="build only this corner (repeatable)")
+    lut.set_defaults(run=_lut)
+
+    study = commands.add_parser("study", help="write the candidate study tables from the lookup tables")
+    study.add_argument("--sizing", default=SIZING)
+    study.add_argument("--lut", default="build/lut")
+    study.add_argument("--limits", default="signoff/mux4.limits.toml")
+    study.add_argument("--out", default="build/study/tables.rst")
+    study.set_defaults(run=_study)
     return parser
 
 

@@ -1,0 +1,236 @@
+# ---------------------------------------------------------------------------
+# benches.py : ngspice benches of the switch core
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+from typing import NamedTuple
+
+from hydrant import HydrantError
+from hydrant.kit import load_kit
+from hydrant.spice import run_ngspice
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+KIT = "sky130"
+
+
+class BenchError(HydrantError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# load-resistor Ron bench
+# ---------------------------------------------------------------------------
+
+RON_TEMPLATE = TEMPLATES / "ron_core.sp"
+RON_DATA     = "ron_core.dat"
+RON_FIGURES  = ("ron_max_ohm", "ron_ratio", "ron_method_pct")
+DIRECTIONS   = ("up", "down")
+SWEEPS       = {1.0: "up", -1.0: "down", 0.0: None}
+
+LEVELS       = 25          # input levels per ramp direction, 0 to vdd
+RLOAD_OHM    = 10e3
+CHOLD_F      = 2e-12
+MAX_STEP_S   = 0.1e-6
+LEVEL_TOL_V  = 1e-3
+
+# One input level every 2 us makes a 48 us ramp, 25 V/ms at 1.2 V. The 2 pF
+# hold capacitor then draws 50 nA, under 0.2 % of the 30 uA that the load
+# takes with the output 0.3 V from its reference.
+SAMPLE_S     = 2e-6
+
+COLUMNS = ("time", "sweep", "vin", "vout_lo", "sense_lo", "vin_hi", "vout_hi", "sense_hi")
+
+
+class Sample(NamedTuple):
+    direction: str
+    level: float
+    vin: float
+    vout_lo: float
+    sense_lo: float
+    vin_hi: float
+    vout_hi: float
+    sense_hi: float
+
+
+class RonPoint(NamedTuple):
+    direction: str
+    vin: float
+    ron_bench_ohm: float
+    ron_direct_ohm: float
+
+
+def input_levels(vdd):
+    return [round(vdd * index / (LEVELS - 1), 6) for index in range(LEVELS)]
+
+
+def spice_number(value):
+    return f"{value:.9g}"
+
+
+def ron_core_deck(corner, netlist, lib, data_name=RON_DATA):
+    rise_start = SAMPLE_S
+    rise_end   = rise_start + (LEVELS - 1) * SAMPLE_S
+    fall_start = rise_end + SAMPLE_S
+    fall_end   = fall_start + (LEVELS - 1) * SAMPLE_S
+    stop       = fall_end + SAMPLE_S
+    times = {"rise_start": rise_start, "rise_end": rise_end, "fall_start": fall_start,
+             "fall_end": fall_end, "stop": stop, "step": SAMPLE_S, "max_step": MAX_STEP_S}
+    return RON_TEMPLATE.read_text().format(
+        lib=lib, process=corner.process, temp=spice_number(corner.temp), vdd=spice_number(corner.vdd),
+        netlist=netlist, data=data_name, rload=spice_number(RLOAD_OHM), chold=spice_number(CHOLD_F),
+        **{name: spice_number(value) for name, value in times.items()})
+
+
+# ---------------------------------------------------------------------------
+# data file
+# ---------------------------------------------------------------------------
+
+def parse_row(path, number, line):
+    fields = line.split()
+    if len(fields) != len(COLUMNS):
+        raise BenchError(f"{path}, line {number}: {len(fields)} columns where {len(COLUMNS)} are expected")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise BenchError(f"{path}, line {number}: not a row of numbers: '{line.strip()}'") from None
+    return dict(zip(COLUMNS, values))
+
+
+def find_level(levels, vin):
+    for level in levels:
+        if abs(vin - level) <= LEVEL_TOL_V:
+            return level
+    return None
+
+
+def read_ron_samples(path, vdd):
+    """Samples of the Ron bench keyed by (direction, level), every level of both ramps."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise BenchError(f"{path}: no such data file, so the bench wrote no samples") from None
+    if not lines or lines[0].split() != list(COLUMNS):
+        raise BenchError(f"{path}: the first line does not name the columns {' '.join(COLUMNS)}")
+
+    levels = input_levels(vdd)
+    samples = {}
+    for number, line in enumerate(lines[1:], start=2):
+        row = parse_row(path, number, line)
+        if row["sweep"] not in SWEEPS:
+            raise BenchError(f"{path}, line {number}: sweep {row['sweep']:g} is none of 1, -1 and 0")
+        direction = SWEEPS[row["sweep"]]
+        if direction is None:
+            continue
+        level = find_level(levels, row["vin"])
+        if level is None:
+            raise BenchError(f"{path}, line {number}: input {row['vin']:.6f} V is on no input level")
+        if (direction, level) in samples:
+            raise BenchError(f"{path}, line {number}: a second {direction} sample at {level:g} V")
+        samples[direction, level] = Sample(direction, level, *(row[name] for name in COLUMNS[2:]))
+
+    for direction in DIRECTIONS:
+        if not any(key[0] == direction for key in samples):
+            raise BenchError(f"{path}: no samples of the {direction} ramp")
+        missing = [f"{level:g}" for level in levels if (direction, level) not in samples]
+        if missing:
+            raise BenchError(f"{path}: the {direction} ramp has no sample at {', '.join(missing)} V")
+    return samples
+
+
+def ron_point(sample, vdd, rload=RLOAD_OHM):
+    # The pass is chosen by the input level and not by comparing the two
+    # outputs, so that both ramps take the same pass at mid-rail. The two passes
+    # differ by about 2 %, because the boosted gate follows the input.
+    if sample.level >= vdd / 2:
+        reference = "vss"
+        drop = sample.vin - sample.vout_lo
+        load = sample.vout_lo / rload
+        sense = sample.sense_lo
+    else:
+        reference = "vdd"
+        drop = sample.vout_hi - sample.vin_hi
+        load = (vdd - sample.vout_hi) / rload
+        sense = sample.sense_hi
+    where = f"{sample.direction} ramp at {sample.level:g} V, load to {reference}"
+    for name, value in (("voltage across the switch", drop), ("load current", load), ("sense current", sense)):
+        if not value > 0:
+            raise BenchError(f"{where}: {name} is {value:.4g}, not positive")
+    return RonPoint(sample.direction, sample.level, drop / load, drop / sense)
+
+
+def ron_points(samples, vdd, rload=RLOAD_OHM):
+    """Ron of each sample, up ramp first, each ramp in the order of its input."""
+    points = []
+    for direction in DIRECTIONS:
+        ramp = sorted((sample for sample in samples.values() if sample.direction == direction),
+                      key=lambda sample: sample.level, reverse=direction == "down")
+        points.extend(ron_point(sample, vdd, rload) for sample in ramp)
+    return points
+
+
+def read_ron_data(path, vdd, rload=RLOAD_OHM):
+    return ron_points(read_ron_samples(path, vdd), vdd, rload)
+
+
+# ---------------------------------------------------------------------------
+# figures
+# ---------------------------------------------------------------------------
+
+def ron_max(points):
+    if not points:
+        raise BenchError("no Ron points")
+    return max(point.ron_bench_ohm for point in points)
+
+
+def ron_ratio(points):
+    """Peak Ron over the lower of the Ron values at the lowest and highest input."""
+    if not points:
+        raise BenchError("no Ron points")
+    low = min(point.vin for point in points)
+    high = max(point.vin for point in points)
+    ends = [point.ron_bench_ohm for point in points if point.vin in (low, high)]
+    return ron_max(points) / min(ends)
+
+
+def method_error_pct(point):
+    return abs(point.ron_bench_ohm - point.ron_direct_ohm) / point.ron_direct_ohm * 100
+
+
+def ron_method_pct(points):
+    if not points:
+        raise BenchError("no Ron points")
+    return max(method_error_pct(point) for point in points)
+
+
+def ron_figures(points):
+    return {"ron_max_ohm": ron_max(points), "ron_ratio": ron_ratio(points), "ron_method_pct": ron_method_pct(points)}
+
+
+def format_figures(figures):
+    return "".join(f"{name} = {figures[name]:.6g}\n" for name in RON_FIGURES)
+
+
+# ---------------------------------------------------------------------------
+# one run
+# ---------------------------------------------------------------------------
+
+def run_ron_core(corner, netlist, folder, lib=None):
+    """Runs the Ron bench at one corner in its own folder; returns (figures, points)."""
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise BenchError(f"{netlist}: no such netlist of the switch core")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lib = lib or load_kit(KIT).spice_lib
+
+    # a data file left by an earlier run would pass for this one's
+    data = folder / RON_DATA
+    data.unlink(missing_ok=True)
+
+    run_ngspice(ron_core_deck(corner, netlist, lib, RON_DATA), folder, "ron_core")
+    points = read_ron_data(data, corner.vdd)
+    figures = ron_figures(points)
+    (folder / "ron_core.figures").write_text(f"* written by hydrant.benches from {RON_DATA}\n"
+                                             + format_figures(figures))
+    return figures, points

@@ -1,0 +1,6 @@
+# ---------------------------------------------------------------------------
+# no_corners.toml : limits file without corners
+# ---------------------------------------------------------------------------
+
+kind = "analog"
+kit  = "sky130"
