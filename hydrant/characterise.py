@@ -138,9 +138,10 @@ def git_output(*args):
     return result.stdout
 
 
-def commit_name():
+def commit_name(report):
+    # the report itself is left out, since a run rewrites it
     commit = git_output("rev-parse", "--short", "HEAD").strip()
-    if git_output("status", "--porcelain").strip():
+    if git_output("status", "--porcelain", "--", ".", f":!{report}").strip():
         commit += "-dirty"
     return commit
 
@@ -176,7 +177,7 @@ def characterise(corners, netlist, run_root, report, predict, workers=None):
         raise CharacteriseError(f"{netlist}: no such netlist, run 'signoff extract signoff/mux4.toml switch' first")
 
     # taken before the report is written, which would itself dirty the tree
-    commit = commit_name()
+    commit = commit_name(report)
 
     try_model(corners, predict)
 

@@ -12,8 +12,8 @@ import hydrant.benches as benches
 from hydrant.benches import (COLUMNS, RLOAD_OHM, BenchError, RonPoint, input_levels, read_ron_data,
                              ron_core_deck, ron_figures, ron_max, ron_method_pct, ron_ratio,
                              run_ron_core)
-from hydrant.characterise import (Agreement, CharacteriseError, agreement, error_pct, run_corners,
-                                  worst_error)
+from hydrant.characterise import (Agreement, CharacteriseError, agreement, commit_name, error_pct,
+                                  run_corners, worst_error)
 from hydrant.corners import Corner, find_corner, load_corners
 from tests.hand_ron import RON_HAND, within_bound
 
@@ -277,6 +277,31 @@ def test_failed_corner_fails_after_the_others(tmp_path):
     with pytest.raises(CharacteriseError, match=r"1 of 2 corner runs failed: tt \(BenchError"):
         run_corners([TT, FS], "switch.spice", tmp_path, workers=1, bench=bench)
     assert benched == ["fs_hot"]
+
+
+def git(folder, *args):
+    subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@example.invalid", *args],
+                   cwd=folder, check=True, capture_output=True)
+
+
+def test_commit_name_leaves_out_the_report_only(tmp_path, monkeypatch):
+    git(tmp_path, "init", "-q")
+    (tmp_path / "source.py").write_text("x = 1\n")
+    git(tmp_path, "add", "source.py")
+    git(tmp_path, "commit", "-q", "-m", "first")
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "runs").mkdir()
+    (tmp_path / "runs" / "report.csv").write_text("old report\n")
+    assert not commit_name("runs/report.csv").endswith("-dirty")
+    (tmp_path / "source.py").write_text("x = 2\n")
+    assert commit_name("runs/report.csv").endswith("-dirty")
+
+
+def test_commit_name_outside_git_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path))
+    with pytest.raises(CharacteriseError, match="git rev-parse"):
+        commit_name("runs/report.csv")
 
 
 # ---------------------------------------------------------------------------
