@@ -153,3 +153,21 @@ netlist at every corner, in both ramp directions, and compares it point by
 point with the prediction, which takes the extracted wiring between the fingers
 and the ports. The result is kept in ``runs/ron_agreement.csv``, whose first
 line names the commit that made it.
+
+The run of ``runs/ron_agreement.csv`` (commit e1da826) covers all 11 corners
+and both ramp directions, 25 input levels each, 550 points. The worst error is
+-2.93 %, at ss_hot on the down ramp at 0 V (bench 339.7 ohm, prediction
+329.8 ohm), against the specification's 10 % for ron_model. No corner exceeds
+it: the worst error per corner runs from 1.39 % (ff_cold) to 2.93 % (ss_hot).
+
+The error has one cause that the run shows plainly. Its sign follows the load
+pass: the prediction is low by 1.5 to 2.9 % below 0.6 V, where the load pulls to
+vdd, and high by 1.3 to 2.7 % from 0.6 V up, where it pulls to vss. The tables
+are taken at a 5 mV drain-source voltage, while the bench's 10 kohm load puts
+25 to 40 mV across the switch. With the gate boosted from the input, that drop
+takes from MN's gate drive in the pass to vdd and adds to it in the pass to
+vss, so that the bench's two passes sit either side of the small-signal value
+by about the drop over twice the overdrive. The bench's worst Ron is 365.7 ohm
+(ss_hot) and its ratio at most 1.11 (ss_cold and fs_hot), with an ideal boosted
+gate; these are not yet the specification's figures, which are taken on
+``mux4`` with its own booster.

@@ -141,7 +141,9 @@ def read_ron_samples(path, vdd):
 def ron_point(sample, vdd, rload=RLOAD_OHM):
     # The pass is chosen by the input level and not by comparing the two
     # outputs, so that both ramps take the same pass at mid-rail. The two passes
-    # differ by about 2 %, because the boosted gate follows the input.
+    # differ by a few per cent, because the boosted gate follows the input: the
+    # drop across the switch adds to MN's gate drive in the pass to vss and
+    # takes from it in the pass to vdd.
     if sample.level >= vdd / 2:
         reference = "vss"
         drop = sample.vin - sample.vout_lo
