@@ -7,9 +7,10 @@ HYDRANT  := $(PYTHON) -m hydrant.cli
 SIZING   := design/mux4.sizing.toml
 LIMITS   := signoff/mux4.limits.toml
 SOURCES  := $(wildcard hydrant/*.py hydrant/layout/*.py)
-CELLS    := switch prim_nfet_01v8_lvt prim_nfet_01v8 prim_pfet_01v8_lvt prim_pfet_01v8
+BLOCKS   := switch booster driver channel mux4
+CELLS    := $(BLOCKS) prim_nfet_01v8_lvt prim_nfet_01v8 prim_pfet_01v8_lvt prim_pfet_01v8
 
-.PHONY: all lut study views gds test signoff characterise commit-views clean
+.PHONY: all lut study views gds test signoff characterise soa commit-views clean
 
 all: lut study views gds
 
@@ -33,12 +34,22 @@ build/study/tables.rst: build/lut/.done $(SIZING) $(SOURCES)
 # schematics and netlists
 # ---------------------------------------------------------------------------
 
-views: build/xschem/switch.sch build/netlist/switch.spice
+XSCHEM_VIEWS := $(foreach cell,$(BLOCKS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
 
-build/xschem/switch.sch build/xschem/switch.sym &: $(SIZING) $(SOURCES)
+views: $(XSCHEM_VIEWS) $(BLOCKS:%=build/netlist/%.spice) build/benches/ron.sp
+
+$(XSCHEM_VIEWS) &: $(SIZING) $(SOURCES)
 	$(HYDRANT) schematic --sizing $(SIZING) --out build/xschem
 
+# a cell's netlist also holds its subcells
+build/netlist/channel.spice: $(XSCHEM_VIEWS)
+build/netlist/mux4.spice: $(XSCHEM_VIEWS)
+
 include mk/netlist.mk
+
+# sign-off benches from their templates
+build/benches/ron.sp: hydrant/templates/ron_mux4.sp hydrant/benches.py
+	$(HYDRANT) bench --out build/benches
 
 # ---------------------------------------------------------------------------
 # layout
@@ -64,11 +75,17 @@ characterise: all
 	signoff extract signoff/mux4.toml switch
 	$(PYTHON) -m hydrant.characterise
 
+# safe-operating-area check of the extracted mux4 at every corner
+soa: all
+	signoff extract signoff/mux4.toml mux4
+	$(PYTHON) -m hydrant.soa --all-corners --netlist build/extracted/mux4.spice --runs build/soa
+
 # Copies the rebuilt views over the committed ones, for a change of sizing or generator.
 commit-views: views study
-	cp build/xschem/switch.sch build/xschem/switch.sym xschem/
-	cp build/netlist/switch.spice netlist/
+	cp $(XSCHEM_VIEWS) xschem/
+	cp $(BLOCKS:%=build/netlist/%.spice) netlist/
 	cp build/study/tables.rst doc/study_tables.rst
+	cp build/benches/ron.sp benches/
 
 clean:
 	rm -rf build

@@ -13,15 +13,14 @@ finding changed the plan or was kept with a stated reason, and no requirement
 was eased. Where a finding was raised under more than one kind, the other ids
 are given in parentheses.
 
-Built today are the layout primitives (fet, well tap, guard ring, route), the
-switch core cell ``switch`` with its xschem schematic and LVS netlist, the
-sign-off configuration that runs the kit's DRC, netgen LVS and Magic extraction
-on ``switch``, a pytest Ron probe of the extracted ``switch`` with an ideal
-boosted gate at one corner, the lookup tables of every corner, the Ron
-prediction of the switch core, the first part of the candidate study
-(``doc/study.rst``) and the Ron bench of the switch core in ``make
-characterise``. Every other test or run named below is not built yet and
-stands as an open row in ``signoff/pending``.
+Built today are the layout primitives (fet, MOS capacitor, well tap, guard
+ring, route), the cells ``switch``, ``booster``, ``driver``, ``channel`` and
+``mux4`` with their xschem schematics and LVS netlists, the lookup tables of
+every corner, the Ron prediction with the booster's Vgs, the first part of the
+candidate study (``doc/study.rst``), the sign-off benches ``ron`` and
+``ron_model`` on the extracted ``mux4``, and the safe-operating-area check.
+Every other test or run named below is not built yet and stands as an open
+row in ``signoff/pending``.
 
 2 Findings
 ==========
@@ -81,9 +80,11 @@ of the architecture.
      - The gate-node capacitance is split into a part referred to the input
        and a part referred to ground (section 3.2). CB is sized at a 1.2 V
        input at ss_cold.
-     - A pytest case comparing the model's Vgs with a booster transient at
-       two input levels, and the ron_model run at every corner. Not built
-       yet, pending row mux4:spec:ron_model.
+     - ``tests/test_booster_transient.py`` compares the model's Vgs with a
+       transient of the extracted ``mux4`` at ss_cold, at 0 V and 1.2 V
+       (1.111 against 1.098 V and 1.006 against 1.016 V when this table was
+       written), and the sign-off's ron_model row holds the prediction to the
+       ron bench at every corner (``runs/signoff-table.md``).
    * - B4 (L4, O2)
      - A booster PMOS between t_k and g_k with its n-well on vdd is forward
        biased by 1.2 V when t_k reaches 2.4 V at a 1.2 V input. The boost
@@ -96,13 +97,13 @@ of the architecture.
      - Booster PMOS wells are tied to t_k, and guard rings are drawn in wells
        of their own (section 1.2). The well-tap check is keyed on each
        device's bulk net from the schematic (section 4.3).
-     - The well-tap check with a planted ring-in-well case, the ron bench at
-       1.2 V after extraction and the no_well_tap fault. The ``switch``
-       layout already draws its n+ guard ring in a well of its own and the
-       MP/DP tap on vdd in the device well, which the sign-off LVS checks
-       through the vdd port. The well-tap check, its ring-in-well case and
-       the no_well_tap fault are not built yet, pending rows in
-       ``signoff/pending`` including mux4:spec:ron_max.
+     - The booster's three PMOS devices sit in an n-well of their own, tied to
+       t by its tap and spaced from the vdd wells and rings, which the LVS of
+       ``booster`` and ``tests/test_layout_channel.py`` (one tap in the t
+       well, none on vdd) cover. The ron bench takes Ron up to 1.2 V after
+       extraction at every corner (``runs/signoff-table.md``). The well-tap
+       check, its ring-in-well case and the no_well_tap fault are not built
+       yet, pending rows hydrant:check:well_tap and hydrant:fault:no_well_tap.
    * - B5 (L3)
      - Without dummies the mid-rail pedestal was -1.27, -1.55 and -1.45 mV
        (tt, ss_cold, ff_hot), which is inside the specification's ped_mid
@@ -163,9 +164,13 @@ of the architecture.
        only while the channel is off, and any junction forward biased by
        more than 0.3 V is flagged, which also catches B4. The cascode edge is
        slowed, or a thick-oxide cascode is used (section 1.2).
-     - The safe-operating-area check over one switching sequence at every
-       corner, with a planted case just past 1.95 V. Not built yet, open row
-       in ``signoff/pending``.
+     - The cascode is 4/0.15 and the pull-down 0.42/1, so the cascode's
+       source stays near a threshold under vdd while the gate falls. The
+       safe-operating-area check (``tests/test_soa_mux4.py``, every corner of
+       the extracted ``mux4``, planted cases in ``tests/test_soa.py``) finds
+       the cascode at 1.74 V drain-source at ss_cold, within 1.95 V. Its
+       gate-bulk rule fails at the cold corners (section 6), a listed miss and
+       open row hydrant:check:soa.
    * - Corner note
      - When measured, the kit's fs section gives a slow NMOS and a fast PMOS
        (PMOS leakage 577 nA/um at fs_hot against about 280 nA/um at ff_hot),
@@ -192,9 +197,9 @@ with all enables low, and the long form adds a power-up case (section 4.1).
 ===========================
 
 A second reading of the plan and the specification found two cases, listed
-in the following table. Both held for the plan as written, and both concern
-parts that are not built yet, so each rule below is part of the description of
-that part and each case stands as a row in ``signoff/pending``.
+in the following table. Both held for the plan as written. Each rule below is
+part of the description of its part, and a case whose part is not built stands
+as a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +219,11 @@ that part and each case stands as a row in ``signoff/pending``.
      - After the hand-over, d_k is isolated from t_k and CB is recharged
        while the channel is off. The ron and pedestal figures are taken on
        a channel's fifth consecutive use at the shortest off time that the
-       datasheet allows.
+       datasheet allows. The ron bench does so with 50 ns off between uses.
+       On the fifth use its first ``mux4`` gave 30 mV less Vgs than on the
+       first at ss_cold, because a 1 um top charge did not refill CB in
+       50 ns; the top charge is 2 um now. The pedestal bench and the shared
+       form are not built yet.
      - hydrant:case:booster_fifth_use
    * - 2
      - The safe-operating-area sequence keeps out following one input. When
@@ -224,8 +233,9 @@ that part and each case stands as a row in ``signoff/pending``.
        held near 2.3 V sees out driven to 0 V by channel 0.
      - The check adds a two-channel sequence: hold 0 V, enable another
        channel at 1.2 V, open it, then enable the first at 0 V, with in1
-       kept at 1.2 V, and it checks the devices of every channel.
-     - hydrant:case:soa_two_channel
+       kept at 1.2 V, and it checks the devices of every channel. The check
+       is built so, and every gate-drain voltage stays at or under 1.32 V.
+     - none
 
 5 Ron of the extracted switch core
 ==================================
@@ -247,3 +257,22 @@ the difference bear on the Ron budget:
 * The kit's Magic rules give 185 ohm per n-diffusion contact and 585 ohm per
   p-diffusion contact, so the contact count of each strip is a term of the Ron
   prediction, most of all for the PMOS.
+
+6 Gate-bulk voltage of the boosted devices
+==========================================
+
+The safe-operating-area check counts gate-bulk voltage from the moment a
+device's gate falls below its constant-current threshold. Every NMOS whose gate
+is the boosted node (MN, the bottom switch and the gate keep) has its bulk on
+vss and its channel at the input. At a 1.2 V input it turns off with its gate
+at 1.2 V plus its threshold at 1.2 V of body bias, which is 0.79 to 0.82 V for
+nfet_01v8_lvt and more for nfet_01v8 at the cold corners. The check therefore
+finds gate-bulk voltages up to 2.14 V (the gate keep at ss_cold) against the
+1.95 V of architecture section 4.3, at the five cold corners, and none at the
+hot ones. No width or drive of a thin-oxide NMOS on the substrate avoids it,
+because the threshold at that instant sets the gate voltage. At that instant
+the surface under the gate is still near the channel's potential, so the oxide
+sees about the gate-source voltage, but the rule as written counts the full
+gate-bulk voltage. The items stay as listed misses in
+``tests/test_soa_mux4.py`` and as the open row hydrant:check:soa, until the
+rule's definition of an off channel, or the device, is decided.

@@ -57,7 +57,7 @@ source-body voltage, and the fingers are joined through the contacts of their
 strips as the fet primitive draws them (185 ohm per n-diffusion contact and
 585 ohm per p-diffusion contact, from the kit's Magic extraction rules). The
 boosted drive is ideal here. The booster's own Vgs, which falls as the input
-rises, is not modelled yet.
+rises, is modelled for the ron_model row of ``mux4`` (section 8).
 
 The off state is judged on one off channel at the hot corners, where leakage
 is highest. The NMOS is taken with a terminal and its gate at 0 V, the PMOS
@@ -78,44 +78,46 @@ with 1.2 V across, into 2 pF.
 ---------------
 
 A plain gate drive leaves both devices below threshold in the middle of the
-range. At the sizing's 6 um the worst Ron is 1.22e8 ohm at ss_cold, and even
-the best corner (ff_hot) gives 56.6 kohm with a ratio of 236. With an LVT PMOS
-(A2) the worst is still 146 kohm at ss_cold, with a ratio of 665. Width scales
-the peak and the ends alike, so no width up to 60 um reaches 400 ohm (A2 gives
-16.1 kohm at ss_cold at 60 um). A fails the specification's ron_max and
-ron_ratio rows at every corner.
+range. At the sizing's 9 um the worst Ron is 9.79e7 ohm at ss_cold, and even
+the best corner (ff_hot) gives 49.7 kohm with a ratio of 301. With an LVT PMOS
+(A2) the worst is still 127 kohm at ss_cold, with a ratio of 873. Width scales
+the peak and the ends alike, so no width up to 56.25 um reaches 400 ohm (A2
+gives 19.3 kohm at ss_cold at 56.25 um). A fails the specification's ron_max
+and ron_ratio rows at every corner.
 
 4.2 Candidate B
 ---------------
 
 The native device conducts at Vgs = 0, so it cannot be turned off with its gate
 at ground. Its off current at 1.2 V across is 1.66e4 to 3.67e4 nA/um at the
-hot corners. One off channel of 6 um droops the held sample by 5.0e4 to
-1.1e5 mV/us, and its off conductance alone limits isolation to -8.5 to
--16.7 dB, against the specification's isolation row of at least 60 dB. B also
+hot corners. One off channel of 9 um droops the held sample by 7.5e4 to
+1.6e5 mV/us, and its off conductance alone limits isolation to -12.2 to
+-20.2 dB, against the specification's isolation row of at least 60 dB. B also
 fails ron_max and ron_ratio, because its Vgs falls to zero at a 1.2 V input
-and the standard PMOS cannot carry the top of the range: 2.35 kohm at tt at
-6 um, and 795 ohm with a ratio of 27 at ss_cold at 60 um.
+and the standard PMOS cannot carry the top of the range: 1.96 kohm at tt at
+9 um, and 989 ohm with a ratio of 32 at ss_cold at 56.25 um.
 
 4.3 Candidate C
 ---------------
 
-With an ideal boost, C meets the Ron rows at the sizing's 6 um. Its worst Ron is
-350 ohm at ss_hot, under the tool's design target of 400 ohm, and its worst
-ratio is 1.18 at ss_cold. The LVT NMOS leaks 0.567 nA/um at ff_hot, so one off
-channel droops 1.7 mV/us there. Its conductance bound on isolation is 85.1 dB
-at sf_hot, the lowest of the hot corners, which leaves room for the strip
-coupling of design review finding B2. The pedestal, mismatch and isolation
-rows are not predicted yet.
+With an ideal boost, C meets the Ron rows at the sizing's 9 um. Its worst Ron is
+231 ohm at ss_hot, under the tool's design target of 400 ohm, and its worst
+ratio is 1.17 at ss_cold. It would need only 6.75 um (three fingers of 2.25 um)
+for 313 ohm. The sizing is wider because the booster delivers about 1.0 to
+1.1 V of Vgs, not 1.2 V, and the extracted ``mux4`` reaches 351 ohm at ss_hot
+with it (section 8). The LVT NMOS leaks 0.567 nA/um at ff_hot, so one off
+channel droops 3.5 mV/us there. Its conductance bound on isolation is 81.2 dB
+at ff_hot and sf_hot, the lowest of the hot corners, which leaves room for the
+strip coupling of design review finding B2. The pedestal, mismatch and
+isolation rows are not predicted yet.
 
 4.4 Candidate D
 ---------------
 
-D meets the specification's 500 ohm at 6 um (446 ohm at ss_hot) but not the
-design target. It needs 6.75 um (three fingers of 2.25 um) for a worst Ron of
-395 ohm at ss_hot, with a worst ratio of 1.47. Its standard NMOS leaks 0.0298
-nA/um at ff_hot, about 19 times less than C, and one off channel droops
-0.091 mV/us.
+D meets the design target at 9 um (293 ohm at ss_hot). It needs 6.75 um
+(three fingers of 2.25 um) for a worst Ron of 398 ohm at ss_hot, with a worst
+ratio of 1.48. Its standard NMOS leaks 0.0298 nA/um at ff_hot, about 19 times
+less than C, and one off channel droops 0.146 mV/us.
 
 4.5 Choice
 ----------
@@ -171,3 +173,31 @@ by about the drop over twice the overdrive. The bench's worst Ron is 365.7 ohm
 (ss_hot) and its ratio at most 1.11 (ss_cold and fs_hot), with an ideal boosted
 gate; these are not yet the specification's figures, which are taken on
 ``mux4`` with its own booster.
+
+8 Ron of mux4 with its booster
+==============================
+
+The booster charges CB (three fingers of 4 um by 4 um of nfet_01v8, about
+400 fF) to vdd while the channel is off and places it across MN's gate and
+input while it is on. Its Vgs is predicted by ``hydrant.booster`` from charge
+conservation on the top plate and gate: the gate charge of CB, MN, the bottom
+switch and the gate keep, the channel charge of the top switch and of the
+cascode, the overlap and junction charge of every diffusion on the node, and
+the extracted wiring capacitance of the t and g nets, all at their bias before
+and after turn-on. Charge that flows through devices while they change over is
+not counted. The Vgs falls as the input rises, from about 1.11 V at 0 V to
+1.01 V at 1.2 V at ss_cold. The prediction is held to a transient of the
+extracted ``mux4`` in ``tests/test_booster_transient.py``.
+
+The Ron prediction of a channel reads MN and MP finger by finger from the
+extracted ``mux4`` with that Vgs, and evaluates each finger with its channel
+halfway along the drop that the bench's 10 kohm load makes across the switch,
+because the boosted gate follows the input and the drop changes its drive.
+The sign-off benches ``ron`` and ``ron_model`` take the figures on the
+extracted ``mux4`` at every corner. The run recorded in
+``runs/signoff-table.md`` gives a worst Ron of 351 ohm at ss_hot, a worst ratio
+of 1.40 at ss_cold, a method difference of at most 0.093 % and a worst
+prediction error of 9.2 % at fs_cold, against the specification's 500 ohm, 2.0,
+1 % and 10 %. The prediction error is largest at a 1.2 V input at the cold
+corners, where MN is within 0.3 V of its threshold and the bench's drop moves
+its drive most.

@@ -2,6 +2,7 @@
 # benches.py : ngspice benches of the switch core
 # ---------------------------------------------------------------------------
 
+import math
 from pathlib import Path
 from typing import NamedTuple
 
@@ -236,3 +237,60 @@ def run_ron_core(corner, netlist, folder, lib=None):
     (folder / "ron_core.figures").write_text(f"* written by hydrant.benches from {RON_DATA}\n"
                                              + format_figures(figures))
     return figures, points
+
+
+# ---------------------------------------------------------------------------
+# Ron bench of mux4
+# ---------------------------------------------------------------------------
+
+RON_MUX4_TEMPLATE = TEMPLATES / "ron_mux4.sp"
+RON_MUX4_DATA     = "ron_mux4.dat"
+PRECHARGE_S       = 100e-9
+USE_S             = 100e-9
+OFF_S             = 50e-9
+EARLY_USES        = 4
+EDGE_S            = 0.2e-9
+RAMP_DELAY_S      = 1e-6
+
+
+def enable_points(vdd_text):
+    """en0: all enables low for the precharge, four uses, then on through the ramp."""
+    points = [(0.0, "0"), (PRECHARGE_S, "0")]
+    time = PRECHARGE_S
+    for _ in range(EARLY_USES):
+        points += [(time + EDGE_S, vdd_text), (time + USE_S, vdd_text),
+                   (time + USE_S + EDGE_S, "0"), (time + USE_S + OFF_S, "0")]
+        time += USE_S + OFF_S
+    points.append((time + EDGE_S, vdd_text))
+    return " ".join(f"{spice_number(when)} {level}" for when, level in points), time
+
+
+def ron_mux4_deck(vdd=None, header="", data_name=RON_MUX4_DATA):
+    """The mux4 Ron bench; with vdd None the supply is left as {vdd} for sign-off to fill."""
+    vdd_text = "{vdd}" if vdd is None else spice_number(vdd)
+    enable, fifth_use = enable_points(vdd_text)
+
+    # the ramp starts on the sample grid, so that every sample falls on a level
+    rise_start = math.ceil((fifth_use + RAMP_DELAY_S) / SAMPLE_S - 1e-9) * SAMPLE_S
+    rise_end   = rise_start + (LEVELS - 1) * SAMPLE_S
+    fall_start = rise_end + SAMPLE_S
+    fall_end   = fall_start + (LEVELS - 1) * SAMPLE_S
+    stop       = fall_end + SAMPLE_S
+    times = {"rise_start": rise_start, "rise_end": rise_end, "fall_start": fall_start,
+             "fall_end": fall_end, "stop": stop, "step": SAMPLE_S, "max_step": MAX_STEP_S}
+    return RON_MUX4_TEMPLATE.read_text().format(
+        header=header, vdd=vdd_text, enable=enable, data=data_name,
+        rload=spice_number(RLOAD_OHM), chold=spice_number(CHOLD_F),
+        **{name: spice_number(value) for name, value in times.items()})
+
+
+def run_ron_mux4(corner, header, netlist, folder):
+    """Runs the mux4 Ron bench on a netlist in its own folder; returns (figures, points)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    data = folder / RON_MUX4_DATA
+    data.unlink(missing_ok=True)
+    includes = f".include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
+    run_ngspice(ron_mux4_deck(corner.vdd, includes), folder, "ron_mux4")
+    points = read_ron_data(data, corner.vdd)
+    return ron_figures(points), points

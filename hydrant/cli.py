@@ -40,6 +40,16 @@ def _study(args):
     print(f"wrote {args.out}")
 
 
+def _bench(args):
+    from pathlib import Path
+    from hydrant.benches import ron_mux4_deck
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "ron.sp"
+    path.write_text(ron_mux4_deck())
+    print(f"wrote {path}")
+
+
 def _limits_kit(path):
     import tomllib
     with open(path, "rb") as handle:
@@ -73,6 +83,10 @@ def build_parser():
     study.add_argument("--limits", default="signoff/mux4.limits.toml")
     study.add_argument("--out", default="build/study/tables.rst")
     study.set_defaults(run=_study)
+
+    bench = commands.add_parser("bench", help="write the sign-off benches of mux4 from their templates")
+    bench.add_argument("--out", default="build/benches")
+    bench.set_defaults(run=_bench)
     return parser
 
 

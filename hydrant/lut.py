@@ -17,7 +17,7 @@ from hydrant.corners import find_corner, load_corners
 from hydrant.kit import load_kit
 from hydrant.spice import SpiceError, run_ngspice
 
-FORMAT = 1
+FORMAT = 2
 
 
 class LutError(HydrantError):
@@ -50,6 +50,9 @@ DEVICES = (
     SweptDevice("pfet_01v8",     "p", 0.15),
     SweptDevice("pfet_01v8",     "p", 0.35),
     SweptDevice("nfet_03v3_nvt", "n", 0.5),
+    SweptDevice("nfet_01v8",     "n", 1.0),    # the booster's pull-down
+    SweptDevice("pfet_01v8",     "p", 1.0),    # the booster's gate hold
+    SweptDevice("nfet_01v8",     "n", 4.0),    # the booster's MOS capacitor
 )
 FINGER_WIDTHS = tuple(round(0.5 + 0.25 * step, 2) for step in range(15))   # 0.5 to 4 um
 
@@ -61,8 +64,10 @@ VDS_THRESHOLD = 0.05
 VDS_OFF = 1.2
 THRESHOLD_CURRENT = 100e-9          # A per square, times W/L
 
-# quantities of the main pass, each read from the device and stored as an NMOS would read
-QUANTITIES = ("g_ch", "gds", "q_ch", "q_g", "cgg", "cgs", "cgd")
+# quantities of the main pass, each read from the device and stored as an NMOS would read;
+# BSIM4 leaves the overlap charge out of q_g, so the overlap capacitances are kept
+# apart, and c_j is the drain junction at the sweep's reverse bias
+QUANTITIES = ("g_ch", "gds", "q_ch", "q_g", "cgg", "cgs", "cgd", "c_ov_s", "c_ov_d", "c_j")
 
 
 def _grid(start, stop, step):
@@ -106,7 +111,8 @@ def deck(corner, lib, devices=DEVICES, widths=FINGER_WIDTHS):
         lines.append(f"X{index} d{index} {gate} 0 {bulk} {device.model} L={device.l:g} W={width:g} nf=1")
         currents.append(f"i(vd{index})")
         term = _terminal(index, device, width)
-        saves += [f"{term}[{name}]" for name in ("gds", "qs", "qd", "qg", "cgg", "cgs", "cgd")]
+        saves += [f"{term}[{name}]" for name in ("gds", "qs", "qd", "qg", "cgg", "cgs", "cgd", "cgso", "cgdo",
+                                                   "capbd")]
     lines.append("")
     for start in range(0, len(saves + currents), 8):
         lines.append(".save " + " ".join((saves + currents)[start:start + 8]))
@@ -227,10 +233,19 @@ def collect(folder, corner, devices=DEVICES, widths=FINGER_WIDTHS):
         arrays["cgg"][d, w] = grid("cgg")
         arrays["cgs"][d, w] = -grid("cgs")
         arrays["cgd"][d, w] = -grid("cgd")
+        arrays["c_ov_s"][d, w] = grid("cgso")
+        arrays["c_ov_d"][d, w] = grid("cgdo")
+        arrays["c_j"][d, w] = grid("capbd")
 
         threshold_current = np.abs(_vector(low, f"i(vd{index})", folder / "threshold.raw")).reshape(shape)
         target = THRESHOLD_CURRENT * width / device.l
         for row in range(len(VSB)):
+            # a long PMOS with its full body bias at a cold corner stays under the
+            # threshold current over the whole sweep; its threshold is kept as
+            # unknown, and reading it is an error
+            if np.abs(threshold_current[row]).max() < target:
+                arrays["vth"][d, w, row] = np.nan
+                continue
             try:
                 arrays["vth"][d, w, row] = threshold(VGS, threshold_current[row], target)
             except LutError as error:
@@ -238,8 +253,10 @@ def collect(folder, corner, devices=DEVICES, widths=FINGER_WIDTHS):
         arrays["i_off"][d, w] = np.abs(_vector(off, f"i(vd{index})", folder / "off.raw"))
 
     for name, values in arrays.items():
-        if not np.all(np.isfinite(values)):
+        if name != "vth" and not np.all(np.isfinite(values)):
             raise LutError(f"{corner.name}: {name} holds values that are not finite")
+    if np.all(np.isnan(arrays["vth"])):
+        raise LutError(f"{corner.name}: no device reaches its threshold current")
     return arrays
 
 
@@ -358,7 +375,11 @@ class Table:
     def threshold(self, device, l, finger_w, vsb):
         d, w = self._index(device, l, finger_w)
         self._check_range("vsb", vsb, self.vsb)
-        return np.interp(vsb, self.vsb, self.arrays["vth"][d, w])
+        values = np.interp(vsb, self.vsb, self.arrays["vth"][d, w])
+        if np.any(np.isnan(values)):
+            raise LutError(f"{self.path}: the threshold of {device} at L = {l:g} um, {finger_w:g} um lies above "
+                           f"the swept gate voltage at vsb = {float(np.max(vsb)):g} V")
+        return values
 
     def value(self, quantity, device, l, finger_w, vsb, vgs=None, vov=None):
         """A quantity per finger at (vgs or overdrive, vsb), bilinear inside the swept grid."""
@@ -370,7 +391,7 @@ class Table:
         vsb = np.asarray(vsb, dtype=float)
         self._check_range("vsb", vsb, self.vsb)
         if vgs is None:
-            vgs = np.asarray(vov, dtype=float) + np.interp(vsb, self.vsb, self.arrays["vth"][d, w])
+            vgs = np.asarray(vov, dtype=float) + self.threshold(device, l, finger_w, vsb)
         vgs = np.asarray(vgs, dtype=float)
         self._check_range("vgs", vgs, self.vgs)
         vsb, vgs = np.broadcast_arrays(vsb, vgs)

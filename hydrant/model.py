@@ -77,8 +77,13 @@ def _net(node):
     return node.split("__", 1)[0]
 
 
-def extracted_network(path):
-    """The switch core as extracted, with Magic's wire resistance between the fingers and the ports."""
+def extracted_network(path, ports=PORTS, block=False):
+    """The fingers between two ports as extracted, with Magic's wire resistance to them.
+
+    ports names the input and output nets. For the switch core every device
+    must join them or be a dummy on one of them; in a block (block=True) the
+    devices of the other channels and circuits are passed over.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -97,49 +102,72 @@ def extracted_network(path):
             if "w" not in params or "l" not in params:
                 raise ModelError(f"{path}: device without w or l: {stripped}")
             nets = {_net(drain), _net(source)}
-            if nets == {"out"} or nets == {"in"}:
-                continue
-            if nets != {"in", "out"}:
+            if nets != set(ports):
+                if block or len(nets) == 1 and nets <= set(ports):
+                    continue
                 raise ModelError(f"{path}: device between {sorted(nets)} is not part of the switch core")
             polarity = "n" if model.startswith("nfet") else "p"
             network.fingers.append(Finger(stripped.split()[0], model, polarity, float(params["l"]),
                                           float(params["w"]), _net(gate), drain, source))
         elif resistor:
             a, b, ohm = resistor.groups()
-            if _net(a) in PORTS:
-                network.resistors.append((a, b, float(ohm)))
+            if _net(a) in ports:
+                network.resistors.append((_port_node(a, ports), _port_node(b, ports), float(ohm)))
         elif stripped.upper().startswith(("X", "R", "C")):
             if not stripped.upper().startswith("C"):
                 raise ModelError(f"{path}: line not understood: {stripped}")
         else:
             raise ModelError(f"{path}: line not understood: {stripped}")
     if not network.fingers:
-        raise ModelError(f"{path}: no device joins in to out")
+        raise ModelError(f"{path}: no device joins {ports[0]} to {ports[1]}")
+    network.fingers = [Finger(f.name, f.device, f.polarity, f.l, f.finger_w, f.gate,
+                              _port_node(f.a, ports), _port_node(f.b, ports)) for f in network.fingers]
     return network
+
+
+def _port_node(node, ports):
+    """A port's own net renamed to in or out, so that the solution always runs from in to out."""
+    if node == ports[0]:
+        return "in"
+    if node == ports[1]:
+        return "out"
+    return node
 
 
 # ---------------------------------------------------------------------------
 # Bias and solution
 # ---------------------------------------------------------------------------
 
-def gate_voltage(gate, vin, vdd, drive):
-    """Gate voltages with the channel on: g from an ideal drive, phib low."""
+def gate_voltage(gate, vin, vdd, drive, boost=None):
+    """Gate voltages with the channel on: g from the drive, phib low.
+
+    boost, where given, is the booster's gate-source voltage in place of an
+    ideal vdd. A gate net of a block (xch0_g) is read by its last part.
+    """
     if drive not in DRIVES:
         raise ModelError(f"unknown drive '{drive}' (known: {', '.join(DRIVES)})")
-    if gate == "g":
-        return vin + vdd if drive == "boosted" else vdd
-    if gate == "phib":
+    role = gate.rsplit("_", 1)[-1]
+    if role == "g":
+        if drive == "plain":
+            return vdd
+        return vin + (vdd if boost is None else boost)
+    if role == "phib":
         return 0.0
     raise ModelError(f"a finger between in and out has its gate on '{gate}', not g or phib")
 
 
-def finger_conductance(table, finger, vin, vdd, drive):
-    """Channel conductance of one finger with both terminals near vin, bulk on its rail."""
-    vg = gate_voltage(finger.gate, vin, vdd, drive)
+def finger_conductance(table, finger, vin, vdd, drive, boost=None, channel=None):
+    """Channel conductance of one finger with its channel at vin (or at channel), bulk on its rail.
+
+    The gate follows vin, so a channel taken off vin by a drop across the
+    switch changes the gate drive.
+    """
+    vg = gate_voltage(finger.gate, vin, vdd, drive, boost)
+    level = vin if channel is None else channel
     if finger.polarity == "n":
-        vgs, vsb = vg - vin, vin
+        vgs, vsb = vg - level, level
     else:
-        vgs, vsb = vin - vg, vdd - vin
+        vgs, vsb = level - vg, vdd - level
     return float(table.value("g_ch", finger.device, finger.l, finger.finger_w, vsb=vsb, vgs=vgs))
 
 
@@ -179,15 +207,42 @@ def resistance(branches, a="in", b="out"):
     return float(np.linalg.solve(matrix, current)[index[a]])
 
 
-def ron_points(table, network, vins, vdd, drive="boosted"):
-    """Ron between in and out at each input level."""
+def ron_points(table, network, vins, vdd, drive="boosted", boosts=None, load=None):
+    """Ron between in and out at each input level, with the booster's gate-source voltage if given.
+
+    With load (ohm) the Ron is that of the load-resistor bench: a load to vss
+    from half the supply up and to vdd below it, and the channel taken halfway
+    along the drop that the load current makes across the switch.
+    """
+    vins = np.atleast_1d(np.asarray(vins, dtype=float))
+    if boosts is not None and len(boosts) != len(vins):
+        raise ModelError(f"{len(boosts)} boosted gate voltages for {len(vins)} input levels")
+    if load is not None and not load > 0:
+        raise ModelError(f"a bench load of {load} ohm")
     values = []
-    for vin in np.atleast_1d(np.asarray(vins, dtype=float)):
-        branches = list(network.resistors)
-        for finger in network.fingers:
-            branches.append((finger.a, finger.b, 1.0 / finger_conductance(table, finger, vin, vdd, drive)))
-        values.append(resistance(branches))
+    for index, vin in enumerate(vins):
+        boost = None if boosts is None else boosts[index]
+        ron = _ron_at(table, network, vin, vdd, drive, boost, vin)
+        if load is not None:
+            for _ in range(LOAD_STEPS):
+                if vin >= vdd / 2:
+                    channel = vin - vin * ron / (load + ron) / 2
+                else:
+                    channel = vin + (vdd - vin) * ron / (load + ron) / 2
+                ron = _ron_at(table, network, vin, vdd, drive, boost, channel)
+        values.append(ron)
     return np.array(values)
+
+
+LOAD_STEPS = 4
+
+
+def _ron_at(table, network, vin, vdd, drive, boost, channel):
+    branches = list(network.resistors)
+    for finger in network.fingers:
+        conductance = finger_conductance(table, finger, vin, vdd, drive, boost, channel)
+        branches.append((finger.a, finger.b, 1.0 / conductance))
+    return resistance(branches)
 
 
 def ron_summary(vins, rons):
@@ -216,6 +271,7 @@ def worst_corner(figures, greater_is_worse=True):
 # ---------------------------------------------------------------------------
 
 LUT_DIR = "build/lut"
+BENCH_LOAD_OHM = 10e3
 EXTRACTED = "build/extracted/switch.spice"
 
 
@@ -223,4 +279,17 @@ def predict_switch_ron(corner, vins, lut_dir=LUT_DIR, netlist=EXTRACTED):
     """Boosted-drive Ron of the extracted switch core at a corner of the specification."""
     from hydrant.lut import Table
     table = Table(Path(lut_dir) / f"{corner.name}.npz")
-    return ron_points(table, extracted_network(netlist), vins, corner.vdd, "boosted")
+    return ron_points(table, extracted_network(netlist), vins, corner.vdd, "boosted", load=BENCH_LOAD_OHM)
+
+
+def predict_mux4_ron(corner, vins, netlist, lut_dir=LUT_DIR, sizing_path="design/mux4.sizing.toml", channel=0):
+    """Ron of one channel of the extracted mux4, with its own booster's gate drive."""
+    from hydrant.booster import booster_vgs, extracted_parasitics
+    from hydrant.lut import Table
+    from hydrant.sizing import load_sizing
+    table = Table(Path(lut_dir) / f"{corner.name}.npz")
+    sizing = load_sizing(sizing_path)
+    parasitics = extracted_parasitics(netlist, prefix=f"xch{channel}_")
+    network = extracted_network(netlist, (f"in{channel}", "out"), block=True)
+    boosts = [booster_vgs(table, sizing, float(vin), corner.vdd, parasitics) for vin in np.atleast_1d(vins)]
+    return ron_points(table, network, vins, corner.vdd, "boosted", boosts, load=BENCH_LOAD_OHM)

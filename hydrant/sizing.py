@@ -49,14 +49,38 @@ class Sizing:
     path: Path
     kit: str
     switch: Switch
+    booster: dict
+    driver: dict
 
 
 TRANSISTOR_KEYS = {"device", "w", "l", "fingers"}
 SWITCH_KEYS = {"dummies", "mn", "mp"}
 
+# devices of the booster and driver, with their polarity
+BOOSTER_ROLES = {
+    "top_charge":    "p",
+    "top_switch":    "p",
+    "gate_hold":     "p",
+    "gate_release":  "n",
+    "gate_keep":     "n",
+    "bottom_charge": "n",
+    "bottom_switch": "n",
+    "cascode":       "n",
+    "pulldown":      "n",
+    "cb":            "n",
+}
+DRIVER_ROLES = {
+    "inv_n":  "n",
+    "inv_p":  "p",
+    "phi_n":  "n",
+    "phi_p":  "p",
+    "pass_n": "n",
+    "pass_p": "p",
+}
 
-def _transistor(path, role, table, polarity):
-    where = f"{path}: [switch.{role}]"
+
+def _transistor(path, role, table, polarity, section="switch"):
+    where = f"{path}: [{section}.{role}]"
     if not isinstance(table, dict):
         raise SizingError(f"{where} is not a table")
     unknown = set(table) - TRANSISTOR_KEYS
@@ -80,6 +104,9 @@ def _transistor(path, role, table, polarity):
         raise SizingError(f"{where}: fingers must be a positive integer, not {fingers!r}")
     if fingers % 2 == 0:
         raise SizingError(f"{where}: fingers must be odd so that source and drain diffusion match, not {fingers}")
+    if device.lvt and section == "booster":
+        raise SizingError(f"{where}: {device.name} is a low-threshold device, which would discharge the boosted "
+                          f"nodes; the {section} takes standard-threshold devices")
     if l < device.min_l - 1e-9:
         raise SizingError(f"{where}: l = {l} um is under the {device.name} minimum of {device.min_l} um")
 
@@ -127,4 +154,20 @@ def load_sizing(path):
                 raise SizingError(
                     f"{path}: the {half.role} half of {half.finger_w:.4f} um is under the minimum "
                     f"or off the 5 nm grid")
-    return Sizing(path, kit, switch)
+
+    booster = _section(path, data, "booster", BOOSTER_ROLES)
+    driver = _section(path, data, "driver", DRIVER_ROLES)
+    return Sizing(path, kit, switch, booster, driver)
+
+
+def _section(path, data, section, roles):
+    table = data.get(section)
+    if not isinstance(table, dict):
+        raise SizingError(f"{path} has no [{section}] table")
+    unknown = set(table) - set(roles)
+    if unknown:
+        raise SizingError(f"{path}: [{section}] has unknown devices {sorted(unknown)}")
+    missing = set(roles) - set(table)
+    if missing:
+        raise SizingError(f"{path}: [{section}] lacks {sorted(missing)}")
+    return {role: _transistor(path, role, table[role], polarity, section) for role, polarity in roles.items()}

@@ -89,7 +89,10 @@ def width_configurations(switch):
 
 def needed_width(tables, switch, candidate, target=RON_TARGET):
     """The narrowest MN that keeps the worst Ron at or under target, or the best reached."""
-    for total, fingers, finger_w in width_configurations(switch):
+    configurations = width_configurations(switch)
+    if not configurations:
+        raise StudyError(f"no finger width keeps MP at {switch.mp.w / switch.mn.w:.3g} of MN on the tabulated widths")
+    for total, fingers, finger_w in configurations:
         sized = variant(switch, candidate, fingers, finger_w)
         if all(ron_summary(VINS, curve(table, sized, candidate))["ron_max_ohm"] <= target
                for table in tables.values()):

@@ -373,3 +373,77 @@ def test_ramp_directions_agree_at_mid_rail(tt_bench):
     points = tt_bench[1]
     up, down = points["up", 0.6].ron_bench_ohm, points["down", 0.6].ron_bench_ohm
     assert abs(up - down) <= 0.02 * min(up, down)
+
+
+# ---------------------------------------------------------------------------
+# mux4 bench and its comparison with the model
+# ---------------------------------------------------------------------------
+
+from hydrant.benches import enable_points, ron_mux4_deck  # noqa: E402
+from hydrant.ron_model import RonModelError, compare, worst  # noqa: E402
+
+
+def test_mux4_deck_leaves_the_supply_to_signoff():
+    deck = ron_mux4_deck()
+    assert deck.splitlines()[0].startswith("Ron bench of mux4")
+    assert "Vvdd   vdd   0  {vdd}" in deck
+    assert deck.count("{") == deck.count("{vdd}")
+    assert deck.count("vdd  0  mux4\n") == 2
+    assert "print ron_max_ohm" in deck and "print ron_method_pct" in deck
+
+
+def test_mux4_deck_with_a_supply_has_no_placeholder():
+    deck = ron_mux4_deck(1.2, ".include header.spice\n")
+    assert "{" not in deck and "}" not in deck
+    assert ".include header.spice\n" in deck
+
+
+def test_fifth_use_and_ramp_on_the_sample_grid():
+    enable, fifth_use = enable_points("1.2")
+    levels = enable.split()[1::2]
+    rises = sum(1 for before, after in zip(levels, levels[1:]) if before == "0" and after == "1.2")
+    assert rises == 5
+    assert fifth_use == pytest.approx(100e-9 + 4 * 150e-9)
+    deck = ron_mux4_deck(1.2)
+    ramp = next(line for line in deck.splitlines() if line.startswith("Vin_lo"))
+    rise_start = float(ramp.split("PWL(")[1].split()[2])
+    assert rise_start == pytest.approx(2e-6)
+
+
+def bench_point(vin, ron, direction="up"):
+    return RonPoint(direction, vin, ron, ron)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_model_worst_error_is_the_largest_magnitude(order):
+    points = [bench_point(0.0, 250.0), bench_point(0.6, 300.0), bench_point(1.2, 280.0),
+              bench_point(1.2, 282.0, "down"), bench_point(0.0, 251.0, "down")][::order]
+    model = {0.0: 255.0, 0.6: 291.0, 1.2: 280.0}
+    rows = compare(points, lambda vins: [model[vin] for vin in vins])
+    direction, vin, bench, predicted, error = worst(rows)
+    assert (direction, vin) == ("up", 0.6)
+    assert error == pytest.approx(-3.0)
+
+
+def test_model_error_just_past_the_row():
+    rows = compare([bench_point(0.0, 100.0), bench_point(0.0, 100.0, "down")],
+                   lambda vins: [110.1 for vin in vins])
+    assert abs(worst(rows)[4]) > 10
+
+
+def test_model_without_a_ramp_fails():
+    with pytest.raises(RonModelError, match="no points on the down ramp"):
+        compare([bench_point(0.0, 100.0)], lambda vins: [100.0 for vin in vins])
+
+
+def test_model_with_a_bad_value_fails():
+    with pytest.raises(RonModelError, match="gave Ron nan"):
+        compare([bench_point(0.0, 100.0), bench_point(0.0, 100.0, "down")],
+                lambda vins: [float("nan") for vin in vins])
+
+
+def test_model_outside_signoff_fails(monkeypatch):
+    from hydrant.ron_model import main
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert main([]) == 1

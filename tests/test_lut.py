@@ -270,3 +270,20 @@ def test_lut_command_unknown_corner_fails(tmp_path):
 def test_specification_has_eleven_corners():
     corners = load_corners(REPO / "signoff" / "mux4.limits.toml")
     assert len(corners) == 11 and corners[0].name == "tt"
+
+
+def test_threshold_above_the_sweep_fails_only_where_it_is_read(tmp_path):
+    # a long PMOS at a cold corner can stay under its threshold current at full body bias
+    with np.load(SMALL / "tt.npz") as data:
+        arrays = dict(data)
+    arrays["vth"][0, 0, -1] = np.nan
+    path = tmp_path / "tt.npz"
+    np.savez_compressed(path, **arrays)
+    table = Table(path)
+    device, l = str(arrays["devices"][0]).split("@")
+    width = float(arrays["finger_w"][0])
+    assert np.isfinite(table.threshold(device, float(l), width, 0.0))
+    with pytest.raises(LutError, match="lies above the swept gate voltage"):
+        table.threshold(device, float(l), width, 1.2)
+    with pytest.raises(LutError, match="lies above the swept gate voltage"):
+        table.value("g_ch", device, float(l), width, vsb=1.2, vov=0.1)

@@ -56,7 +56,7 @@ def test_drawn_network_strips(switch):
     network = drawn_network(switch)
     assert len(network.fingers) == switch.mn.fingers + switch.mp.fingers
     to_in = [ohm for node, port, ohm in network.resistors if node.startswith("mn.") and port == "in"]
-    assert len(to_in) == 2 and to_in[0] == pytest.approx(185 / 6)
+    assert len(to_in) == 2 and to_in[0] == pytest.approx(185 / 8)
 
 
 # ---------------------------------------------------------------------------

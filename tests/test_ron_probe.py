@@ -22,8 +22,8 @@ EXTRACTED = REPO / "build" / "extracted" / "switch.spice"
 # ---------------------------------------------------------------------------
 
 def test_hand_calculation_is_as_written():
-    assert RON_CHANNEL == pytest.approx(217.5, abs=0.5)
-    assert RON_HAND == pytest.approx(248.4, abs=0.5)
+    assert RON_CHANNEL == pytest.approx(152.6, abs=0.5)
+    assert RON_HAND == pytest.approx(175.7, abs=0.5)
 
 
 @pytest.mark.parametrize("factor, inside", [(1.0, True), (0.69, False), (1.41, False), (2.0, False), (0.5, False)])

@@ -23,7 +23,7 @@ def hydrant(*args):
 def test_design_sizing_reads():
     sizing = load_sizing(REPO / "design" / "mux4.sizing.toml")
     mn, mp = sizing.switch.mn, sizing.switch.mp
-    assert (mn.device.name, mn.w, mn.l, mn.fingers) == ("nfet_01v8_lvt", 6.0, 0.15, 3)
+    assert (mn.device.name, mn.w, mn.l, mn.fingers) == ("nfet_01v8_lvt", 9.0, 0.15, 3)
     assert mp.device.polarity == "p" and mp.fingers % 2 == 1
     assert sizing.switch.dummies
 
@@ -31,7 +31,7 @@ def test_design_sizing_reads():
 def test_dummy_half_is_a_quarter_of_main():
     switch = load_sizing(REPO / "design" / "mux4.sizing.toml").switch
     half = switch.dummy_half(switch.mn)
-    assert (half.role, half.w, half.fingers) == ("dn", 1.5, 1)
+    assert (half.role, half.w, half.fingers) == ("dn", 2.25, 1)
     assert half.device == switch.mn.device and half.l == switch.mn.l
 
 

@@ -23,7 +23,7 @@ def table():
 
 @pytest.fixture(scope="module")
 def switch():
-    return load_sizing(REPO / "design" / "mux4.sizing.toml").switch
+    return load_sizing(REPO / "tests" / "cases" / "sizing_mn6.toml").switch
 
 
 def by_letter(letter):
@@ -77,3 +77,10 @@ def test_needed_width_stops_at_the_first_that_meets(table, switch, monkeypatch):
 def test_study_without_tables_fails(switch, tmp_path):
     with pytest.raises(LutError, match="no such table"):
         run_study(switch, tmp_path, REPO / "signoff" / "mux4.limits.toml")
+
+
+def test_needed_width_without_a_configuration_fails(table, switch, monkeypatch):
+    import hydrant.study as study
+    monkeypatch.setattr(study, "FINGER_WIDTHS", ())
+    with pytest.raises(study.StudyError, match="no finger width"):
+        needed_width({"tt": table}, switch, by_letter("C"), target=400)

@@ -9,6 +9,7 @@ import klayout.db as db
 
 from hydrant.devices import DEVICES
 from hydrant.layout import tech
+from hydrant.layout.channel import mux4_cells
 from hydrant.layout.fet import fet
 from hydrant.layout.guard_ring import guard_ring
 from hydrant.layout.route import route, via1
@@ -239,11 +240,13 @@ def primitive_cells(layout):
 
 
 def write_layouts(sizing, out_dir):
-    """Writes the switch and each primitive test cell to a GDS of its own."""
+    """Writes the switch, the cells built on it and each primitive test cell to a GDS of its own."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     layout = tech.new_layout()
-    cells = [switch_cell(layout, sizing.switch)] + primitive_cells(layout)
+    switch = switch_cell(layout, sizing.switch)
+    primitives = primitive_cells(layout)
+    cells = [switch] + mux4_cells(layout, sizing, switch) + primitives
     paths = []
     for cell in cells:
         path = out_dir / f"{cell.name}.gds"

@@ -11,7 +11,7 @@ from hydrant.corners import find_corner, load_corners
 from hydrant.lut import DEVICES, build_tables
 
 OUT = Path("tests/cases/lut_small")
-WIDTHS = (1.5, 2.0)
+WIDTHS = (1.5, 2.0, 3.0)
 KEYS = ("nfet_01v8_lvt@0.15", "pfet_01v8@0.35")
 
 

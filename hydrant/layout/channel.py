@@ -1,0 +1,688 @@
+# ---------------------------------------------------------------------------
+# channel.py : booster, driver, channel and mux4 layouts
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from hydrant.layout import tech
+from hydrant.layout.fet import LayoutError, fet
+from hydrant.layout.guard_ring import guard_ring
+from hydrant.layout.moscap import moscap
+from hydrant.layout.route import VIA_PAD, via1
+from hydrant.layout.tech import box, label
+from hydrant.layout.well_tap import well_tap
+
+DEVICE_GAP    = 300     # diffusion to diffusion inside a row
+RING_CLEAR    = 250     # row content to the inner edge of a ring
+RING_GAP      = 300     # p+ ring to a neighbouring ring's well
+TAP_GAP       = 600     # pdiff to the well tap
+RING_WELL     = (tech.NWELL_WIDTH - tech.TAP_WIDTH) // 2
+WELL_CLEAR    = tech.NWELL_SPACE + RING_WELL
+LEVEL_PITCH   = 480     # met2 tracks above the gate heads
+WIRE          = 200
+RAIL_HEIGHT   = 290
+STUB          = 300     # port stubs beyond a cell's rings
+
+
+# ---------------------------------------------------------------------------
+# placement
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Block:
+    """A drawn cell with the wires and rings, in its own frame, that the level above connects to."""
+    cell: object
+    wires: dict = field(default_factory=dict)
+    rings: dict = field(default_factory=dict)
+
+
+class Parts:
+    """Transistor cells of one layout, each drawn once and placed as often as needed."""
+
+    def __init__(self, layout):
+        self.layout = layout
+        self.drawn = {}
+
+    def fet(self, transistor, tie="sd"):
+        key = (transistor.device.name, transistor.finger_w, transistor.l, transistor.fingers, tie)
+        if key not in self.drawn:
+            # Drawn apart and copied in, because the switch or a test cell may have drawn the same
+            # transistor in this layout already, and fet() draws a cell only once.
+            scratch = tech.new_layout()
+            part = fet(scratch, transistor.device, transistor.finger_w, transistor.l, transistor.fingers, tie)
+            name = part.cell.name
+            if self.layout.has_cell(name):
+                part.cell = self.layout.cell(name)
+            else:
+                cell = self.layout.create_cell(name)
+                cell.copy_tree(part.cell)
+                part.cell = cell
+            self.drawn[key] = part
+        return self.drawn[key]
+
+
+@dataclass
+class Device:
+    """A one-finger transistor placed in a cell, its terminals in the cell's frame."""
+    part: object
+    trans: db.Trans
+
+    def _placed(self, shape):
+        return self.trans * shape
+
+    @property
+    def diff(self):
+        return self._placed(self.part.diff)
+
+    @property
+    def gate(self):
+        return self._placed(self.part.gate_head)
+
+    @property
+    def source(self):
+        return self._placed(self.part.strips[0])
+
+    @property
+    def drain(self):
+        return self._placed(self.part.strips[-1])
+
+    @property
+    def pad(self):
+        return self._placed(self.part.drain_bus)
+
+    @property
+    def bbox(self):
+        return self._placed(self.part.cell.bbox())
+
+
+def place(cell, part, x, top, mirror=False):
+    """Places a transistor with its diffusion's top left corner at (x, top), gate head up.
+
+    mirror puts the source strip on the right.
+    """
+    width, height = part.diff.width(), part.diff.height()
+    if mirror:
+        trans = db.Trans(db.Trans.M90, x + width, top - height)
+    else:
+        trans = db.Trans(db.Trans.R0, x, top - height)
+    cell.insert(db.CellInstArray(part.cell.cell_index(), trans))
+    return Device(part, trans)
+
+
+def place_row(cell, parts, x, top, mirrored=()):
+    """Places transistors left to right, tops aligned, DEVICE_GAP apart."""
+    devices = []
+    for index, part in enumerate(parts):
+        devices.append(place(cell, part, x, top, mirror=index in mirrored))
+        x += part.diff.width() + DEVICE_GAP
+    return devices
+
+
+def rail_level(devices):
+    """Bottom of the source rail under a top-aligned row: that of the tallest device."""
+    return min(device.source.bottom for device in devices)
+
+
+def extend_down(cell, strip, bottom):
+    """Carries a met1 strip down to bottom."""
+    if strip.bottom > bottom:
+        box(cell, "met1", strip.left, bottom, strip.right, strip.bottom)
+
+
+def rail(cell, first, last, bottom):
+    """met1 rail at the source-bus level from one strip to another."""
+    return box(cell, "met1", min(first.left, last.left), bottom, max(first.right, last.right), bottom + RAIL_HEIGHT)
+
+
+def riser(cell, x, y0, y1, metal):
+    """Vertical wire of one metal from y0 to y1."""
+    half = WIRE // 2
+    return box(cell, metal, x - half, min(y0, y1), x + half, max(y0, y1))
+
+
+def track(cell, x0, x1, y, metal="met2"):
+    """Horizontal wire of one metal from x0 to x1 on the centre line y."""
+    half = WIRE // 2
+    return box(cell, metal, min(x0, x1), y - half, max(x0, x1), y + half)
+
+
+def centre(shape):
+    return shape.center().x, shape.center().y
+
+
+def row_implant(cell, devices):
+    """One implant over a row, so that no gap between devices is under the minimum space."""
+    diffs = db.Box()
+    for device in devices:
+        diffs += device.diff
+    implant = diffs.enlarged(tech.IMPLANT_ENC, tech.IMPLANT_ENC)
+    name = "nsdm" if devices[0].part.device.polarity == "n" else "psdm"
+    box(cell, name, implant.left, implant.bottom, implant.right, implant.top)
+
+
+def bridge_implant(cell, lower, upper):
+    """Fills the implant between two p+ rings, given by their outer edges, one above the other."""
+    left = max(lower.left, upper.left) - tech.IMPLANT_ENC
+    right = min(lower.right, upper.right) + tech.IMPLANT_ENC
+    box(cell, "psdm", left, lower.top, right, upper.bottom)
+
+
+def well_around(cell, shapes):
+    """One n-well box over the given shapes."""
+    well = db.Box()
+    for shape in shapes:
+        well += shape
+    box(cell, "nwell", well.left, well.bottom, well.right, well.top)
+    return well
+
+
+def join_corner(cell, side, end):
+    """Joins the met1 of a ring's vertical side to that of a horizontal side at their corner."""
+    if side.right <= end.left:
+        box(cell, "met1", side.left, end.bottom, end.left + WIRE, end.top)
+    else:
+        box(cell, "met1", end.right - WIRE, end.bottom, side.right, end.top)
+    if side.bottom >= end.top:
+        box(cell, "met1", side.left, end.bottom, side.right, side.bottom)
+    else:
+        box(cell, "met1", side.left, side.top, side.right, end.top)
+
+
+# ---------------------------------------------------------------------------
+# booster
+# ---------------------------------------------------------------------------
+
+def booster_cell(layout, booster, parts):
+    """Bootstrap of the switch gate: t-well PMOS, NMOS row and CB, each group in its ring.
+
+    Returns the cell with the stubs of in, phi and phib on the left, the g wire
+    out of the top, and the three rings.
+    """
+    cell = layout.create_cell("booster")
+
+    # NMOS row, tops on y = 0
+    # The release and keep devices sit nearest the t-well row, so that the x track crosses no riser of g.
+    order = ["bottom_switch", "bottom_charge", "pulldown", "cascode", "gate_release", "gate_keep"]
+    nmos = place_row(cell, [parts.fet(booster[role]) for role in order], 0, 0, mirrored=(5,))
+    bottom_switch, bottom_charge, pulldown, cascode, release, keep = nmos
+    n_rail = rail_level(nmos)
+    for device in nmos:
+        extend_down(cell, device.source, n_rail)
+    extend_down(cell, pulldown.drain, n_rail)
+    row_implant(cell, nmos)
+    vss_rail = rail(cell, bottom_charge.source, pulldown.source, n_rail)
+    rail(cell, pulldown.drain, cascode.source, n_rail)
+    rail_y = n_rail + RAIL_HEIGHT // 2
+
+    # tracks above the gate heads, phib and x on one level at opposite ends
+    head_y = bottom_switch.gate.center().y
+    x_level, g_level, phi_level, vdd_level = [head_y + index * LEVEL_PITCH for index in range(4)]
+    phib_level = x_level
+    n_content = db.Box()
+    for device in nmos:
+        n_content += device.bbox
+    n_content += db.Box(bottom_switch.diff.left, vdd_level + VIA_PAD // 2, keep.diff.right, vdd_level + VIA_PAD // 2)
+    n_inner = n_content.enlarged(RING_CLEAR, RING_CLEAR)
+
+    # t-well PMOS row right of the NMOS ring
+    # The tap's well reaches past the first device by as much as a ring's well past its tap.
+    p_left = n_inner.right + tech.TAP_WIDTH + RING_GAP + RING_WELL + tech.TAP_WIDTH + WELL_CLEAR + RING_WELL
+    pmos = place_row(cell, [parts.fet(booster[role]) for role in ("top_charge", "gate_hold", "top_switch")],
+                     p_left, 0, mirrored=(0,))
+    top_charge, hold, top_switch = pmos
+    p_rail = rail_level(pmos)
+    for device in pmos:
+        extend_down(cell, device.source, p_rail)
+    row_implant(cell, pmos)
+    t_rail = rail(cell, top_charge.source, top_switch.source, p_rail)
+    lowest = min(device.diff.bottom for device in pmos)
+    tap = well_tap(layout, (top_switch.diff.right - top_charge.diff.left) / 1000, name="booster_well_tap")
+    tap_trans = db.Trans(top_charge.diff.left, lowest - TAP_GAP - tap.tap.height())
+    cell.insert(db.CellInstArray(tap.cell.cell_index(), tap_trans))
+    tap_metal = tap_trans * tap.metal
+    box(cell, "met1", t_rail.left, tap_metal.top - WIRE, t_rail.right, t_rail.bottom)
+    t_well = well_around(cell, [device.diff.enlarged(tech.NWELL_PDIFF_ENC, tech.NWELL_PDIFF_ENC)
+                                for device in pmos] + [tap_trans * tap.well])
+
+    # rings of the two rows, of one height
+    p_inner = t_well.enlarged(WELL_CLEAR, WELL_CLEAR)
+    top = max(n_inner.top, p_inner.top)
+    bottom = min(n_inner.bottom, p_inner.bottom)
+    n_inner = db.Box(n_inner.left, bottom, n_inner.right, top)
+    p_inner = db.Box(p_inner.left, bottom, p_inner.right, top)
+    nmos_ring = guard_ring(cell, "p", n_inner, metal_sides=("left", "bottom"))
+    pmos_ring = guard_ring(cell, "n", p_inner, metal_sides=("left", "right"))
+    join_corner(cell, nmos_ring.metal["left"], nmos_ring.metal["bottom"])
+
+    # CB below both rings, top plate up
+    size = booster["cb"]
+    capacitor = moscap(layout, size.device, size.finger_w, size.l, size.fingers)
+    cap_box = capacitor.cell.bbox()
+    cap_outer_top = min(nmos_ring.outer.bottom, pmos_ring.outer.bottom - RING_WELL) - RING_GAP
+    cap_inner_top = cap_outer_top - tech.TAP_WIDTH
+    cap_trans = db.Trans(bottom_switch.diff.left - capacitor.part.diff.left,
+                         cap_inner_top - RING_CLEAR - cap_box.top)
+    cell.insert(db.CellInstArray(capacitor.cell.cell_index(), cap_trans))
+    cap_inner = (cap_trans * cap_box).enlarged(RING_CLEAR, RING_CLEAR)
+    cap_inner = db.Box(n_inner.left, cap_inner.bottom, max(cap_inner.right, p_inner.right), cap_inner.top)
+    cap_ring = guard_ring(cell, "p", cap_inner, metal_sides=("left", "bottom"))
+    join_corner(cell, cap_ring.metal["left"], cap_ring.metal["bottom"])
+    bridge_implant(cell, cap_ring.outer, nmos_ring.outer)
+    top_plate = cap_trans * capacitor.top
+    bottom_plate = cap_trans * capacitor.bottom
+
+    # vss
+    box(cell, "met1", vss_rail.left, nmos_ring.metal["bottom"].top - WIRE, vss_rail.right, vss_rail.bottom)
+    left = nmos_ring.metal["left"]
+    box(cell, "met1", left.left, cap_ring.metal["left"].top - WIRE, left.right, left.bottom + WIRE)
+
+    # b down to the bottom plate, lengthened where CB is narrower than the row
+    drops = [device.source.center().x for device in (bottom_switch, release, keep)]
+    for x in drops:
+        via1(cell, x, rail_y)
+        riser(cell, x, rail_y, bottom_plate.center().y, "met2")
+    x, y = centre(bottom_charge.pad)
+    riser(cell, x, y, bottom_plate.center().y, "met2")
+    drops.append(x)
+    box(cell, "met2", min(drops) - WIRE, bottom_plate.bottom, max(bottom_plate.right, max(drops) + WIRE),
+        bottom_plate.top)
+
+    # t down to the top plate, lengthened to meet it
+    x = tech.snap((t_rail.left + t_rail.right) / 2)
+    box(cell, "met1", x - WIRE, top_plate.bottom, x + WIRE, tap_metal.bottom + WIRE)
+    box(cell, "met1", top_plate.left, top_plate.bottom, max(top_plate.right, x + WIRE), top_plate.top)
+
+    # phib heads
+    box(cell, "met1", bottom_charge.gate.left, bottom_charge.gate.bottom, pulldown.gate.right,
+        bottom_charge.gate.top)
+
+    # x
+    box(cell, "met2", release.pad.left, keep.pad.bottom, keep.pad.right, keep.pad.top)
+    x_release = release.pad.center().x
+    riser(cell, x_release, release.pad.center().y, x_level, "met2")
+    riser(cell, hold.pad.center().x, hold.pad.center().y, x_level, "met2")
+    x_top_gate = min(top_switch.gate.left + VIA_PAD // 2,
+                     top_switch.pad.center().x - WIRE // 2 - tech.MET2_SPACE - VIA_PAD // 2)
+    via1(cell, x_top_gate, x_level)
+    track(cell, x_release, x_top_gate, x_level)
+
+    # g
+    x_cascode, y_cascode = centre(cascode.pad)
+    riser(cell, x_cascode, y_cascode, g_level, "met2")
+    x_top_drain, y_top_drain = centre(top_switch.pad)
+    riser(cell, x_top_drain, y_top_drain, g_level, "met2")
+    box(cell, "met1", top_charge.gate.left, top_charge.gate.bottom, hold.gate.right, top_charge.gate.top)
+    x_bottom = bottom_switch.gate.left + WIRE
+    for x in (hold.gate.left + WIRE, keep.gate.right - WIRE):
+        riser(cell, x, head_y, g_level, "met1")
+        via1(cell, x, g_level)
+    via1(cell, x_bottom, g_level)
+    track(cell, x_bottom, x_top_drain, g_level)
+    g_top = nmos_ring.outer.top + STUB
+    g_wire = riser(cell, x_bottom, head_y, g_top, "met1")
+
+    # phi and phib from the left
+    stub_x = nmos_ring.outer.left - STUB
+    x_phib = bottom_charge.gate.left + WIRE
+    via1(cell, x_phib, phib_level)
+    phib_wire = track(cell, stub_x, x_phib, phib_level)
+    x_phi = release.gate.left + WIRE
+    via1(cell, x_phi, phi_level)
+    riser(cell, x_phi, head_y, phi_level, "met1")
+    phi_wire = track(cell, stub_x, x_phi, phi_level)
+
+    # vdd
+    x_vdd = cascode.gate.left + WIRE
+    riser(cell, x_vdd, head_y, vdd_level, "met1")
+    via1(cell, x_vdd, vdd_level)
+    ring_x = pmos_ring.metal["left"].center().x
+    via1(cell, ring_x, vdd_level)
+    track(cell, x_vdd, ring_x, vdd_level)
+    x_charge, y_charge = centre(top_charge.pad)
+    via1(cell, ring_x, y_charge)
+    track(cell, x_charge, ring_x, y_charge)
+
+    # in
+    x_in, y_in = centre(bottom_switch.pad)
+    in_wire = track(cell, stub_x, x_in, y_in)
+
+    # port labels
+    label(cell, "met2", "in", stub_x + WIRE, y_in)
+    label(cell, "met1", "g", x_bottom, g_top - WIRE)
+    label(cell, "met2", "phi", stub_x + WIRE, phi_level)
+    label(cell, "met2", "phib", stub_x + WIRE, phib_level)
+    label(cell, "met1", "vdd", *centre(pmos_ring.metal["right"]))
+    label(cell, "met1", "vss", *centre(nmos_ring.metal["left"]))
+    wires = {"in": in_wire, "g": g_wire, "phi": phi_wire, "phib": phib_wire}
+    rings = {"vss": nmos_ring, "cap": cap_ring, "vdd": pmos_ring}
+    return Block(cell, wires, rings)
+
+
+# ---------------------------------------------------------------------------
+# driver
+# ---------------------------------------------------------------------------
+
+def driver_cell(layout, driver, parts):
+    """Two inverters to phi, the first inverter and an open pass gate to phib."""
+    cell = layout.create_cell("driver")
+
+    # NMOS row, tops on y = 0, phi_n turned so that phi leaves on the left
+    phi_n, inv_n, pass_n = place_row(cell, [parts.fet(driver[role]) for role in ("phi_n", "inv_n", "pass_n")],
+                                     0, 0, mirrored=(0,))
+    nmos = [phi_n, inv_n, pass_n]
+    row_implant(cell, nmos)
+    n_rail = rail_level(nmos)
+    for device in nmos:
+        extend_down(cell, device.source, n_rail)
+    vss_rail = rail(cell, phi_n.source, inv_n.source, n_rail)
+    phib_n = rail(cell, pass_n.source, pass_n.source, n_rail)
+
+    head_y = inv_n.gate.center().y
+    enb_level, en_level, vdd_level = [head_y + index * LEVEL_PITCH for index in range(3)]
+    n_content = db.Box()
+    for device in nmos:
+        n_content += device.bbox
+    n_content += db.Box(phi_n.diff.left, vdd_level + VIA_PAD // 2, pass_n.diff.right, vdd_level + VIA_PAD // 2)
+    n_inner = n_content.enlarged(RING_CLEAR, RING_CLEAR)
+
+    # PMOS row, its well tap on the right
+    p_left = n_inner.right + tech.TAP_WIDTH + RING_GAP + RING_WELL + tech.TAP_WIDTH + WELL_CLEAR + RING_WELL
+    pass_p, inv_p, phi_p = place_row(cell, [parts.fet(driver[role]) for role in ("pass_p", "inv_p", "phi_p")],
+                                     p_left, 0)
+    pmos = [pass_p, inv_p, phi_p]
+    row_implant(cell, pmos)
+    p_rail = rail_level(pmos)
+    for device in pmos:
+        extend_down(cell, device.source, p_rail)
+    vdd_rail = rail(cell, inv_p.source, phi_p.source, p_rail)
+    phib_p = rail(cell, pass_p.source, pass_p.source, p_rail)
+    lowest = min(device.diff.bottom for device in pmos)
+    tap = well_tap(layout, -lowest / 1000, name="driver_well_tap")
+    tap_trans = db.Trans(db.Trans.R90, phi_p.diff.right + TAP_GAP + tap.tap.height(), lowest)
+    cell.insert(db.CellInstArray(tap.cell.cell_index(), tap_trans))
+    tap_metal = tap_trans * tap.metal
+    box(cell, "met1", vdd_rail.right - WIRE, p_rail, tap_metal.right, p_rail + RAIL_HEIGHT)
+    box(cell, "met1", tap_metal.left, p_rail, tap_metal.right, tap_metal.bottom + WIRE)
+    well = well_around(cell, [device.diff.enlarged(tech.NWELL_PDIFF_ENC, tech.NWELL_PDIFF_ENC) for device in pmos]
+                       + [tap_trans * tap.well])
+
+    # phib and phi tracks under both rows
+    phib_y = min(n_rail, p_rail) - 2 * WIRE
+    phi_y = phib_y - 2 * WIRE
+    n_content += db.Box(n_content.left, phi_y - WIRE, n_content.right, phi_y - WIRE)
+    n_inner = n_content.enlarged(RING_CLEAR, RING_CLEAR)
+
+    # rings of one height
+    p_inner = well.enlarged(WELL_CLEAR, WELL_CLEAR)
+    top, bottom = max(n_inner.top, p_inner.top), min(n_inner.bottom, p_inner.bottom)
+    n_inner = db.Box(n_inner.left, bottom, n_inner.right, top)
+    p_inner = db.Box(p_inner.left, bottom, p_inner.right, top)
+    nmos_ring = guard_ring(cell, "p", n_inner, metal_sides=("left", "right", "bottom"))
+    pmos_ring = guard_ring(cell, "n", p_inner, metal_sides=("right", "bottom"))
+    join_corner(cell, nmos_ring.metal["left"], nmos_ring.metal["bottom"])
+    join_corner(cell, pmos_ring.metal["right"], pmos_ring.metal["bottom"])
+
+    # supplies, and the pass gates on the opposite ones
+    box(cell, "met1", vss_rail.left, nmos_ring.metal["bottom"].top - WIRE, vss_rail.right, vss_rail.bottom)
+    box(cell, "met1", tap_metal.left, pmos_ring.metal["bottom"].top - WIRE, tap_metal.right, p_rail + WIRE)
+    box(cell, "met1", nmos_ring.metal["right"].left, pass_p.gate.bottom, pass_p.gate.right, pass_p.gate.top)
+    x_vdd = pass_n.gate.left + WIRE
+    riser(cell, x_vdd, head_y, vdd_level, "met1")
+    via1(cell, x_vdd, vdd_level)
+    ring_x = pmos_ring.metal["right"].center().x
+    via1(cell, ring_x, vdd_level)
+    track(cell, x_vdd, ring_x, vdd_level)
+
+    # enb
+    for device in (inv_n, pass_n, pass_p, inv_p):
+        x, y = centre(device.pad)
+        riser(cell, x, y, enb_level, "met2")
+    x_phi_n = phi_n.gate.right - WIRE
+    x_phi_p = phi_p.gate.left + WIRE
+    via1(cell, x_phi_n, enb_level)
+    via1(cell, x_phi_p, enb_level)
+    track(cell, x_phi_n, x_phi_p, enb_level)
+
+    # en, out through the top of the NMOS ring
+    x_inv_n = inv_n.gate.left + WIRE
+    x_inv_p = inv_p.gate.left + WIRE
+    en_top = nmos_ring.outer.top + STUB
+    en_wire = riser(cell, x_inv_n, head_y, en_top, "met1")
+    riser(cell, x_inv_p, head_y, en_level, "met1")
+    via1(cell, x_inv_n, en_level)
+    via1(cell, x_inv_p, en_level)
+    track(cell, x_inv_n, x_inv_p, en_level)
+
+    # phib
+    stub_x = nmos_ring.outer.left - STUB
+    for piece in (phib_n, phib_p):
+        x, y = centre(piece)
+        via1(cell, x, y)
+        riser(cell, x, y, phib_y, "met2")
+    phib_wire = track(cell, stub_x, phib_p.center().x, phib_y)
+
+    # phi, the NMOS drain straight out and the PMOS drain along the lower track
+    x, y = centre(phi_p.pad)
+    riser(cell, x, y, phi_y, "met2")
+    phi_wire = track(cell, stub_x, x, phi_y)
+    x, y = centre(phi_n.pad)
+    track(cell, stub_x, x, y)
+    via1(cell, stub_x, y)
+    via1(cell, stub_x, phi_y)
+    riser(cell, stub_x, phi_y, y, "met1")
+
+    # port labels
+    label(cell, "met1", "en", x_inv_n, en_top - WIRE)
+    label(cell, "met1", "phi", stub_x, (y + phi_y) // 2)
+    label(cell, "met2", "phib", stub_x + WIRE, phib_y)
+    label(cell, "met1", "vdd", *centre(pmos_ring.metal["right"]))
+    label(cell, "met1", "vss", *centre(nmos_ring.metal["left"]))
+    wires = {"en": en_wire, "phi": phi_wire, "phib": phib_wire}
+    return Block(cell, wires, {"vss": nmos_ring, "vdd": pmos_ring})
+
+
+# ---------------------------------------------------------------------------
+# channel
+# ---------------------------------------------------------------------------
+
+SWITCH_GAP    = 400     # booster rings to the switch's p+ ring, past the n+ ring's well
+DRIVER_GAP    = 500     # driver wells and rings to the booster's lowest ring
+COLUMN_PITCH  = 460     # vertical wires left of the booster
+SWITCH_PORTS  = ("in", "out", "g", "d", "phi", "phib", "vdd", "vss")
+
+
+def switch_block(cell):
+    """The switch's port shapes, found under its labels, and its two rings' outer edges."""
+    layout = cell.layout()
+    regions = {metal: db.Region(cell.begin_shapes_rec(tech.layer(layout, metal))).merged()
+               for metal in ("met1", "met2", "tap")}
+    wires = {}
+    for metal in ("met1", "met2"):
+        for shape in cell.shapes(tech.layer(layout, f"{metal}.label")).each():
+            point = shape.text.trans.disp
+            hit = regions[metal].interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+            if not hit.is_empty():
+                wires[shape.text.string] = next(hit.each()).bbox()
+    missing = [port for port in SWITCH_PORTS if port not in wires]
+    if missing:
+        raise LayoutError(f"{cell.name} has no label on metal for {', '.join(missing)}")
+    # the phi label sits on one dummy's gate head, under the met2 line that joins both
+    head = db.Region(wires["phi"])
+    wires["phi_line"] = next(regions["met2"].interacting(head).each()).bbox()
+    outers = sorted((polygon.bbox() for polygon in regions["tap"].each() if polygon.holes()),
+                    key=lambda outer: outer.bottom)
+    return Block(cell, wires, {"vss": outers[0], "vdd": outers[-1]})
+
+
+def channel_cell(layout, booster, driver, switch):
+    """One channel: driver, booster and switch stacked, phi, phib and in on wires to their left."""
+    cell = layout.create_cell("channel")
+    cell.insert(db.CellInstArray(booster.cell.cell_index(), db.Trans()))
+    nmos_ring, cap_ring, pmos_ring = (booster.rings[name] for name in ("vss", "cap", "vdd"))
+
+    # switch above, ring sides over those of the booster's NMOS ring
+    ring_x = nmos_ring.metal["left"].center().x
+    booster_top = max(nmos_ring.outer.top, pmos_ring.outer.top)
+    switch_bottom = booster_top + SWITCH_GAP
+    switch_box = switch.cell.bbox()
+    switch_trans = db.Trans(ring_x - switch.wires["vss"].center().x, switch_bottom - switch_box.bottom)
+    cell.insert(db.CellInstArray(switch.cell.cell_index(), switch_trans))
+    ports = {name: switch_trans * shape for name, shape in switch.wires.items()}
+    switch_vss, switch_vdd = (switch_trans * switch.rings[name] for name in ("vss", "vdd"))
+    bridge_implant(cell, nmos_ring.outer, switch_vss)
+
+    # d and g jog over the ring sides between booster and switch, which carry no met1
+    g_level = switch_bottom
+    d_level = g_level - LEVEL_PITCH
+
+    # driver below, upside down so that en leaves at the bottom
+    driver_box = driver.cell.bbox()
+    driver_x = ring_x - driver.rings["vss"].metal["left"].center().x
+    driver_trans = db.Trans(db.Trans.M0, driver_x, cap_ring.outer.bottom - DRIVER_GAP + driver_box.bottom)
+    cell.insert(db.CellInstArray(driver.cell.cell_index(), driver_trans))
+    driven = {name: driver_trans * shape for name, shape in driver.wires.items()}
+    driven_vss, driven_vdd = ({side: driver_trans * metal for side, metal in driver.rings[name].metal.items()}
+                              for name in ("vss", "vdd"))
+
+    # wires on the left, in on the ends of the booster's stubs
+    x_in = booster.wires["in"].left
+    x_phib = x_in - COLUMN_PITCH
+    x_phi = x_phib - COLUMN_PITCH
+
+    # in, into the switch between its rings
+    in_gap = switch_vss.top + 2 * WIRE
+    in_stub = booster.wires["in"]
+    via1(cell, x_in, in_stub.center().y)
+    riser(cell, x_in, in_stub.center().y, in_gap, "met1")
+    track(cell, x_in, ports["in"].center().x, in_gap, "met1")
+
+    # phib, to the switch's main PMOS gate and NMOS dummy gates
+    top_phib = switch_vdd.top - WIRE // 2
+    top_phi = top_phib + LEVEL_PITCH
+    for stub in (driven["phib"], booster.wires["phib"]):
+        track(cell, x_phib, stub.left, stub.center().y)
+        via1(cell, x_phib, stub.center().y)
+    x, y = centre(ports["phib"])
+    riser(cell, x, y, top_phib, "met1")
+    via1(cell, x, top_phib)
+    track(cell, x_phib, x, top_phib)
+    via1(cell, x_phib, top_phib)
+    x, y = centre(ports["d"])
+    riser(cell, x, y, d_level, "met1")
+    via1(cell, x, d_level)
+    track(cell, x_phib, x, d_level)
+    via1(cell, x_phib, d_level)
+    riser(cell, x_phib, driven["phib"].center().y, top_phib, "met1")
+
+    # phi, to the switch's dummy gate line from its right end
+    for stub in (driven["phi"], booster.wires["phi"]):
+        track(cell, x_phi, stub.left, stub.center().y)
+        via1(cell, x_phi, stub.center().y)
+    line = ports["phi_line"]
+    x = line.right - VIA_PAD // 2
+    riser(cell, x, line.center().y, top_phi, "met2")
+    track(cell, x_phi, x, top_phi)
+    via1(cell, x_phi, top_phi)
+    riser(cell, x_phi, driven["phi"].center().y, top_phi, "met1")
+
+    # g over to the main NMOS gate
+    g_wire = booster.wires["g"]
+    x_g = g_wire.center().x
+    riser(cell, x_g, g_wire.top, g_level, "met1")
+    via1(cell, x_g, g_level)
+    x, y = centre(ports["g"])
+    track(cell, x_g, x, g_level)
+    via1(cell, x, g_level)
+    riser(cell, x, g_level, y, "met1")
+
+    # out to the right edge, above the in crossing
+    out_y = in_gap + LEVEL_PITCH
+    edge = pmos_ring.outer.right + RING_WELL
+    out_wire = track(cell, ports["out"].left, edge, out_y)
+
+    # vss ring sides straight up the left
+    left = nmos_ring.metal["left"]
+    box(cell, "met1", left.left, driven_vss["left"].top - WIRE, left.right, cap_ring.metal["left"].bottom + WIRE)
+    box(cell, "met1", left.left, left.top - WIRE, left.right, ports["vss"].bottom + WIRE)
+
+    # vdd on the right, over the booster's n+ ring side up to the switch's
+    x_vdd = pmos_ring.metal["right"].right
+    side = driven_vdd["right"]
+    jog_y = tech.snap((side.top + cap_ring.outer.bottom) / 2)
+    box(cell, "met1", side.left, side.top - WIRE, side.right, jog_y + WIRE // 2)
+    track(cell, side.left, x_vdd, jog_y, "met1")
+    vdd_wire = riser(cell, x_vdd, jog_y, ports["vdd"].center().y, "met1")
+    ring_right = switch_vdd.right - tech.TAP_WIDTH // 2
+    track(cell, ring_right, x_vdd, ports["vdd"].center().y, "met1")
+
+    # port labels
+    label(cell, "met1", "in", x_in, (in_stub.center().y + in_gap) // 2)
+    label(cell, "met2", "out", edge - WIRE, out_y)
+    label(cell, "met1", "en", *centre(db.Box(driven["en"].left, driven["en"].bottom, driven["en"].right,
+                                             driven["en"].bottom + 2 * WIRE)))
+    label(cell, "met1", "vdd", x_vdd, jog_y + WIRE)
+    label(cell, "met1", "vss", *centre(left))
+    wires = {"in": db.Box(x_in - WIRE // 2, in_stub.center().y, x_in + WIRE // 2, in_gap), "out": out_wire,
+             "en": driven["en"], "vdd": vdd_wire, "vss": left,
+             "vss_bottom": driven_vss["left"]}
+    return Block(cell, wires)
+
+
+# ---------------------------------------------------------------------------
+# mux4
+# ---------------------------------------------------------------------------
+
+CHANNELS      = 4
+CHANNEL_GAP   = 200     # between neighbouring channels' outermost wires
+RAIL_WIDTH    = 300
+RAIL_GAP      = 150     # channel content to the vdd rail
+
+
+def mux4_cell(layout, channel):
+    """Four channels side by side on one out bus, vdd rail above, vss rail below."""
+    cell = layout.create_cell("mux4")
+    frame = channel.cell.bbox()
+    pitch = frame.width() + CHANNEL_GAP
+    shifts = [db.Trans(index * pitch, 0) for index in range(CHANNELS)]
+    for shift in shifts:
+        cell.insert(db.CellInstArray(channel.cell.cell_index(), shift))
+
+    # out: one bus through every switch, from the first strap to the last stub
+    out = channel.wires["out"]
+    bus = box(cell, "met2", out.left, out.bottom, (shifts[-1] * out).right, out.top)
+
+    # supplies: each channel's vdd wire up to the rail, its vss ring side down to the other
+    # The vss rail runs over the en stubs, on met2 across their met1.
+    vdd_y = frame.top + RAIL_GAP + RAIL_WIDTH // 2
+    vss_y = frame.bottom + RAIL_WIDTH // 2
+    half = RAIL_WIDTH // 2
+    vdd_rail = box(cell, "met1", frame.left, vdd_y - half, (shifts[-1] * frame).right, vdd_y + half)
+    vss_rail = box(cell, "met2", frame.left, vss_y - half, (shifts[-1] * frame).right, vss_y + half)
+    for shift in shifts:
+        vdd = shift * channel.wires["vdd"]
+        box(cell, "met1", vdd.left, vdd.top - WIRE, vdd.right, vdd_y)
+        vss = shift * channel.wires["vss_bottom"]
+        box(cell, "met1", vss.left, vss_y, vss.right, vss.bottom + WIRE)
+        via1(cell, vss.center().x, vss_y)
+
+    # port labels
+    for index, shift in enumerate(shifts):
+        label(cell, "met1", f"in{index}", *centre(shift * channel.wires["in"]))
+        en = shift * channel.wires["en"]
+        label(cell, "met1", f"en{index}", en.center().x, en.bottom + WIRE)
+    label(cell, "met2", "out", *centre(bus))
+    label(cell, "met1", "vdd", *centre(vdd_rail))
+    label(cell, "met2", "vss", *centre(vss_rail))
+    return Block(cell, {"out": bus, "vdd": vdd_rail, "vss": vss_rail})
+
+
+def mux4_cells(layout, sizing, switch):
+    """Draws the booster, driver, channel and mux4 cells around an already drawn switch cell."""
+    parts = Parts(layout)
+    booster = booster_cell(layout, sizing.booster, parts)
+    driver = driver_cell(layout, sizing.driver, parts)
+    channel = channel_cell(layout, booster, driver, switch_block(switch))
+    mux4 = mux4_cell(layout, channel)
+    return [booster.cell, driver.cell, channel.cell, mux4.cell]

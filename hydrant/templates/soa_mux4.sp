@@ -1,0 +1,47 @@
+Switching sequence of the 4:1 multiplexer for the SOA check, filled in by hydrant.soa
+* ---------------------------------------------------------------------------
+* soa_mux4.sp : switching sequence of the 4:1 multiplexer
+* ---------------------------------------------------------------------------
+.lib {lib} {process}
+.include {netlist}
+.option temp={temp}
+
+* ---------------------------------------------------------------------------
+* supplies and inputs
+* ---------------------------------------------------------------------------
+Vvdd  vdd  0  {vdd}
+Vvss  vss  0  0
+Vin1  in1  0  {vdd}
+Vin2  in2  0  {mid}
+Vin3  in3  0  {mid}
+
+* in0 rises in the hold before channel 0 last turns on
+Vin0  in0  0  PWL(0 0 820n 0 880n {vdd})
+
+* ---------------------------------------------------------------------------
+* enables, 0.2 ns edges
+* ---------------------------------------------------------------------------
+* Every enable stays low for the first 100 ns, so that each boot capacitor is
+* charged before its channel first turns on.
+Ven0  en0  0  PWL(0 0 100n 0 100.2n {vdd} 300n {vdd} 300.2n 0 600n 0 600.2n {vdd} 800n {vdd} 800.2n 0
++                 900n 0 900.2n {vdd} 1100n {vdd} 1100.2n 0)
+Ven1  en1  0  PWL(0 0 350n 0 350.2n {vdd} 550n {vdd} 550.2n 0)
+Ven2  en2  0  0
+Ven3  en3  0  0
+
+* ---------------------------------------------------------------------------
+* multiplexer and hold capacitor
+* ---------------------------------------------------------------------------
+Xdut   in0 in1 in2 in3 out en0 en1 en2 en3 vdd vss mux4
+Chold  out vss {chold}
+
+* ---------------------------------------------------------------------------
+* transient, every node voltage kept
+* ---------------------------------------------------------------------------
+.control
+set num_threads=1
+set filetype=binary
+tran {max_step} {stop} 0 {max_step}
+write {raw}
+.endc
+.end

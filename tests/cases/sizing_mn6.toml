@@ -1,0 +1,138 @@
+# Hand-written test input: the channel with MN at 6 um in three fingers and MP at 6 um,
+# so that the study's tests keep equal MN and MP widths whatever the design's sizing.
+
+kit = "sky130"
+
+[switch]
+dummies = true
+
+[switch.mn]
+device  = "nfet_01v8_lvt"
+w       = 6.0
+l       = 0.15
+fingers = 3
+
+[switch.mp]
+device  = "pfet_01v8"
+w       = 6.0
+l       = 0.35
+fingers = 3
+
+# ---------------------------------------------------------------------------
+# booster
+# ---------------------------------------------------------------------------
+# Standard-threshold devices. CB is a thin-oxide MOS capacitor, gate on the
+# top plate and diffusion on the bottom plate. The cascode keeps the pull-down
+# within 1.95 V drain-source while the gate falls from Vin + VDD, because the
+# weak, long pull-down holds its node near VDD minus a threshold. The PMOS
+# devices on the top plate are 0.35 um long, because at 0.15 um their off
+# current at 85 C drains the boosted gate within tens of microseconds. The
+# gate keep holds x on the bottom plate from the boosted gate, where the gate
+# release, driven from phi, lets go at inputs near vdd. The top switch is
+# narrow, so that at turn-off the pull-down takes g a threshold under t before
+# CB is drained; a wide one let t sag 0.3 V under vdd at fs_hot, which forward
+# biases the top charge's drain in the t well. The gate hold is long, because
+# it conducts from t into x at turn-on until g has risen, and at 0.35 um that
+# took 10 fC from the top plate in the extracted channel.
+
+[booster.top_charge]
+device  = "pfet_01v8"
+w       = 1.0
+l       = 0.35
+fingers = 1
+
+[booster.top_switch]
+device  = "pfet_01v8"
+w       = 0.5
+l       = 0.35
+fingers = 1
+
+[booster.gate_hold]
+device  = "pfet_01v8"
+w       = 0.42
+l       = 1.0
+fingers = 1
+
+[booster.gate_release]
+device  = "nfet_01v8"
+w       = 1.0
+l       = 0.15
+fingers = 1
+
+[booster.gate_keep]
+device  = "nfet_01v8"
+w       = 1.0
+l       = 0.15
+fingers = 1
+
+[booster.bottom_charge]
+device  = "nfet_01v8"
+w       = 1.0
+l       = 0.15
+fingers = 1
+
+[booster.bottom_switch]
+device  = "nfet_01v8"
+w       = 2.0
+l       = 0.15
+fingers = 1
+
+[booster.cascode]
+device  = "nfet_01v8"
+w       = 4.0
+l       = 0.15
+fingers = 1
+
+[booster.pulldown]
+device  = "nfet_01v8"
+w       = 0.42
+l       = 1.0
+fingers = 1
+
+[booster.cb]
+device  = "nfet_01v8"
+w       = 12.0
+l       = 4.0
+fingers = 3
+
+# ---------------------------------------------------------------------------
+# driver
+# ---------------------------------------------------------------------------
+# en to phi through two inverters, and to phib through the first inverter and
+# a pass gate that is always on, so that the two edges are matched.
+
+[driver.inv_n]
+device  = "nfet_01v8"
+w       = 1.0
+l       = 0.15
+fingers = 1
+
+[driver.inv_p]
+device  = "pfet_01v8"
+w       = 2.0
+l       = 0.15
+fingers = 1
+
+[driver.phi_n]
+device  = "nfet_01v8"
+w       = 1.0
+l       = 0.15
+fingers = 1
+
+[driver.phi_p]
+device  = "pfet_01v8"
+w       = 2.0
+l       = 0.15
+fingers = 1
+
+[driver.pass_n]
+device  = "nfet_01v8"
+w       = 1.0
+l       = 0.15
+fingers = 1
+
+[driver.pass_p]
+device  = "pfet_01v8"
+w       = 2.0
+l       = 0.15
+fingers = 1
