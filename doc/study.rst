@@ -142,9 +142,10 @@ corner note of the design review.
 6 Limits of the prediction
 ==========================
 
-The drawn contact rule gives MN about 31 ohm of contact resistance, while the
-Magic extraction of the same layout gives about 55 ohm, because it lumps each
-strip's contacts at the device terminal. The agreement run of section 7 uses
+The drawn contact rule gives MN's three 3 um fingers about 23 ohm of contact
+resistance, while the Magic extraction of the same layout gives about 45 ohm
+between the ports with MN's channels shorted, because it lumps each strip's
+contacts at the device terminal. The agreement run of section 7 uses
 the extracted wiring and so measures the tables and the bias model alone.
 
 7 Agreement with the bench
@@ -156,23 +157,21 @@ point with the prediction, which takes the extracted wiring between the fingers
 and the ports. The result is kept in ``runs/ron_agreement.csv``, whose first
 line names the commit that made it.
 
-The run of ``runs/ron_agreement.csv`` (commit e1da826) covers all 11 corners
+The run of ``runs/ron_agreement.csv`` (commit 9d1ceff) covers all 11 corners
 and both ramp directions, 25 input levels each, 550 points. The worst error is
--2.93 %, at ss_hot on the down ramp at 0 V (bench 339.7 ohm, prediction
-329.8 ohm), against the specification's 10 % for ron_model. No corner exceeds
-it: the worst error per corner runs from 1.39 % (ff_cold) to 2.93 % (ss_hot).
++0.45 %, at fs_hot on the down ramp at 1.05 V (bench 227.6 ohm, prediction
+228.6 ohm), against the specification's 10 % for ron_model, and every error
+lies between +0.05 and +0.45 %.
 
-The error has one cause that the run shows plainly. Its sign follows the load
-pass: the prediction is low by 1.5 to 2.9 % below 0.6 V, where the load pulls to
-vdd, and high by 1.3 to 2.7 % from 0.6 V up, where it pulls to vss. The tables
-are taken at a 5 mV drain-source voltage, while the bench's 10 kohm load puts
-25 to 40 mV across the switch. With the gate boosted from the input, that drop
-takes from MN's gate drive in the pass to vdd and adds to it in the pass to
-vss, so that the bench's two passes sit either side of the small-signal value
-by about the drop over twice the overdrive. The bench's worst Ron is 365.7 ohm
-(ss_hot) and its ratio at most 1.11 (ss_cold and fs_hot), with an ideal boosted
-gate; these are not yet the specification's figures, which are taken on
-``mux4`` with its own booster.
+The prediction takes each finger with its channel halfway along the drop that
+the bench's 10 kohm load makes across the switch. With the gate boosted from
+the input, that drop (25 to 40 mV) takes from MN's gate drive in the pass to
+vdd and adds to it in the pass to vss. An earlier run at commit e1da826, with
+the tables read at their 5 mV alone, was low by 1.5 to 2.9 % below 0.6 V and
+high by 1.3 to 2.7 % above, with its sign set by the load pass. The bench's
+worst Ron is 247.0 ohm (ss_hot) with an ideal boosted gate; it is not the
+specification's figure, which is taken on ``mux4`` with its own booster
+(section 8).
 
 8 Ron of mux4 with its booster
 ==============================
