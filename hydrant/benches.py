@@ -68,18 +68,22 @@ def spice_number(value):
     return f"{value:.9g}"
 
 
-def ron_core_deck(corner, netlist, lib, data_name=RON_DATA):
-    rise_start = SAMPLE_S
+def ramp_times(rise_start):
+    """Deck times of a ramp up and back down from rise_start, one level a sample, as text."""
     rise_end   = rise_start + (LEVELS - 1) * SAMPLE_S
     fall_start = rise_end + SAMPLE_S
     fall_end   = fall_start + (LEVELS - 1) * SAMPLE_S
     stop       = fall_end + SAMPLE_S
     times = {"rise_start": rise_start, "rise_end": rise_end, "fall_start": fall_start,
              "fall_end": fall_end, "stop": stop, "step": SAMPLE_S, "max_step": MAX_STEP_S}
+    return {name: spice_number(value) for name, value in times.items()}
+
+
+def ron_core_deck(corner, netlist, lib, data_name=RON_DATA):
     return RON_TEMPLATE.read_text().format(
         lib=lib, process=corner.process, temp=spice_number(corner.temp), vdd=spice_number(corner.vdd),
         netlist=netlist, data=data_name, rload=spice_number(RLOAD_OHM), chold=spice_number(CHOLD_F),
-        **{name: spice_number(value) for name, value in times.items()})
+        **ramp_times(SAMPLE_S))
 
 
 # ---------------------------------------------------------------------------
@@ -272,16 +276,9 @@ def ron_mux4_deck(vdd=None, header="", data_name=RON_MUX4_DATA):
 
     # the ramp starts on the sample grid, so that every sample falls on a level
     rise_start = math.ceil((fifth_use + RAMP_DELAY_S) / SAMPLE_S - 1e-9) * SAMPLE_S
-    rise_end   = rise_start + (LEVELS - 1) * SAMPLE_S
-    fall_start = rise_end + SAMPLE_S
-    fall_end   = fall_start + (LEVELS - 1) * SAMPLE_S
-    stop       = fall_end + SAMPLE_S
-    times = {"rise_start": rise_start, "rise_end": rise_end, "fall_start": fall_start,
-             "fall_end": fall_end, "stop": stop, "step": SAMPLE_S, "max_step": MAX_STEP_S}
     return RON_MUX4_TEMPLATE.read_text().format(
         header=header, vdd=vdd_text, enable=enable, data=data_name,
-        rload=spice_number(RLOAD_OHM), chold=spice_number(CHOLD_F),
-        **{name: spice_number(value) for name, value in times.items()})
+        rload=spice_number(RLOAD_OHM), chold=spice_number(CHOLD_F), **ramp_times(rise_start))
 
 
 def run_ron_mux4(corner, header, netlist, folder):

@@ -3,13 +3,13 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
 from hydrant import HydrantError
 from hydrant.benches import DIRECTIONS, run_ron_mux4
+from hydrant.characterise import agreement, worst_error
 from hydrant.corners import LIMITS, find_corner, load_corners
 
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -19,33 +19,12 @@ class RonModelError(HydrantError):
     pass
 
 
-def compare(points, predict):
-    """Signed error of the prediction at every bench point, each ramp direction on its own."""
-    rows = []
+def compare(corner, points, predict):
+    """Agreement rows of the bench points with predict(corner, vins), each ramp direction on its own."""
     for direction in DIRECTIONS:
-        ramp = [point for point in points if point.direction == direction]
-        if not ramp:
+        if not any(point.direction == direction for point in points):
             raise RonModelError(f"the bench gave no points on the {direction} ramp")
-        values = [float(value) for value in predict([point.vin for point in ramp])]
-        if len(values) != len(ramp):
-            raise RonModelError(f"the model gave {len(values)} values for {len(ramp)} input levels")
-        for point, ohm in zip(ramp, values):
-            if not (math.isfinite(ohm) and ohm > 0):
-                raise RonModelError(f"the model gave Ron {ohm} at {point.vin:g} V")
-            rows.append((direction, point.vin, point.ron_bench_ohm, ohm,
-                         (ohm - point.ron_bench_ohm) / point.ron_bench_ohm * 100))
-    return rows
-
-
-def worst(rows):
-    """The row of largest |error|; the first one wins a tie."""
-    if not rows:
-        raise RonModelError("no points to compare")
-    found = rows[0]
-    for row in rows[1:]:
-        if abs(row[4]) > abs(found[4]):
-            found = row
-    return found
+    return agreement([corner], {corner.name: (None, points)}, predict)
 
 
 def environment():
@@ -62,12 +41,13 @@ def run(limits=LIMITS):
     _, points = run_ron_mux4(corner, settings["SIGNOFF_HEADER"], netlist, settings["SIGNOFF_DIR"])
 
     from hydrant.model import predict_mux4_ron
-    rows = compare(points, lambda vins: predict_mux4_ron(corner, vins, netlist))
-    for direction, vin, bench, model, error in rows:
-        print(f"{corner.name} {direction} {vin:.3f} V: bench {bench:.2f} ohm, model {model:.2f} ohm, {error:+.2f} %")
-    direction, vin, bench, model, error = worst(rows)
-    print(f"worst at {direction} {vin:g} V")
-    print(f"ron_error_pct = {abs(error):.4f}")
+    rows = compare(corner, points, lambda corner, vins: predict_mux4_ron(corner, vins, netlist))
+    for row in rows:
+        print(f"{corner.name} {row.direction} {row.vin:.3f} V: bench {row.ron_bench_ohm:.2f} ohm, "
+              f"model {row.ron_predicted_ohm:.2f} ohm, {row.error_pct:+.2f} %")
+    worst = worst_error(rows)
+    print(f"worst at {worst.direction} {worst.vin:g} V")
+    print(f"ron_error_pct = {abs(worst.error_pct):.4f}")
 
 
 def main(argv=None):

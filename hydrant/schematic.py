@@ -82,12 +82,17 @@ def switch_devices(switch):
 instances = switch_devices
 
 
+def _sized(section):
+    """A device row maker for a section of the sizing: role and its four nets."""
+    def device(role, drain, gate, source, bulk):
+        return (role, section[role], drain, gate, source, bulk)
+    return device
+
+
 def booster_devices(booster):
     # t is CB's top plate, b its bottom plate, x the gate of the top switch and
     # c the node between the pull-down and its cascode
-    def device(role, drain, gate, source, bulk):
-        return (role, booster[role], drain, gate, source, bulk)
-
+    device = _sized(booster)
     return [
         [device("top_charge", "vdd", "g", "t", "t"),
          device("top_switch", "g", "x", "t", "t"),
@@ -103,9 +108,7 @@ def booster_devices(booster):
 
 
 def driver_devices(driver):
-    def device(role, drain, gate, source, bulk):
-        return (role, driver[role], drain, gate, source, bulk)
-
+    device = _sized(driver)
     return [
         [device("inv_p", "enb", "en", "vdd", "vdd"),
          device("phi_p", "phi", "enb", "vdd", "vdd"),

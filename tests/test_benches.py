@@ -380,7 +380,7 @@ def test_ramp_directions_agree_at_mid_rail(tt_bench):
 # ---------------------------------------------------------------------------
 
 from hydrant.benches import enable_points, ron_mux4_deck  # noqa: E402
-from hydrant.ron_model import RonModelError, compare, worst  # noqa: E402
+from hydrant.ron_model import RonModelError, compare  # noqa: E402
 
 
 def test_mux4_deck_leaves_the_supply_to_signoff():
@@ -419,27 +419,26 @@ def test_model_worst_error_is_the_largest_magnitude(order):
     points = [bench_point(0.0, 250.0), bench_point(0.6, 300.0), bench_point(1.2, 280.0),
               bench_point(1.2, 282.0, "down"), bench_point(0.0, 251.0, "down")][::order]
     model = {0.0: 255.0, 0.6: 291.0, 1.2: 280.0}
-    rows = compare(points, lambda vins: [model[vin] for vin in vins])
-    direction, vin, bench, predicted, error = worst(rows)
-    assert (direction, vin) == ("up", 0.6)
-    assert error == pytest.approx(-3.0)
+    worst = worst_error(compare(TT, points, lambda corner, vins: [model[vin] for vin in vins]))
+    assert (worst.direction, worst.vin) == ("up", 0.6)
+    assert worst.error_pct == pytest.approx(-3.0)
 
 
 def test_model_error_just_past_the_row():
-    rows = compare([bench_point(0.0, 100.0), bench_point(0.0, 100.0, "down")],
-                   lambda vins: [110.1 for vin in vins])
-    assert abs(worst(rows)[4]) > 10
+    rows = compare(TT, [bench_point(0.0, 100.0), bench_point(0.0, 100.0, "down")],
+                   lambda corner, vins: [110.1 for vin in vins])
+    assert abs(worst_error(rows).error_pct) > 10
 
 
 def test_model_without_a_ramp_fails():
     with pytest.raises(RonModelError, match="no points on the down ramp"):
-        compare([bench_point(0.0, 100.0)], lambda vins: [100.0 for vin in vins])
+        compare(TT, [bench_point(0.0, 100.0)], lambda corner, vins: [100.0 for vin in vins])
 
 
 def test_model_with_a_bad_value_fails():
-    with pytest.raises(RonModelError, match="gave Ron nan"):
-        compare([bench_point(0.0, 100.0), bench_point(0.0, 100.0, "down")],
-                lambda vins: [float("nan") for vin in vins])
+    with pytest.raises(CharacteriseError, match="gave Ron nan"):
+        compare(TT, [bench_point(0.0, 100.0), bench_point(0.0, 100.0, "down")],
+                lambda corner, vins: [float("nan") for vin in vins])
 
 
 def test_model_outside_signoff_fails(monkeypatch):
