@@ -82,9 +82,10 @@ of the architecture.
        input at ss_cold.
      - ``tests/test_booster_transient.py`` compares the model's Vgs with a
        transient of the extracted ``mux4`` at ss_cold, at 0 V and 1.2 V
-       (1.111 against 1.098 V and 1.006 against 1.016 V when this table was
-       written), and the sign-off's ron_model row holds the prediction to the
-       ron bench at every corner (``runs/signoff-table.md``).
+       (1.111 against 1.098 V and 1.006 against 1.016 V in the run of
+       ``runs/test-figures.txt``), and from a power-up with CB empty. The
+       sign-off's ron_model row holds the prediction to the ron bench at every
+       corner (``runs/signoff-table.md``).
    * - B4 (L4, O2)
      - A booster PMOS between t_k and g_k with its n-well on vdd is forward
        biased by 1.2 V when t_k reaches 2.4 V at a 1.2 V input. The boost
@@ -168,7 +169,8 @@ of the architecture.
        source stays near a threshold under vdd while the gate falls. The
        safe-operating-area check (``tests/test_soa_mux4.py``, every corner of
        the extracted ``mux4``, planted cases in ``tests/test_soa.py``) finds
-       the cascode at 1.74 V drain-source at ss_cold, within 1.95 V. Its
+       at most 1.73 V drain-source, on a cascode at ss_cold, in the run of
+       ``runs/test-figures.txt``. Its
        gate-bulk rule fails at the cold corners (section 6), a listed miss and
        open row hydrant:check:soa.
    * - Corner note
@@ -220,10 +222,10 @@ as a row in ``signoff/pending``.
        while the channel is off. The ron and pedestal figures are taken on
        a channel's fifth consecutive use at the shortest off time that the
        datasheet allows. The ron bench does so with 50 ns off between uses.
-       On the fifth use its first ``mux4`` gave 30 mV less Vgs than on the
-       first at ss_cold, because a 1 um top charge did not refill CB in
-       50 ns; the top charge is 2 um now. The pedestal bench and the shared
-       form are not built yet.
+       With a 1 um top charge, the first ``mux4`` did not refill CB in 50 ns
+       at ss_cold, so its fifth use had less Vgs than its first and the
+       ron_model row missed there. The top charge is 2 um now. The pedestal
+       bench and the shared form are not built yet.
      - hydrant:case:booster_fifth_use
    * - 2
      - The safe-operating-area sequence keeps out following one input. When
@@ -234,7 +236,8 @@ as a row in ``signoff/pending``.
      - The check adds a two-channel sequence: hold 0 V, enable another
        channel at 1.2 V, open it, then enable the first at 0 V, with in1
        kept at 1.2 V, and it checks the devices of every channel. The check
-       is built so, and every gate-drain voltage stays at or under 1.32 V.
+       is built so, and every gate-drain voltage stays at or under 1.32 V in
+       the run of ``runs/test-figures.txt``.
      - none
 
 5 Ron of the extracted switch core
@@ -242,18 +245,18 @@ as a row in ``signoff/pending``.
 
 The Ron probe (``tests/test_ron_probe.py``, one ngspice run at tt and 27 C)
 drives the ``switch`` extracted by ``signoff extract`` with an ideal gate at
-vin + 1.2 V, at a 0 V input. In the CI run recorded in ``runs/ron-probe.txt``
-it gave 257.6 ohm, against 248.4 ohm by hand from the
-textbook equation (Fundamentals of Electronic Circuits, section 3.5, equation
-3.5.1) with the model card's kp and Vth and the kit's 185 ohm per n-diffusion
-contact. The same deck on the schematic netlist gave 161.0 ohm. Two causes of
-the difference bear on the Ron budget:
+vin + 1.2 V, at a 0 V input. With MN at 9 um in three 3 um fingers, the CI run
+recorded in ``runs/ron-probe.txt`` gave 179.8 ohm, against 175.8 ohm by hand
+from the textbook equation (Fundamentals of Electronic Circuits, section 3.5,
+equation 3.5.1) with the model card's kp and Vth and the kit's 185 ohm per
+n-diffusion contact. The same deck on the schematic netlist gave 129.9 ohm.
+Two causes of the difference bear on the Ron budget:
 
-* The kit's model treats MN drawn as one device of W = 6 um with three fingers
-  (nf = 3) differently from the three 2 um devices that Magic extracts, and
+* The kit's model treats MN drawn as one device with three fingers (nf = 3)
+  differently from the three single-finger devices that Magic extracts, and
   gives the first a lower Ron. A simulation of the schematic netlist is
-  therefore optimistic, and the tool's prediction is to be made per drawn
-  finger, on the extracted form.
+  therefore optimistic, and the tool's prediction is made per drawn finger,
+  on the extracted form.
 * The kit's Magic rules give 185 ohm per n-diffusion contact and 585 ohm per
   p-diffusion contact, so the contact count of each strip is a term of the Ron
   prediction, most of all for the PMOS.
@@ -267,9 +270,9 @@ is the boosted node (MN, the bottom switch and the gate keep) has its bulk on
 vss and its channel at the input. At a 1.2 V input it turns off with its gate
 at 1.2 V plus its threshold at 1.2 V of body bias, which is 0.79 to 0.82 V for
 nfet_01v8_lvt and more for nfet_01v8 at the cold corners. The check therefore
-finds gate-bulk voltages up to 2.14 V (the gate keep at ss_cold) against the
-1.95 V of architecture section 4.3, at the five cold corners, and none at the
-hot ones. No width or drive of a thin-oxide NMOS on the substrate avoids it,
+finds gate-bulk voltages up to 2.14 V (the gate keep at ss_cold, in the run of
+``runs/test-figures.txt``) against the 1.95 V of architecture section 4.3, at
+the five cold corners, and none at the hot ones. No width or drive of a thin-oxide NMOS on the substrate avoids it,
 because the threshold at that instant sets the gate voltage. At that instant
 the surface under the gate is still near the channel's potential, so the oxide
 sees about the gate-source voltage, but the rule as written counts the full

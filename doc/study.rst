@@ -184,9 +184,9 @@ switch and the gate keep, the channel charge of the top switch and of the
 cascode, the overlap and junction charge of every diffusion on the node, and
 the extracted wiring capacitance of the t and g nets, all at their bias before
 and after turn-on. Charge that flows through devices while they change over is
-not counted. The Vgs falls as the input rises, from about 1.11 V at 0 V to
-1.01 V at 1.2 V at ss_cold. The prediction is held to a transient of the
-extracted ``mux4`` in ``tests/test_booster_transient.py``.
+not counted. The Vgs falls as the input rises, from 1.111 V at 0 V to 1.006 V
+at 1.2 V at ss_cold, against 1.098 and 1.016 V in a transient of the extracted
+``mux4`` (``tests/test_booster_transient.py``, run of ``runs/test-figures.txt``).
 
 The Ron prediction of a channel reads MN and MP finger by finger from the
 extracted ``mux4`` with that Vgs, and evaluates each finger with its channel

@@ -32,7 +32,7 @@ RON_CHANNEL = 1 / (KP * W / L * (VGS - VTH))            # 152.6 ohm
 # an n-diffusion contact 185 ohm. MN's 3 fingers have 2 source and 2 drain
 # strips: 185 / 16 on each side.
 R_CONTACT = 2 * 185 / 16                                 # 23.1 ohm
-RON_HAND = RON_CHANNEL + R_CONTACT                       # 175.7 ohm
+RON_HAND = RON_CHANNEL + R_CONTACT                       # 175.8 ohm
 
 # a factor of two either way, or a swapped sense, falls outside
 BOUND = (0.7, 1.4)

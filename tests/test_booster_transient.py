@@ -63,3 +63,32 @@ def test_boost_falls_as_the_input_rises(transient, model):
     _, _, values = transient
     assert values["vgs_low"] > values["vgs_high"]
     assert model[0.0] > model[1.2]
+
+
+# ---------------------------------------------------------------------------
+# power-up with every boot capacitor empty
+# ---------------------------------------------------------------------------
+# One more ngspice run, on the same netlist, at the same corner.
+
+STARTUP = REPO / "tests" / "cases" / "booster_startup.cir"
+
+
+@pytest.fixture(scope="module")
+def startup(transient):
+    corner, netlist, _ = transient
+    folder = netlist.parent / "startup"
+    deck = STARTUP.read_text().format(lib=load_kit("sky130").spice_lib, corner=corner.process,
+                                      temp=f"{corner.temp:g}", netlist=netlist)
+    return read_values(run_ngspice(deck, folder, "startup"), ["cb_before", "vgs_first", "out_first"])
+
+
+def test_first_use_after_power_up(transient, startup):
+    corner, netlist, _ = transient
+    table = Table(REPO / "build" / "lut" / f"{corner.name}.npz")
+    sizing = load_sizing(REPO / "design" / "mux4.sizing.toml")
+    expected = booster_vgs(table, sizing, 0.6, corner.vdd, extracted_parasitics(netlist, prefix="xch0_"))
+    print(f"{CORNER}, from power-up: CB {startup['cb_before']:.4f} V after 99 ns, first Vgs "
+          f"{startup['vgs_first']:.4f} V (model {expected:.4f} V), out {startup['out_first']:.4f} V")
+    assert startup["cb_before"] > 0.98 * corner.vdd
+    assert startup["vgs_first"] == pytest.approx(expected, rel=TOLERANCE)
+    assert startup["out_first"] == pytest.approx(0.6, abs=0.005)
