@@ -170,7 +170,7 @@ of the architecture.
        safe-operating-area check (``tests/test_soa_mux4.py``, every corner of
        the extracted ``mux4``, planted cases in ``tests/test_soa.py``) finds
        at most 1.73 V drain-source, on a cascode at ss_cold, in the run of
-       ``runs/test-figures.txt``. Its
+       ``runs/soa-report.txt``. Its
        gate-bulk rule fails at the cold corners (section 6), a listed miss and
        open row hydrant:check:soa.
    * - Corner note
@@ -236,8 +236,8 @@ as a row in ``signoff/pending``.
      - The check adds a two-channel sequence: hold 0 V, enable another
        channel at 1.2 V, open it, then enable the first at 0 V, with in1
        kept at 1.2 V, and it checks the devices of every channel. The check
-       is built so, and every gate-drain voltage stays at or under 1.32 V in
-       the run of ``runs/test-figures.txt``.
+       is built so, and every gate-drain voltage stays at or under 1.31 V in
+       the run of ``runs/soa-report.txt``.
      - none
 
 5 Ron of the extracted switch core
@@ -271,7 +271,7 @@ vss and its channel at the input. At a 1.2 V input it turns off with its gate
 at 1.2 V plus its threshold at 1.2 V of body bias, which is 0.79 to 0.82 V for
 nfet_01v8_lvt and more for nfet_01v8 at the cold corners. The check therefore
 finds gate-bulk voltages up to 2.14 V (the gate keep at ss_cold, in the run of
-``runs/test-figures.txt``) against the 1.95 V of architecture section 4.3, at
+``runs/soa-report.txt``) against the 1.95 V of architecture section 4.3, at
 the five cold corners, and none at the hot ones. No width or drive of a thin-oxide NMOS on the substrate avoids it,
 because the threshold at that instant sets the gate voltage. At that instant
 the surface under the gate is still near the channel's potential, so the oxide

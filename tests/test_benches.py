@@ -2,7 +2,6 @@
 # test_benches.py : Ron bench of the switch core and its corner runner
 # ---------------------------------------------------------------------------
 
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -15,11 +14,11 @@ from hydrant.benches import (COLUMNS, RLOAD_OHM, BenchError, RonPoint, input_lev
 from hydrant.characterise import (Agreement, CharacteriseError, agreement, commit_name, error_pct,
                                   run_corners, worst_error)
 from hydrant.corners import Corner, find_corner, load_corners
+from tests.extraction import extracted_copy
 from tests.hand_ron import RON_HAND, within_bound
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
-EXTRACTED = REPO / "build" / "extracted" / "switch.spice"
 VDD = 1.2
 
 
@@ -314,12 +313,8 @@ RUN_COUNT = 1
 
 @pytest.fixture(scope="module")
 def tt_bench(tmp_path_factory):
-    result = subprocess.run(["signoff", "extract", "signoff/mux4.toml", "switch"], cwd=REPO,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert EXTRACTED.is_file(), f"signoff extract wrote no {EXTRACTED}"
     folder = tmp_path_factory.mktemp("ron_core_tt")
-    netlist = shutil.copyfile(EXTRACTED, folder / EXTRACTED.name)
+    netlist = extracted_copy("switch", folder)
 
     runs = []
 

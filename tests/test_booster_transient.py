@@ -4,7 +4,6 @@
 # One ngspice run, one thread, at ss_cold (the corner of design review B3), on
 # the mux4 from `signoff extract`.
 
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -15,10 +14,10 @@ from hydrant.kit import load_kit
 from hydrant.lut import Table
 from hydrant.sizing import load_sizing
 from hydrant.spice import read_values, run_ngspice
+from tests.extraction import extracted_copy
 
 REPO      = Path(__file__).resolve().parents[1]
 DECK      = REPO / "tests" / "cases" / "booster_transient.cir"
-EXTRACTED = REPO / "build" / "extracted" / "mux4.spice"
 CORNER    = "ss_cold"
 
 # a factor of two, or a boost that rises with the input, falls well outside
@@ -27,12 +26,8 @@ TOLERANCE = 0.03
 
 @pytest.fixture(scope="module")
 def transient(tmp_path_factory):
-    result = subprocess.run(["signoff", "extract", "signoff/mux4.toml", "mux4"], cwd=REPO,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
     folder = tmp_path_factory.mktemp("booster")
-    netlist = folder / "mux4.spice"
-    netlist.write_text(EXTRACTED.read_text())
+    netlist = extracted_copy("mux4", folder)
     corner = find_corner(load_corners(REPO / "signoff" / "mux4.limits.toml"), CORNER)
     deck = DECK.read_text().format(lib=load_kit("sky130").spice_lib, corner=corner.process,
                                    temp=f"{corner.temp:g}", netlist=netlist)

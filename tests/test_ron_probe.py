@@ -4,18 +4,17 @@
 # One corner (tt, 27 C), one ngspice run, one thread. The switch is extracted
 # by `signoff extract`, and its gate is an ideal boosted drive from the bench.
 
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from hydrant.kit import load_kit
 from hydrant.spice import SpiceError, read_values, run_ngspice
+from tests.extraction import extracted_copy
 from tests.hand_ron import RON_CHANNEL, RON_HAND, within_bound
 
 REPO = Path(__file__).resolve().parents[1]
 DECK = REPO / "tests" / "cases" / "ron_probe.cir"
-EXTRACTED = REPO / "build" / "extracted" / "switch.spice"
 
 # ---------------------------------------------------------------------------
 # hand calculation
@@ -35,12 +34,6 @@ def test_bound_catches_a_factor_of_two(factor, inside):
 # the probe
 # ---------------------------------------------------------------------------
 
-def extract_switch():
-    result = subprocess.run(["signoff", "extract", "signoff/mux4.toml", "switch"], cwd=REPO,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert EXTRACTED.is_file(), f"signoff extract wrote no {EXTRACTED}"
-
 
 def probe(netlist, folder):
     deck = DECK.read_text().format(lib=load_kit("sky130").spice_lib, corner="tt", temp=27,
@@ -52,8 +45,8 @@ def probe(netlist, folder):
 
 @pytest.fixture(scope="module")
 def extracted_ron(tmp_path_factory):
-    extract_switch()
-    return probe(EXTRACTED, tmp_path_factory.mktemp("extracted"))
+    folder = tmp_path_factory.mktemp("extracted")
+    return probe(extracted_copy("switch", folder), folder)
 
 
 def test_extracted_switch_ron_matches_hand_calculation(extracted_ron):

@@ -5,16 +5,15 @@
 # `signoff extract`. Each corner and rule is an item of its own, so that a
 # listed miss stands apart from the rules that hold.
 
-import subprocess
 from pathlib import Path
 
 import pytest
 
 import hydrant.soa as soa
 from hydrant.corners import load_corners
+from tests.extraction import extracted_copy
 
 REPO      = Path(__file__).resolve().parents[1]
-EXTRACTED = REPO / "build" / "extracted" / "mux4.spice"
 CORNERS   = load_corners(REPO / "signoff" / "mux4.limits.toml")
 RULES     = tuple(soa.RULES)
 RUN_COUNT = len(CORNERS)
@@ -32,12 +31,8 @@ MISSES = {(name, "gate-bulk off"): "gate-bulk at the threshold of a boosted NMOS
 
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
-    extracted = subprocess.run(["signoff", "extract", "signoff/mux4.toml", "mux4"], cwd=REPO,
-                               capture_output=True, text=True)
-    assert extracted.returncode == 0, extracted.stdout + extracted.stderr
     folder = tmp_path_factory.mktemp("soa")
-    netlist = folder / "mux4.spice"
-    netlist.write_text(EXTRACTED.read_text())
+    netlist = extracted_copy("mux4", folder)
 
     runs = []
 
