@@ -151,10 +151,10 @@ of the architecture.
        it does not drive, and the hold droop is reported (section 3.2).
      - The study's off-current table and its hold droop column at the hot
        corners (``doc/study.rst``, sections 3 and 5) cover the device choice.
-       The Ron bench of the switch core prints ron_method_pct at every corner
-       in ``make characterise``. The ron_method row on ``mux4`` after
-       extraction and the droop figure in the datasheet are not built yet,
-       pending row mux4:spec:ron_method.
+       The ron bench holds the three off channels of ``mux4`` at 0.6 V and
+       meets the ron_method row at every corner after extraction, at most
+       0.093 % (``runs/signoff-table.md``). The droop figure in the datasheet
+       is not built yet, pending row hydrant:datasheet.
    * - L5 (O4)
      - At a 1.2 V input MN's gate-to-bulk voltage is 2.3 to 2.4 V, and a
        1.95 V rule on every terminal pair would reject the intended circuit.
