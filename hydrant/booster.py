@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hydrant import HydrantError
+from hydrant.model import net_name
 
 SOLVE_STEPS = 60
 
@@ -130,9 +131,10 @@ def booster_vgs(table, sizing, vin, vdd, parasitics):
     """MN's gate-source voltage once the booster has turned the channel on at input vin.
 
     While the channel is off CB holds vdd (t at vdd, b at 0), g and c are at 0
-    and x at vdd. At turn-on t joins g, b joins the input, x drops to the
-    bottom plate and c rises to a threshold under vdd, where the cascode
-    leaves it. Charge that flows while the switches change over is not counted.
+    and x at vdd. At turn-on t joins g, b joins the input, the gate keep holds
+    x on the bottom plate, and c rises to where the cascode leaves it
+    (CASCODE_SOURCE). Charge that flows while the switches change over is not
+    counted.
     """
     before = {"t": vdd, "g": 0.0, "b": 0.0, "x": vdd, "c": 0.0, "in": vin, "vdd": vdd, "phib": vdd}
     held = node_charge(table, sizing, before, parasitics)
@@ -164,10 +166,6 @@ CAPACITOR_LINE = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fp]?)\s*$",
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12}
 
 
-def _net(node):
-    return node.split("__", 1)[0]
-
-
 def extracted_parasitics(path, prefix=""):
     """Wiring capacitance of the nets prefix+'xbst_t' and prefix+'g' of an extracted netlist.
 
@@ -189,7 +187,7 @@ def extracted_parasitics(path, prefix=""):
         if not match:
             raise BoosterError(f"{path}: capacitor line not understood: {stripped}")
         a, b, value, unit = match.groups()
-        nets = (_net(a), _net(b))
+        nets = (net_name(a), net_name(b))
         farad = float(value) * SCALE[unit.lower()]
         for net, other in (nets, nets[::-1]):
             if net in totals and other not in totals:

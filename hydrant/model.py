@@ -73,7 +73,8 @@ DEVICE_LINE = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr_
 RESISTOR_LINE = re.compile(r"^R\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$")
 
 
-def _net(node):
+def net_name(node):
+    """The net of a node of an extracted netlist, whose pieces Magic names NET__piece."""
     return node.split("__", 1)[0]
 
 
@@ -101,17 +102,17 @@ def extracted_network(path, ports=PORTS, block=False):
             params = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", rest))
             if "w" not in params or "l" not in params:
                 raise ModelError(f"{path}: device without w or l: {stripped}")
-            nets = {_net(drain), _net(source)}
+            nets = {net_name(drain), net_name(source)}
             if nets != set(ports):
                 if block or len(nets) == 1 and nets <= set(ports):
                     continue
                 raise ModelError(f"{path}: device between {sorted(nets)} is not part of the switch core")
             polarity = "n" if model.startswith("nfet") else "p"
             network.fingers.append(Finger(stripped.split()[0], model, polarity, float(params["l"]),
-                                          float(params["w"]), _net(gate), drain, source))
+                                          float(params["w"]), net_name(gate), drain, source))
         elif resistor:
             a, b, ohm = resistor.groups()
-            if _net(a) in ports:
+            if net_name(a) in ports:
                 network.resistors.append((_port_node(a, ports), _port_node(b, ports), float(ohm)))
         elif stripped.upper().startswith(("X", "R", "C")):
             if not stripped.upper().startswith("C"):
