@@ -2,17 +2,37 @@
 # Makefile : views, tests and sign-off of hydrant-mux
 # ---------------------------------------------------------------------------
 
-PYTHON   ?= python3
-HYDRANT  := $(PYTHON) -m hydrant.cli
-SIZING   := design/mux4.sizing.toml
-LIMITS   := signoff/mux4.limits.toml
-SOURCES  := $(wildcard hydrant/*.py hydrant/layout/*.py)
-BLOCKS   := switch booster driver channel mux4
-CELLS    := $(BLOCKS) prim_nfet_01v8_lvt prim_nfet_01v8 prim_pfet_01v8_lvt prim_pfet_01v8
+PYTHON      ?= python3
+VENV        := build/venv
+BASE_PYTHON := $(PYTHON)
+SIZING      := design/mux4.sizing.toml
+LIMITS      := signoff/mux4.limits.toml
+SOURCES     := $(wildcard hydrant/*.py hydrant/layout/*.py)
+BLOCKS      := switch booster driver channel mux4
+CELLS       := $(BLOCKS) prim_nfet_01v8_lvt prim_nfet_01v8 prim_pfet_01v8_lvt prim_pfet_01v8
 
 .PHONY: all lut study views gds test signoff characterise soa commit-views clean
 
 all: lut study views gds
+
+# ---------------------------------------------------------------------------
+# Python, the caller's when it has every package, else a venv under build/
+# ---------------------------------------------------------------------------
+
+# The venv's bin leads PATH, so that the python3 of signoff's command benches
+# is the same interpreter.
+ifneq ($(shell $(PYTHON) -c 'import klayout.db, numpy, pytest' 2>/dev/null && echo found),found)
+PYTHON      := $(VENV)/bin/python
+PYTHON_ENV  := $(VENV)/.installed
+export PATH := $(abspath $(VENV)/bin):$(PATH)
+endif
+HYDRANT     := $(PYTHON) -m hydrant.cli
+
+$(VENV)/.installed: pyproject.toml
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet ".[test]"
+	touch $@
 
 # ---------------------------------------------------------------------------
 # lookup tables, one ngspice run per corner
@@ -20,13 +40,13 @@ all: lut study views gds
 
 lut: build/lut/.done
 
-build/lut/.done: $(LIMITS) hydrant/lut.py hydrant/spice.py hydrant/corners.py
+build/lut/.done: $(LIMITS) hydrant/lut.py hydrant/raw.py hydrant/spice.py hydrant/corners.py | $(PYTHON_ENV)
 	$(HYDRANT) lut --limits $(LIMITS) --out build/lut
 	touch $@
 
 study: build/study/tables.rst
 
-build/study/tables.rst: build/lut/.done $(SIZING) $(SOURCES)
+build/study/tables.rst: build/lut/.done $(SIZING) $(SOURCES) | $(PYTHON_ENV)
 	@mkdir -p $(@D)
 	$(HYDRANT) study --sizing $(SIZING) --lut build/lut --limits $(LIMITS) --out $@
 
@@ -38,7 +58,7 @@ XSCHEM_VIEWS := $(foreach cell,$(BLOCKS),build/xschem/$(cell).sch build/xschem/$
 
 views: $(XSCHEM_VIEWS) $(BLOCKS:%=build/netlist/%.spice) build/benches/ron.sp
 
-$(XSCHEM_VIEWS) &: $(SIZING) $(SOURCES)
+$(XSCHEM_VIEWS) &: $(SIZING) $(SOURCES) | $(PYTHON_ENV)
 	$(HYDRANT) schematic --sizing $(SIZING) --out build/xschem
 
 # a cell's netlist also holds its subcells
@@ -48,7 +68,7 @@ build/netlist/mux4.spice: $(XSCHEM_VIEWS)
 include mk/netlist.mk
 
 # sign-off benches from their templates
-build/benches/ron.sp: hydrant/templates/ron_mux4.sp hydrant/benches.py
+build/benches/ron.sp: hydrant/templates/ron_mux4.sp hydrant/benches.py | $(PYTHON_ENV)
 	$(HYDRANT) bench --out build/benches
 
 # ---------------------------------------------------------------------------
@@ -57,7 +77,7 @@ build/benches/ron.sp: hydrant/templates/ron_mux4.sp hydrant/benches.py
 
 gds: $(CELLS:%=build/gds/%.gds)
 
-$(CELLS:%=build/gds/%.gds) &: $(SIZING) $(SOURCES)
+$(CELLS:%=build/gds/%.gds) &: $(SIZING) $(SOURCES) | $(PYTHON_ENV)
 	$(HYDRANT) layout --sizing $(SIZING) --out build/gds
 
 # ---------------------------------------------------------------------------
@@ -65,7 +85,7 @@ $(CELLS:%=build/gds/%.gds) &: $(SIZING) $(SOURCES)
 # ---------------------------------------------------------------------------
 
 test: all
-	$(PYTHON) -m pytest -q -rP
+	$(PYTHON) -m pytest -q -rP --durations=12
 
 signoff: all
 	signoff run signoff/mux4.toml

@@ -43,14 +43,17 @@ Rload_hi   out_hi  vdd     10000
 * ---------------------------------------------------------------------------
 * The trapezoidal rule rings on the sense sources through the holds, by some
 * microamperes at 0.1 us steps, so the bench integrates with Gear's method.
-.option method=gear
+* Ron follows the charge that the fifth turn-on leaves on the boosted gate. At
+* the default reltol that charge moved with the time step, by up to 5 mV of
+* Vgs and 2 % of Ron at ss_cold, so reltol is tightened to 1e-4.
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 2e-06 0.000102 0 1e-07
+tran 2e-06 0.000102 0 5e-07
 
 * linearize resamples onto the tran step, which is where the input levels fall
 linearize v(vdd) v(in_lo) v(out_lo) i(Vsense_lo) v(in_hi) v(out_hi) i(Vsense_hi)

@@ -31,7 +31,7 @@ SWEEPS       = {1.0: "up", -1.0: "down", 0.0: None}
 LEVELS       = 25          # input levels per ramp direction, 0 to vdd
 RLOAD_OHM    = 10e3
 CHOLD_F      = 2e-12
-MAX_STEP_S   = 0.1e-6
+MAX_STEP_S   = 0.5e-6       # the ramp's longest step; the switching sets the short ones
 LEVEL_TOL_V  = 1e-3
 
 # One input level every 2 us makes a 48 us ramp, 25 V/ms at 1.2 V. The 2 pF

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hydrant import HydrantError
-from hydrant.model import net_name
+from hydrant.extracted import net_name
 
 SOLVE_STEPS = 60
 

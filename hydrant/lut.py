@@ -15,6 +15,7 @@ import numpy as np
 from hydrant import HydrantError
 from hydrant.corners import find_corner, load_corners
 from hydrant.kit import load_kit
+from hydrant.raw import RawError, read_raw as read_raw_file
 from hydrant.spice import SpiceError, run_ngspice
 
 FORMAT = 2
@@ -143,29 +144,12 @@ def deck(corner, lib, devices=DEVICES, widths=FINGER_WIDTHS):
 # ---------------------------------------------------------------------------
 
 def read_raw(path):
-    """Reads an ngspice binary raw file of real vectors into a dict of arrays."""
-    path = Path(path)
+    """Every vector of a raw file of the table run, by lower-case name."""
     try:
-        data = path.read_bytes()
-    except FileNotFoundError:
-        raise LutError(f"{path}: ngspice wrote no raw file") from None
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise LutError(f"{path}: not a binary raw file")
-    header = data[:marker].decode("ascii", "replace")
-    variables_match = re.search(r"No\. Variables:\s*(\d+)", header)
-    points_match = re.search(r"No\. Points:\s*(\d+)", header)
-    if not variables_match or not points_match or "Flags: real" not in header:
-        raise LutError(f"{path}: raw header lacks its counts or is not real")
-    count, points = int(variables_match.group(1)), int(points_match.group(1))
-    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", header.split("Variables:", 1)[1], re.MULTILINE)
-    if len(names) != count:
-        raise LutError(f"{path}: {len(names)} variable names for {count} variables")
-    body = data[marker + len(b"Binary:\n"):]
-    if len(body) != 8 * count * points:
-        raise LutError(f"{path}: {len(body)} data bytes, expected {8 * count * points}")
-    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
-    return {name.lower(): values[:, column].copy() for column, name in enumerate(names)}
+        raw = read_raw_file(path)
+    except RawError as error:
+        raise LutError(str(error)) from None
+    return {name: raw.values[:, column] for column, name in enumerate(raw.names)}
 
 
 def _vector(raw, name, path):

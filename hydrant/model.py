@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from hydrant import HydrantError
+from hydrant.extracted import net_name
 from hydrant.layout import tech
 
 # per licon on diffusion, from the kit's Magic extraction rules
@@ -71,11 +72,6 @@ def drawn_network(switch):
 
 DEVICE_LINE = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\w+)\s+(.*)$", re.IGNORECASE)
 RESISTOR_LINE = re.compile(r"^R\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$")
-
-
-def net_name(node):
-    """The net of a node of an extracted netlist, whose pieces Magic names NET__piece."""
-    return node.split("__", 1)[0]
 
 
 def extracted_network(path, ports=PORTS, block=False):
@@ -281,16 +277,3 @@ def predict_switch_ron(corner, vins, lut_dir=LUT_DIR, netlist=EXTRACTED):
     from hydrant.lut import Table
     table = Table(Path(lut_dir) / f"{corner.name}.npz")
     return ron_points(table, extracted_network(netlist), vins, corner.vdd, "boosted", load=BENCH_LOAD_OHM)
-
-
-def predict_mux4_ron(corner, vins, netlist, lut_dir=LUT_DIR, sizing_path="design/mux4.sizing.toml", channel=0):
-    """Ron of one channel of the extracted mux4, with its own booster's gate drive."""
-    from hydrant.booster import booster_vgs, extracted_parasitics
-    from hydrant.lut import Table
-    from hydrant.sizing import load_sizing
-    table = Table(Path(lut_dir) / f"{corner.name}.npz")
-    sizing = load_sizing(sizing_path)
-    parasitics = extracted_parasitics(netlist, prefix=f"xch{channel}_")
-    network = extracted_network(netlist, (f"in{channel}", "out"), block=True)
-    boosts = [booster_vgs(table, sizing, float(vin), corner.vdd, parasitics) for vin in np.atleast_1d(vins)]
-    return ron_points(table, network, vins, corner.vdd, "boosted", boosts, load=BENCH_LOAD_OHM)

@@ -7,16 +7,34 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from hydrant import HydrantError
 from hydrant.benches import DIRECTIONS, run_ron_mux4
+from hydrant.booster import booster_vgs, extracted_parasitics
 from hydrant.characterise import agreement, worst_error
 from hydrant.corners import LIMITS, find_corner, load_corners
+from hydrant.lut import Table
+from hydrant.model import BENCH_LOAD_OHM, LUT_DIR, extracted_network, ron_points
+from hydrant.sizing import load_sizing
+
+SIZING = "design/mux4.sizing.toml"
 
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 
 
 class RonModelError(HydrantError):
     pass
+
+
+def predict_mux4_ron(corner, vins, netlist, lut_dir=LUT_DIR, sizing_path=SIZING, channel=0):
+    """Ron of one channel of the extracted mux4, with its own booster's gate drive."""
+    table = Table(Path(lut_dir) / f"{corner.name}.npz")
+    sizing = load_sizing(sizing_path)
+    parasitics = extracted_parasitics(netlist, prefix=f"xch{channel}_")
+    network = extracted_network(netlist, (f"in{channel}", "out"), block=True)
+    boosts = [booster_vgs(table, sizing, float(vin), corner.vdd, parasitics) for vin in np.atleast_1d(vins)]
+    return ron_points(table, network, vins, corner.vdd, "boosted", boosts, load=BENCH_LOAD_OHM)
 
 
 def compare(corner, points, predict):
@@ -40,7 +58,6 @@ def run(limits=LIMITS):
     netlist = Path(settings["SIGNOFF_NETLIST"])
     _, points = run_ron_mux4(corner, settings["SIGNOFF_HEADER"], netlist, settings["SIGNOFF_DIR"])
 
-    from hydrant.model import predict_mux4_ron
     rows = compare(corner, points, lambda corner, vins: predict_mux4_ron(corner, vins, netlist))
     for row in rows:
         print(f"{corner.name} {row.direction} {row.vin:.3f} V: bench {row.ron_bench_ohm:.2f} ohm, "

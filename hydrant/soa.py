@@ -22,6 +22,7 @@ from hydrant import HydrantError
 from hydrant.corners import LIMITS, load_corners
 from hydrant.kit import load_kit
 from hydrant.lut import LutError, load_table
+from hydrant.raw import RawError, read_raw
 from hydrant.spice import run_ngspice
 
 TEMPLATE = Path(__file__).resolve().parent / "templates" / "soa_mux4.sp"
@@ -38,12 +39,11 @@ PORTS    = ("in0", "in1", "in2", "in3", "out", "en0", "en1", "en2", "en3", "vdd"
 CHOLD_F    = 2e-12
 STOP_S     = 1200e-9
 
-# On a 4-channel prototype at tt, halving the maximum step from 0.05 ns moved
-# no device's worst stress by more than 6.1 mV; from 0.1 ns, by up to 31 mV.
-# On the extracted mux4 at ss_cold a 0.2 ns step gave every rule's worst
-# within 14 mV of a 0.05 ns run (the cascode's 1.729 against 1.743 V) in a
-# quarter of the time, which keeps the eleven corners inside a CI run.
-MAX_STEP_S = 0.2e-9
+# With reltol 1e-4 and trtol 1 (in the template), a 1 ns maximum step gave
+# every rule's worst within 2 mV of a 0.05 ns run at ss_cold and tt, the
+# cascode's 1.741 against 1.743 V at ss_cold, in a seventh of the time. The
+# 0.2 ns step at the default tolerances read that peak 14 mV low.
+MAX_STEP_S = 1e-9
 
 EXIT_VIOLATION = 1
 EXIT_ERROR     = 2
@@ -408,82 +408,27 @@ class Waveforms(NamedTuple):
     voltages: dict
 
 
-VARIABLE = re.compile(r"^\s*(\d+)\s+(\S+)\s+(\S+)")
-
-
-def _header_count(header, name, path):
-    match = re.search(rf"^No\. {name}:\s*(\d+)\s*$", header, re.MULTILINE)
-    if not match:
-        raise SoaError(f"{path}: raw header has no 'No. {name}' line")
-    return int(match.group(1))
-
-
-def _ascii_values(body, count, points, path):
-    fields = body.split()
-    if len(fields) != points * (count + 1):
-        raise SoaError(f"{path}: {len(fields)} fields in Values, expected {points * (count + 1)}")
-    rows = np.empty((points, count))
-    for point in range(points):
-        group = fields[point * (count + 1):(point + 1) * (count + 1)]
-        if group[0] != str(point):
-            raise SoaError(f"{path}: point {point} is numbered '{group[0]}'")
-        try:
-            rows[point] = [float(text) for text in group[1:]]
-        except ValueError:
-            raise SoaError(f"{path}: point {point} holds a value that is not a number") from None
-    return rows
-
-
 def read_waveforms(path):
     """Node voltages of an ngspice transient raw file, binary or ASCII, real values only."""
-    path = Path(path)
     try:
-        data = path.read_bytes()
-    except FileNotFoundError:
-        raise SoaError(f"{path}: no such raw file") from None
-    marker = re.search(rb"^(Binary|Values):\r?\n", data, re.MULTILINE)
-    if not data.startswith(b"Title:") or not marker:
-        raise SoaError(f"{path}: not an ngspice raw file")
-    header = data[:marker.start()].decode("ascii", "replace")
-    if not re.search(r"^Plotname:\s*Transient Analysis\s*$", header, re.MULTILINE):
-        raise SoaError(f"{path}: raw file holds no transient analysis")
-    if not re.search(r"^Flags:\s*real", header, re.MULTILINE):
-        raise SoaError(f"{path}: raw file values are not real")
-    count = _header_count(header, "Variables", path)
-    points = _header_count(header, "Points", path)
-    listing = header.split("\nVariables:", 1)
-    variables = [VARIABLE.match(line) for line in listing[-1].splitlines() if line.strip()]
-    if len(listing) != 2 or len(variables) != count or not all(variables):
-        raise SoaError(f"{path}: the variable list does not hold {count} variables")
-    if [int(variable.group(1)) for variable in variables] != list(range(count)):
-        raise SoaError(f"{path}: the variables are not numbered 0 to {count - 1}")
-    if points < 2 or variables[0].group(2).lower() != "time":
-        raise SoaError(f"{path}: no time axis of two or more points")
-
-    # values, one row per time point
-    body = data[marker.end():]
-    if marker.group(1) == b"Binary":
-        if len(body) != 8 * count * points:
-            raise SoaError(f"{path}: {len(body)} data bytes, expected {8 * count * points} "
-                           f"(a truncated file, or more than one plot)")
-        rows = np.frombuffer(body, dtype="<f8").reshape(points, count)
-    else:
-        rows = _ascii_values(body.decode("ascii", "replace"), count, points, path)
-
-    times = rows[:, 0].copy()
+        raw = read_raw(path, plot="Transient Analysis")
+    except RawError as error:
+        raise SoaError(str(error)) from None
+    if len(raw.values) < 2 or raw.names[0] != "time":
+        raise SoaError(f"{raw.path}: no time axis of two or more points")
+    times = raw.values[:, 0]
     if not np.all(np.isfinite(times)) or not np.all(np.diff(times) > 0):
-        raise SoaError(f"{path}: the time axis is not finite and increasing")
+        raise SoaError(f"{raw.path}: the time axis is not finite and increasing")
     voltages = {}
-    for column, variable in enumerate(variables):
-        if variable.group(3).lower() != "voltage":
+    for column, (name, kind) in enumerate(zip(raw.names, raw.kinds)):
+        if kind != "voltage":
             continue
-        name = variable.group(2).lower()
         name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        values = rows[:, column].copy()
+        values = raw.values[:, column]
         if not np.all(np.isfinite(values)):
-            raise SoaError(f"{path}: v({name}) holds values that are not finite")
+            raise SoaError(f"{raw.path}: v({name}) holds values that are not finite")
         voltages[name] = values
-    return Waveforms(path, times, voltages)
+    return Waveforms(raw.path, times, voltages)
 
 
 def node_voltage(waves, node, device):

@@ -1,11 +1,14 @@
 # ---------------------------------------------------------------------------
 # test_booster_transient.py : booster model against a transient of mux4
 # ---------------------------------------------------------------------------
-# One ngspice run, one thread, at ss_cold (the corner of design review B3), on
-# the mux4 from `signoff extract`.
+# The transient is the ss_cold run (the corner of design review B3) of the
+# switching sequence in conftest.py: channel 0 passes 0 V on its first use
+# from 100 ns and channel 1 passes 1.2 V on its first use from 350 ns. The
+# power-up case below adds one ngspice run.
 
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from hydrant.booster import booster_vgs, extracted_parasitics
@@ -13,26 +16,36 @@ from hydrant.corners import find_corner, load_corners
 from hydrant.kit import load_kit
 from hydrant.lut import Table
 from hydrant.sizing import load_sizing
+from hydrant.soa import read_waveforms
 from hydrant.spice import read_values, run_ngspice
-from tests.extraction import extracted_copy
 
 REPO      = Path(__file__).resolve().parents[1]
-DECK      = REPO / "tests" / "cases" / "booster_transient.cir"
 CORNER    = "ss_cold"
+
+# each 190 ns after its channel turns on, 10 ns before it turns off
+SAMPLES   = {0.0: ("xdut.xch0_g", "in0", 290e-9), 1.2: ("xdut.xch1_g", "in1", 540e-9)}
 
 # a factor of two, or a boost that rises with the input, falls well outside
 TOLERANCE = 0.03
 
 
+def sample(waves, node, time):
+    return float(np.interp(time, waves.time, waves.voltages[node]))
+
+
 @pytest.fixture(scope="module")
-def transient(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("booster")
-    netlist = extracted_copy("mux4", folder)
+def transient(mux4_sequence):
     corner = find_corner(load_corners(REPO / "signoff" / "mux4.limits.toml"), CORNER)
-    deck = DECK.read_text().format(lib=load_kit("sky130").spice_lib, corner=corner.process,
-                                   temp=f"{corner.temp:g}", netlist=netlist)
-    values = read_values(run_ngspice(deck, folder, "booster"), ["vgs_low", "vgs_high"])
-    return corner, netlist, values
+    waves = read_waveforms(mux4_sequence.raw(CORNER))
+    values = {vin: sample(waves, gate, time) - sample(waves, source, time)
+              for vin, (gate, source, time) in SAMPLES.items()}
+    return corner, mux4_sequence.netlist, {"vgs_low": values[0.0], "vgs_high": values[1.2]}
+
+
+def test_sequence_holds_the_input_levels(mux4_sequence):
+    waves = read_waveforms(mux4_sequence.raw(CORNER))
+    for vin, (_, source, time) in SAMPLES.items():
+        assert sample(waves, source, time) == pytest.approx(vin, abs=1e-6)
 
 
 @pytest.fixture(scope="module")
@@ -63,7 +76,7 @@ def test_boost_falls_as_the_input_rises(transient, model):
 # ---------------------------------------------------------------------------
 # power-up with every boot capacitor empty
 # ---------------------------------------------------------------------------
-# One more ngspice run, on the same netlist, at the same corner.
+# One ngspice run, one thread, on the same netlist at the same corner.
 
 STARTUP = REPO / "tests" / "cases" / "booster_startup.cir"
 

@@ -1,9 +1,9 @@
 # ---------------------------------------------------------------------------
 # test_soa_mux4.py : safe operating area of the extracted mux4
 # ---------------------------------------------------------------------------
-# Eleven ngspice runs, one per corner, one thread each, on the mux4 from
-# `signoff extract`. Each corner and rule is an item of its own, so that a
-# listed miss stands apart from the rules that hold.
+# The switching sequence at every corner comes from the mux4_sequence fixture
+# of conftest.py. Each corner and rule is an item of its own, so that a listed
+# miss stands apart from the rules that hold.
 
 from pathlib import Path
 
@@ -11,12 +11,10 @@ import pytest
 
 import hydrant.soa as soa
 from hydrant.corners import load_corners
-from tests.extraction import extracted_copy
 
-REPO      = Path(__file__).resolve().parents[1]
-CORNERS   = load_corners(REPO / "signoff" / "mux4.limits.toml")
-RULES     = tuple(soa.RULES)
-RUN_COUNT = len(CORNERS)
+REPO    = Path(__file__).resolve().parents[1]
+CORNERS = load_corners(REPO / "signoff" / "mux4.limits.toml")
+RULES   = tuple(soa.RULES)
 
 # Listed misses, also open in signoff/pending (hydrant:check:soa). Every NMOS
 # whose gate is the boosted node (MN, the bottom switch and the gate keep)
@@ -30,21 +28,8 @@ MISSES = {(name, "gate-bulk off"): "gate-bulk at the threshold of a boosted NMOS
 
 
 @pytest.fixture(scope="module")
-def results(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("soa")
-    netlist = extracted_copy("mux4", folder)
-
-    runs = []
-
-    def counted(corner, netlist, run_folder, lut):
-        runs.append(corner.name)
-        return soa.run_soa(corner, netlist, run_folder, lut)
-
-    found, errors = soa.run_corners(CORNERS, netlist, folder / "runs", lut=REPO / "build" / "lut",
-                                    bench=counted, log=lambda line: None)
-    assert not errors, errors
-    assert len(runs) == RUN_COUNT
-    return found
+def results(mux4_sequence):
+    return mux4_sequence.results
 
 
 def item(corner, rule):

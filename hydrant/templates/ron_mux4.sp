@@ -43,7 +43,10 @@ Rload_hi   out_hi  vdd     {rload}
 * ---------------------------------------------------------------------------
 * The trapezoidal rule rings on the sense sources through the holds, by some
 * microamperes at 0.1 us steps, so the bench integrates with Gear's method.
-.option method=gear
+* Ron follows the charge that the fifth turn-on leaves on the boosted gate. At
+* the default reltol that charge moved with the time step, by up to 5 mV of
+* Vgs and 2 % of Ron at ss_cold, so reltol is tightened to 1e-4.
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -38,6 +38,11 @@ Chold  out vss {chold}
 * ---------------------------------------------------------------------------
 * transient, every node voltage kept
 * ---------------------------------------------------------------------------
+* The cascode's drain-source peak at each turn-off lasts well under a
+* nanosecond. A tight truncation tolerance (trtol) puts the time points on it
+* wherever it falls, so the maximum step can stay long between the edges.
+.option reltol=1e-4 trtol=1
+
 .control
 set num_threads=1
 set filetype=binary

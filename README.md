@@ -11,11 +11,13 @@ On a new machine, from the project's root:
 
 `make` builds the lookup tables (`build/lut/CORNER.npz`, one ngspice run per corner of the specification, as many at once as there are cores), the tables of the candidate study (`doc/study.rst`), and the schematics, netlists, sign-off benches and GDS of `design/mux4.sizing.toml`. `make characterise` runs the Ron bench of the extracted switch at every corner and writes its agreement with the tool's prediction to `runs/ron_agreement.csv`. `make test` also runs the project's own safe-operating-area check of the extracted `mux4` at every corner, with its listed misses marked as expected failures, and `make soa` runs that check alone and writes `build/soa/report.txt`.
 
-`make` needs Python 3.11 or later with klayout and numpy (`pip install .`), ngspice, xschem, and the sky130A kit under `$PDK_ROOT`. `make test` also needs pytest (`pip install ".[test]"`) and `signoff extract` for the extracted cells.
+`make` needs Python 3.11 or later, ngspice, xschem, and the sky130A kit under `$PDK_ROOT`. Where `python3` lacks klayout, numpy or pytest, `make` creates a venv in `build/venv`, installs the project's packages there (`pip install ".[test]"`), and puts it first on the PATH of every command that it runs, the sign-off's command benches included. `make test` also needs `signoff extract` for the extracted cells. `make signoff` runs the sign-off with that PATH.
+
+CI (`.ci/run`) runs `make`, `make test` and `make signoff` on a clean clone and prints the time of each. `runs/ci-budget.md` holds the measured time of every stage against the budget of 60 minutes on two cores.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, installed on the machine. `make signoff` (or `signoff run signoff/mux4.toml`) runs the kit's DRC, Magic and netgen LVS, Magic extraction and the benches at every corner of the specification, `signoff/mux4.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, a row each with its reason.
+The project needs the sign-off command `signoff`, installed on the machine. `make signoff`, which runs `signoff run signoff/mux4.toml` with the PATH above, runs the kit's DRC, Magic and netgen LVS, Magic extraction and the benches at every corner of the specification, `signoff/mux4.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, a row each with its reason.
 
 ## Layout
 
