@@ -169,7 +169,7 @@ of the architecture.
        source stays near a threshold under vdd while the gate falls. The
        safe-operating-area check (``tests/test_soa_mux4.py``, every corner of
        the extracted ``mux4``, planted cases in ``tests/test_soa.py``) finds
-       at most 1.73 V drain-source, on a cascode at ss_cold, in the run of
+       at most 1.74 V drain-source, on a cascode at ss_cold, in the run of
        ``runs/soa-report.txt``. Its
        gate-bulk rule fails at the cold corners (section 6), a listed miss and
        open row hydrant:check:soa.
@@ -236,7 +236,7 @@ as a row in ``signoff/pending``.
      - The check adds a two-channel sequence: hold 0 V, enable another
        channel at 1.2 V, open it, then enable the first at 0 V, with in1
        kept at 1.2 V, and it checks the devices of every channel. The check
-       is built so, and every gate-drain voltage stays at or under 1.31 V in
+       is built so, and every gate-drain voltage stays at or under 1.32 V in
        the run of ``runs/soa-report.txt``.
      - none
 

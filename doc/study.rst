@@ -104,7 +104,7 @@ With an ideal boost, C meets the Ron rows at the sizing's 9 um. Its worst Ron is
 231 ohm at ss_hot, under the tool's design target of 400 ohm, and its worst
 ratio is 1.17 at ss_cold. It would need only 6.75 um (three fingers of 2.25 um)
 for 313 ohm. The sizing is wider because the booster delivers about 1.0 to
-1.1 V of Vgs, not 1.2 V, and the extracted ``mux4`` reaches 351 ohm at ss_hot
+1.1 V of Vgs, not 1.2 V, and the extracted ``mux4`` reaches 353 ohm at ss_hot
 with it (section 8). The LVT NMOS leaks 0.567 nA/um at ff_hot, so one off
 channel droops 3.5 mV/us there. Its conductance bound on isolation is 81.2 dB
 at ff_hot and sf_hot, the lowest of the hot corners, which leaves room for the
@@ -194,9 +194,9 @@ halfway along the drop that the bench's 10 kohm load makes across the switch,
 because the boosted gate follows the input and the drop changes its drive.
 The sign-off benches ``ron`` and ``ron_model`` take the figures on the
 extracted ``mux4`` at every corner. The run recorded in
-``runs/signoff-table.md`` gives a worst Ron of 351 ohm at ss_hot, a worst ratio
-of 1.40 at ss_cold, a method difference of at most 0.093 % and a worst
-prediction error of 9.2 % at fs_cold, against the specification's 500 ohm, 2.0,
+``runs/signoff-table.md`` gives a worst Ron of 353 ohm at ss_hot, a worst ratio
+of 1.39 at ss_cold, a method difference of at most 0.093 % and a worst
+prediction error of 8.2 % at fs_cold, against the specification's 500 ohm, 2.0,
 1 % and 10 %. The prediction error is largest at a 1.2 V input at the cold
 corners, where MN is within 0.3 V of its threshold and the bench's drop moves
 its drive most.

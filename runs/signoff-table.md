@@ -1,11 +1,11 @@
-Copied from build/signoff/mux4/spec/table.md of `bash .ci/run` on a clean clone of commit c52379e with an empty HOME, run on 2026-12-25 (SIGNOFF OPEN; drc, lvs and pex passed for mux4, channel, booster, driver, switch and the four primitive cells).
+Copied from build/signoff/mux4/spec/table.md of `bash .ci/run` on a clean clone of commit eefd33e with an empty HOME under taskset -c 0,1, run on 2026-12-25 (SIGNOFF OPEN; drc, lvs and pex passed for mux4, channel, booster, driver, switch and the four primitive cells).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Ron over a 0 to 1.2 V input, both ramp directions | at most 500 | 351.01 | ohm | ss_hot | 215.29 | 351.01 | met |
-| Peak Ron over the lower of the two end values (0 V and 1.2 V) | at most 2 | 1.3981 |  | ss_cold | 1.0935 | 1.3981 | met |
-| Load-resistor Ron against the direct current measurement, worst point | at most 1 | 0.092706 | % | fs_hot | 0.091828 | 0.092706 | met |
-| Predicted Ron against the load-resistor bench, both ramp directions | at most 10 | 9.1833 | % | fs_cold | 2.8104 | 9.1833 | met |
+| Ron over a 0 to 1.2 V input, both ramp directions | at most 500 | 352.61 | ohm | ss_hot | 215.85 | 352.61 | met |
+| Peak Ron over the lower of the two end values (0 V and 1.2 V) | at most 2 | 1.3938 |  | ss_cold | 1.0935 | 1.3938 | met |
+| Load-resistor Ron against the direct current measurement, worst point | at most 1 | 0.092706 | % | fs_hot | 0.091847 | 0.092706 | met |
+| Predicted Ron against the load-resistor bench, both ramp directions | at most 10 | 8.2357 | % | fs_cold | 2.8832 | 8.2357 | met |
 | Magnitude of the hold pedestal at a 0.6 V input | at most 2 |  | mV |  |  |  | not measured |
 | Highest minus lowest pedestal over 0.1 to 1.1 V inputs | at most 1 |  | mV |  |  |  | not measured |
 | Predicted pedestal against the transient run, worst input level | at most 0.3 |  | mV |  |  |  | not measured |

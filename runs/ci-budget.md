@@ -1,0 +1,102 @@
+# CI budget
+
+CI runs `.ci/run` on a clean clone: `make`, `make test` and `make signoff`, one after the other. It must end within 60 minutes on a machine with two cores. The budget is 100 CPU-minutes for everything, so that two cores finish within 50 minutes of parallel work and keep 10 minutes for the serial parts (the build, DRC, LVS and extraction).
+
+## 1 Two-core runs
+
+Both runs below are `.ci/run` on a clean clone in /work with an empty HOME, started under `taskset -c 0,1` on 2026-12-25 with nothing else running on the machine (8 virtual cores, ngspice-45). The clone of commit 51f5b9e is the project before issue 8. Its `.ci/run` was given the stage timer of the later one and its pytest line `--durations=12`, so that both runs report the same stages. CPU time is user plus sys, children included.
+
+| Stage | 51f5b9e wall (s) | 51f5b9e CPU (s) | eefd33e wall (s) | eefd33e CPU (s) |
+|---|---|---|---|---|
+| Python environment (venv and pip) | 8.7 | 8.4 | in `make` | in `make` |
+| `make` (tables, views, layout) | 49.3 | 86.7 | 63.4 | 104.3 |
+| `make test` (pytest) | 606.2 | 1000.7 | 165.7 | 286.5 |
+| `make signoff` (`signoff run signoff/mux4.toml`) | 386.9 | 771.1 | 380.7 | 755.3 |
+| Whole run | 1051.1 | 1866.9 | 609.8 | 1146.0 |
+
+The whole run took 31.1 CPU-minutes and 17.5 minutes of wall time before, and 19.1 CPU-minutes and 10.2 minutes after. Both ended with SIGNOFF OPEN, every open item on `signoff/pending`. The after run passed 413 tests with 5 expected failures, and its sign-off table is `runs/signoff-table.md`. An earlier two-core run of 51f5b9e, made while other work ran on the remaining six cores, took 974 s of wall time and 1732 CPU-s, so the figures move by about 10 % with the load of the host.
+
+## 2 Stages, benches and tests
+
+The table gives every item of the after run that takes more than a few seconds. CPU-s a run is the item's CPU time divided by its runs. Every run is one ngspice thread, two at a time. The lookup tables are timed by their own log lines in the run, the sign-off benches by the time stamps of their run folders, and the SOA runs by `make soa` on the same clone under `taskset -c 0,1` (`runs/soa-report.txt`).
+
+| Item | Runs | CPU-s a run | CPU-min in all |
+|---|---|---|---|
+| Lookup tables (`make`, 11 corners) | 11 | 7.9 | 1.5 |
+| Python environment, views, layout and netlists (`make`) | 1 | 17 | 0.3 |
+| SOA sequence of the extracted `mux4` (`tests/conftest.py`, 11 corners) | 11 | 24.5 | 4.5 |
+| Booster Vgs against the transient (`tests/test_booster_transient.py`), read from the ss_cold SOA run | 0 | | 0 |
+| Booster power-up (`tests/test_booster_transient.py`) | 1 | 6.4 | 0.1 |
+| Other tests, 400 cases | 1 | 10 | 0.2 |
+| Sign-off lock, rebuilt, DRC, LVS and extraction | 1 | 10 | 0.2 |
+| Sign-off bench ron (11 corners) | 11 | 32.1 | 5.9 |
+| Sign-off bench ron_model (11 corners) | 11 | 35.7 | 6.5 |
+| Measured total | | | 19.1 |
+
+## 3 Changes to the benches and tests
+
+Each change below was compared with the bench before it at one corner, in runs made on this machine on 2026-12-25. The before figures of the tests come from the durations that pytest printed in the 51f5b9e run of section 1. Every ngspice deck now runs in its own run folder, so no deck writes `bsim4v5.out` into the project.
+
+| Item | Before | After | CPU before (min) | CPU after (min) |
+|---|---|---|---|---|
+| SOA sequence, 11 corners | 0.2 ns step, default tolerances | 1 ns step, reltol 1e-4, trtol 1 | 14.6 | 4.5 |
+| Booster Vgs against the transient | own transient at ss_cold | read from the ss_cold SOA run | 1.2 | 0 |
+| Booster power-up | 0.2 ns step, default tolerances | 1 ns step, reltol 1e-4 | 0.6 | 0.1 |
+| Ron benches ron and ron_model, 22 runs | 0.2 us step, default tolerances | 0.5 us step, gear, reltol 1e-4 | 12.7 | 12.4 |
+
+The SOA figures were held against a reference run of the same sequence with a 0.05 ns step and default tolerances, made while the step was chosen (its deck was a copy of the SOA template and is not kept). At ss_cold the worst figure of each rule is listed below in V. The before column is the run of commit c52379e, the after column the run of `runs/soa-report.txt`.
+
+| Rule at ss_cold | Reference, 0.05 ns | Before, 0.2 ns | After, 1 ns with reltol 1e-4 and trtol 1 |
+|---|---|---|---|
+| gate-source | 1.306 | 1.301 | 1.307 |
+| gate-drain | 1.306 | 1.302 | 1.307 |
+| drain-source | 1.743 | 1.729 | 1.741 |
+| gate-bulk off | 2.141 | 2.141 | 2.141 |
+| source junction | 0.206 | 0.205 | 0.204 |
+
+The after run is closer to the reference than the run it replaces, because trtol 1 bounds the step by the truncation error where the edges are fast. A 1 ns step with reltol 1e-4 alone gave 1.700 V drain-source, 43 mV low, and was not taken.
+
+The booster's Vgs at ss_cold was 1.0976 V at a 0 V input and 1.0163 V at 1.2 V in its own transient (run of commit c52379e), and is 1.0975 V and 1.0162 V read from the SOA run (`runs/test-figures.txt`). The power-up case gave a first Vgs of 1.0606 V before and 1.0605 V after, with CB at 1.2000 V in both.
+
+The Ron bench was compared at ss_cold and tt with a reference run at reltol 1e-5. Its default tolerance had let the boosted Vgs at the fifth turn-on move by about 5 mV with the step, which moved ron_max at ss_cold between 317.8 and 323.9 ohm as the step was changed.
+
+| Figure | Before (51f5b9e) | Reference, reltol 1e-5 | After (eefd33e) |
+|---|---|---|---|
+| ron_max at ss_cold (ohm) | 323.93 | 321.95 | 321.85 |
+| ron_ratio at ss_cold | 1.3981 | 1.3940 | 1.3938 |
+| ron_max at tt (ohm) | 276.94 | 277.83 | 277.97 |
+| ron_ratio at tt | 1.1749 | 1.1764 | 1.1763 |
+| ron_method at ss_cold (%) | 0.0920 | | 0.0920 |
+
+Over all 11 corners the after run gives a worst ron_max of 352.61 ohm at ss_hot (351.01 before), a worst ratio of 1.3938 at ss_cold (1.3981 before), the same ron_method of 0.0927 % at fs_hot, and a worst ron_model error of 8.24 % at fs_cold (9.18 % before). The ron_model error is lower at every corner, because the bench's Vgs no longer carries the numerical error. The Ron benches take about as long as before (30.4 and 38.5 s a run for ron and ron_model before, 32.1 and 35.7 s after), because the tighter tolerance takes back what the longer step saves. They were changed for the accuracy of the figures, not for time.
+
+## 4 Benches and faults to come
+
+The estimates below come from hand-written probe decks in `runs/budget-probes/`, run with `run.sh` on the extracted `mux4` at tt on one quiet core: a pedestal-like transient of four uses and five tracked levels (30 s), a 1 kHz sine of two periods (32 s), and an AC run of the twelve isolation points (5 s). A run inside CI costs about 1.3 times as much as the same run alone at tt, as the ron bench shows (26 s alone at tt, 32.1 CPU-s a run in CI over the corners), so the probes are scaled by 1.3. The mismatch bench runs its seeds at tt only, where a run in CI costs about 1.1 times a run alone (27 to 30 s against 26 s for the ron bench). A planted fault rebuilds the views and layout of its copy, extracts it and runs its row's bench at every corner.
+
+| Item | Runs | CPU-s a run | CPU-min in all |
+|---|---|---|---|
+| Bench pedestal, five levels as consecutive uses of one transient | 11 | 39 | 7.2 |
+| Bench ped_model | 11 | 39 | 7.2 |
+| Bench mismatch, 40 seeds at tt | 40 | 33 | 22.0 |
+| Bench isolation, twelve AC points | 11 | 6.5 | 1.2 |
+| Bench thd (stretch row) | 11 | 42 | 7.7 |
+| Fault pmos_cut, build and ron bench | 11 | 32 | 6.9 |
+| Fault no_dummies_mid, build and pedestal bench | 11 | 39 | 8.0 |
+| Fault no_dummies_spread, build and pedestal bench | 11 | 39 | 8.0 |
+| Faults long_route, no_guard_ring and no_well_tap, build and drawn checks | 3 | 60 | 3.0 |
+| Estimated total to come | | | 71.2 |
+
+With the measured 19.1 CPU-minutes the estimate comes to 90.3 CPU-minutes, 9.7 under the budget, or about 46 minutes of wall time on two cores. The boosted dummy of form S adds devices to every transient, so the mismatch bench, the largest item, should take its 40 seeds on a transient no longer than it needs. It must be measured when it is built, and this table updated.
+
+## 5 Options measured and not taken
+
+The options below were tried and dropped.
+
+| Option | Result |
+|---|---|
+| One `mux4` in the Ron bench, its load reference switched at mid-rail | Ron 1.2 to 1.45 % high above mid-rail at tt, because out is pulled to vdd while the channel is off, which lowers the next Vgs by 6 mV |
+| Ron bench sampled every 1 us | ron_method 0.184 %, and ron_max jumps by 2 % at ss_cold as the step changes |
+| Ron bench at 0.5 us with default tolerances | 20.6 s at ss_cold against 33.5 s, within 0.05 % of the run before, but it keeps that run's numerical error of the Vgs |
+| KLU sparse solver | 377 s for the Ron bench at ss_cold, and a wrong ron_method figure |
+| ron_model reading the transient of the ron bench | depends on the order in which `signoff` runs its benches and on its run folders, which the project does not control |
