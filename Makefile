@@ -55,8 +55,9 @@ build/study/tables.rst: build/lut/.done $(SIZING) $(SOURCES) | $(PYTHON_ENV)
 # ---------------------------------------------------------------------------
 
 XSCHEM_VIEWS := $(foreach cell,$(BLOCKS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
+BENCHES      := build/benches/ron.sp build/benches/pedestal.sp
 
-views: $(XSCHEM_VIEWS) $(BLOCKS:%=build/netlist/%.spice) build/benches/ron.sp
+views: $(XSCHEM_VIEWS) $(BLOCKS:%=build/netlist/%.spice) $(BENCHES)
 
 $(XSCHEM_VIEWS) &: $(SIZING) $(SOURCES) | $(PYTHON_ENV)
 	$(HYDRANT) schematic --sizing $(SIZING) --out build/xschem
@@ -68,7 +69,7 @@ build/netlist/mux4.spice: $(XSCHEM_VIEWS)
 include mk/netlist.mk
 
 # sign-off benches from their templates
-build/benches/ron.sp: hydrant/templates/ron_mux4.sp hydrant/benches.py | $(PYTHON_ENV)
+$(BENCHES) &: hydrant/templates/ron_mux4.sp hydrant/templates/pedestal_mux4.sp hydrant/benches.py | $(PYTHON_ENV)
 	$(HYDRANT) bench --out build/benches
 
 # ---------------------------------------------------------------------------
@@ -105,7 +106,7 @@ commit-views: views study
 	cp $(XSCHEM_VIEWS) xschem/
 	cp $(BLOCKS:%=build/netlist/%.spice) netlist/
 	cp build/study/tables.rst doc/study_tables.rst
-	cp build/benches/ron.sp benches/
+	cp $(BENCHES) benches/
 
 clean:
 	rm -rf build

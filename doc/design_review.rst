@@ -16,9 +16,11 @@ are given in parentheses.
 Built today are the layout primitives (fet, MOS capacitor, well tap, guard
 ring, route), the cells ``switch``, ``booster``, ``driver``, ``channel`` and
 ``mux4`` with their xschem schematics and LVS netlists, the lookup tables of
-every corner, the Ron prediction with the booster's Vgs, the first part of the
-candidate study (``doc/study.rst``), the sign-off benches ``ron`` and
-``ron_model`` on the extracted ``mux4``, and the safe-operating-area check.
+every corner, the Ron and pedestal predictions with the booster's Vgs, the
+first part of the candidate study (``doc/study.rst``), the sign-off benches
+``ron``, ``ron_model``, ``pedestal`` and ``ped_model`` on the extracted
+``mux4``, the planted faults pmos_cut, no_dummies_mid and no_dummies_spread,
+and the safe-operating-area check.
 Every other test or run named below is not built yet and stands as an open
 row in ``signoff/pending``.
 
@@ -52,10 +54,13 @@ of the architecture.
        solver choice in two forms (section 1.2). A booster referenced to out
        has its bottom plate precharged to the input, because charging it
        from out would take 3 to 6 mV from the hold capacitor.
-     - The study's table of spread for plain and boosted DN at every corner
-       (``doc/study.rst``) and the pedestal bench at every corner after
-       extraction. Not built yet, pending rows mux4:spec:ped_spread and
-       mux4:spec:ped_mid.
+     - The pedestal bench runs at every corner after extraction and
+       measures the plain-phase DN of today's ``mux4``: a spread of 1.06 to
+       1.29 mV and a mid-rail pedestal of 1.87 to 2.42 mV where the channel
+       settles (``runs/signoff-table.md``, ``doc/study.rst`` section 9). Both
+       rows stay open (mux4:spec:ped_spread and mux4:spec:ped_mid) until the
+       boosted DN is built. The study's table of boosted forms is not built
+       yet.
    * - B2
      - Interleaved source and drain strips with met1 on each strip couple
        about 0.16 fF/um of finger width at L = 0.15 um and 0.11 fF/um at
@@ -173,6 +178,24 @@ of the architecture.
        ``runs/soa-report.txt``. Its
        gate-bulk rule fails at the cold corners (section 6), a listed miss and
        open row hydrant:check:soa.
+   * - R1
+     - DN's gate charged by a booster whose bottom plate sits on out. Out
+       supplies both the electrons of DN's channel and the positive charge
+       of its gate, so DN absorbs nothing of MN's charge. A probe at tt with
+       an ideal 200 fF CB2 gave -2.76, -3.52 and -4.23 mV at 0.1, 0.6 and
+       1.1 V with the bottom plate on out, against -0.01, -0.09 and -0.13 mV
+       with it on in_k.
+     - high
+     - DN's gate is charged from a capacitor whose bottom plate sits on in_k
+       at turn-off, DN turns on after MN's channel has closed, and d_k floats
+       once DN is on (section 1.2, forms S and H).
+     - The pedestal bench (``benches/pedestal.sp``, every corner of the
+       extracted ``mux4``) and ``ped_model`` are built and measure the
+       plain-phase DN today. ``tests/test_pedestal.py`` holds the prediction
+       to transients of the switch core with ideal gate edges, as in the
+       probe, with DN held off and switched after MN (-2.80 and -3.88 mV held
+       off, -0.15 and -2.54 mV switched, at 0.1 and 1.1 V, in the run of
+       ``runs/test-figures.txt``). Forms S and H are not built yet.
    * - Corner note
      - When measured, the kit's fs section gives a slow NMOS and a fast PMOS
        (PMOS leakage 577 nA/um at fs_hot against about 280 nA/um at ff_hot),
@@ -279,3 +302,31 @@ sees about the gate-source voltage, but the rule as written counts the full
 gate-bulk voltage. The items stay as listed misses in
 ``tests/test_soa_mux4.py`` and as the open row hydrant:check:soa, until the
 rule's definition of an off channel, or the device, is decided.
+
+7 Booster turn-on at the slow-PMOS cold corners
+===============================================
+
+The pedestal bench uses channel 0 every 150 ns, 100 ns on and 50 ns off, as
+the datasheet will allow. At sf_cold (fast NMOS, slow PMOS, -40 C) the channel
+does not track. out reaches only 0.54 V of a 0.6 V input at the end of the
+100 ns track, and the bench's pedestal figures there (19.7 mV at 0.6 V) are
+the rest of the input step, not charge injection. At ss_cold the 1.1 V sample
+stops 1.1 mV short of the input. A transient of the extracted ``mux4`` at
+sf_cold shows two causes, both in the booster's PMOS devices.
+
+* After turn-off, x is kicked about 0.16 V below ground and the gate hold
+  (pfet_01v8 0.42/1) raises it only slowly. The top switch therefore stays on
+  through the off time, and the pull-down drains the top plate through it
+  while the top charge refills it. t reaches only 1.15 V of 1.2 V in the
+  50 ns off time.
+* At turn-on, g rises through the top switch (pfet_01v8 0.5/0.35), whose
+  Vsg of about 1.1 V is little above its threshold at -40 C on the slow PMOS
+  section. g takes about 100 ns to reach its boosted level.
+
+The Ron bench does not see this, because it takes its figures microseconds
+after the fifth turn-on. The top switch is narrow and the gate hold long for
+reasons recorded in the sizing (the top plate's sag at fs_hot, and the charge
+that the gate hold takes at turn-on). Both are weighed again when the booster
+is rebuilt for form S, and the case stands as the open row
+hydrant:case:booster_turn_on until the pedestal bench tracks at every corner.
+

@@ -8,7 +8,7 @@ from typing import NamedTuple
 
 from hydrant import HydrantError
 from hydrant.kit import load_kit
-from hydrant.spice import run_ngspice
+from hydrant.spice import SpiceError, read_values, run_ngspice
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 KIT = "sky130"
@@ -291,3 +291,92 @@ def run_ron_mux4(corner, header, netlist, folder):
     run_ngspice(ron_mux4_deck(corner.vdd, includes), folder, "ron_mux4")
     points = read_ron_data(data, corner.vdd)
     return ron_figures(points), points
+
+
+# ---------------------------------------------------------------------------
+# pedestal bench of mux4
+# ---------------------------------------------------------------------------
+
+PEDESTAL_TEMPLATE = TEMPLATES / "pedestal_mux4.sp"
+PED_LEVELS        = (0.1, 0.35, 0.6, 0.85, 1.1)
+PED_MID           = 0.6
+PED_BEFORE_S      = 1e-9
+PED_AFTER_S       = 20e-9
+PED_MOVE_S        = 25e-9       # in0 leaves for the next level after the hold is read
+PED_SLEW_S        = 5e-9
+PED_MAX_STEP_S    = 1e-9
+PED_FIGURES       = ("ped_mid_mv", "ped_spread_mv")
+
+
+def level_figure(level):
+    """The figure name of one level's pedestal: ped_0v35_mv at 0.35 V."""
+    return "ped_" + f"{level:g}".replace(".", "v") + "_mv"
+
+
+def pedestal_figure_names(levels=PED_LEVELS):
+    return tuple(level_figure(level) for level in levels) + PED_FIGURES
+
+
+def pedestal_uses(levels=PED_LEVELS):
+    """Enable rise times of every use, and the enable fall of each measured one."""
+    rises = [PRECHARGE_S + use * (USE_S + OFF_S) for use in range(EARLY_USES + len(levels))]
+    falls = [rise + USE_S for rise in rises]
+    return rises, falls[EARLY_USES:]
+
+
+def pedestal_deck(vdd=None, header="", levels=PED_LEVELS, mid=PED_MID):
+    """The mux4 pedestal bench; with vdd None the supply is left as {vdd} for sign-off to fill."""
+    if mid not in levels:
+        raise BenchError(f"the mid-rail level {mid:g} V is not one of the levels")
+    vdd_text = "{vdd}" if vdd is None else spice_number(vdd)
+    rises, measured = pedestal_uses(levels)
+
+    enable = [(0.0, "0"), (PRECHARGE_S, "0")]
+    for rise in rises:
+        enable += [(rise + EDGE_S, vdd_text), (rise + USE_S, vdd_text), (rise + USE_S + EDGE_S, "0")]
+    source = [(0.0, levels[0])]
+    for fall, (level, following) in zip(measured, zip(levels, levels[1:])):
+        source += [(fall + PED_MOVE_S, level), (fall + PED_MOVE_S + PED_SLEW_S, following)]
+
+    measures, collect, prints = [], [], []
+    for index, (fall, level) in enumerate(zip(measured, levels)):
+        name = level_figure(level)
+        measures += [f"meas tran out_before_{index} find v(out) at={spice_number(fall - PED_BEFORE_S)}",
+                     f"meas tran out_after_{index} find v(out) at={spice_number(fall + PED_AFTER_S)}"]
+        collect += [f"let {name} = (out_after_{index} - out_before_{index}) * 1e3",
+                    f"let peds[{index}] = {name}"]
+        prints.append(f"print {name}")
+
+    def points(pairs):
+        return " ".join(f"{spice_number(when)} {value if isinstance(value, str) else spice_number(value)}"
+                        for when, value in pairs)
+
+    return PEDESTAL_TEMPLATE.read_text().format(
+        header=header, vdd=vdd_text, input=points(source), enable=points(enable),
+        chold=spice_number(CHOLD_F), max_step=spice_number(PED_MAX_STEP_S),
+        stop=spice_number(measured[-1] + PED_MOVE_S), count=len(levels),
+        measures="\n".join(measures), collect="\n".join(collect), prints="\n".join(prints),
+        mid=level_figure(mid))
+
+
+def read_pedestals(output, levels=PED_LEVELS, mid=PED_MID):
+    """Each level's pedestal in mV, from the figures that the bench printed; checks the two summaries."""
+    names = pedestal_figure_names(levels)
+    try:
+        values = read_values(output, names)
+    except SpiceError as error:
+        raise BenchError(f"pedestal bench: {error}") from None
+    pedestals = {level: values[level_figure(level)] for level in levels}
+    expected = {"ped_mid_mv": abs(pedestals[mid]),
+                "ped_spread_mv": max(pedestals.values()) - min(pedestals.values())}
+    for name, value in expected.items():
+        if abs(values[name] - value) > 1e-6 + 1e-4 * abs(value):
+            raise BenchError(f"pedestal bench: {name} = {values[name]:.6g} disagrees with its levels ({value:.6g})")
+    return pedestals
+
+
+def run_pedestal_mux4(corner, header, netlist, folder, levels=PED_LEVELS):
+    """Runs the mux4 pedestal bench on a netlist in its own folder; returns the pedestal in mV by level."""
+    includes = f".include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
+    output = run_ngspice(pedestal_deck(corner.vdd, includes, levels), folder, "pedestal_mux4")
+    return read_pedestals(output, levels)

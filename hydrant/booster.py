@@ -2,12 +2,10 @@
 # booster.py : boosted gate voltage from charge conservation
 # ---------------------------------------------------------------------------
 
-import re
 from dataclasses import dataclass
-from pathlib import Path
 
 from hydrant import HydrantError
-from hydrant.extracted import net_name
+from hydrant.extracted import ExtractedError, capacitors
 
 SOLVE_STEPS = 60
 
@@ -162,34 +160,20 @@ def booster_vgs(table, sizing, vin, vdd, parasitics):
 # Parasitics from an extracted netlist
 # ---------------------------------------------------------------------------
 
-CAPACITOR_LINE = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fp]?)\s*$", re.IGNORECASE)
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12}
-
-
 def extracted_parasitics(path, prefix=""):
     """Wiring capacitance of the nets prefix+'xbst_t' and prefix+'g' of an extracted netlist.
 
     A capacitor between the two nets joins them after turn-on and is left out.
     """
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise BoosterError(f"{path}: no extracted netlist (run signoff extract)") from None
+        found = capacitors(path)
+    except ExtractedError as error:
+        raise BoosterError(str(error)) from None
     top, gate = f"{prefix}xbst_t", f"{prefix}g"
     totals = {top: 0.0, gate: 0.0}
     seen = set()
-    for line in lines:
-        stripped = line.strip()
-        if not stripped.upper().startswith("C"):
-            continue
-        match = CAPACITOR_LINE.match(stripped)
-        if not match:
-            raise BoosterError(f"{path}: capacitor line not understood: {stripped}")
-        a, b, value, unit = match.groups()
-        nets = (net_name(a), net_name(b))
-        farad = float(value) * SCALE[unit.lower()]
-        for net, other in (nets, nets[::-1]):
+    for a, b, farad in found:
+        for net, other in ((a, b), (b, a)):
             if net in totals and other not in totals:
                 totals[net] += farad
                 seen.add(net)

@@ -42,12 +42,22 @@ def _study(args):
 
 def _bench(args):
     from pathlib import Path
-    from hydrant.benches import ron_mux4_deck
+    from hydrant.benches import pedestal_deck, ron_mux4_deck
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    path = out / "ron.sp"
-    path.write_text(ron_mux4_deck())
-    print(f"wrote {path}")
+    for name, deck in (("ron.sp", ron_mux4_deck()), ("pedestal.sp", pedestal_deck())):
+        path = out / name
+        path.write_text(deck)
+        print(f"wrote {path}")
+
+
+def _pedestal(args):
+    from hydrant.corners import find_corner, load_corners
+    from hydrant.pedestal import predict_mux4_pedestal
+    corner = find_corner(load_corners(args.limits), args.corner)
+    for prediction in predict_mux4_pedestal(corner, args.vin, args.netlist, args.lut, args.sizing):
+        print(f"{corner.name}, predicted pedestal of channel 0 of {args.netlist}")
+        print(prediction.breakdown())
 
 
 def _limits_kit(path):
@@ -87,6 +97,15 @@ def build_parser():
     bench = commands.add_parser("bench", help="write the sign-off benches of mux4 from their templates")
     bench.add_argument("--out", default="build/benches")
     bench.set_defaults(run=_bench)
+
+    pedestal = commands.add_parser("pedestal", help="print the predicted pedestal of the extracted mux4, device by device")
+    pedestal.add_argument("--corner", default="tt")
+    pedestal.add_argument("--vin", type=float, action="append", required=True, help="input level in V (repeatable)")
+    pedestal.add_argument("--netlist", default="build/extracted/mux4.spice")
+    pedestal.add_argument("--lut", default="build/lut")
+    pedestal.add_argument("--sizing", default=SIZING)
+    pedestal.add_argument("--limits", default="signoff/mux4.limits.toml")
+    pedestal.set_defaults(run=_pedestal)
     return parser
 
 

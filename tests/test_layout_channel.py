@@ -2,6 +2,7 @@
 # test_layout_channel.py : MOS capacitor, booster, driver, channel and mux4
 # ---------------------------------------------------------------------------
 
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -142,8 +143,28 @@ def test_switch_without_port_labels_fails(layout):
     cell = layout.create_cell("switch")
     tech.box(cell, "met1", 0, 0, 1000, 1000)
     tech.label(cell, "met1", "in", 500, 500)
-    with pytest.raises(LayoutError, match="no label on metal for out, g, d"):
+    with pytest.raises(LayoutError, match="no label on metal for out, g, phib, vdd, vss"):
         switch_block(cell)
+
+
+def test_switch_with_one_dummy_port_fails(layout):
+    cell = layout.create_cell("switch")
+    for index, name in enumerate(("in", "out", "g", "phib", "vdd", "vss", "d")):
+        tech.box(cell, "met1", index * 2000, 0, index * 2000 + 1000, 1000)
+        tech.label(cell, "met1", name, index * 2000 + 500, 500)
+    with pytest.raises(LayoutError, match="no label on metal for phi"):
+        switch_block(cell)
+
+
+def test_channel_without_dummies():
+    # the planted faults no_dummies_mid and no_dummies_spread build this
+    layout = tech.new_layout()
+    sizing = load_sizing(REPO / "design" / "mux4.sizing.toml")
+    sizing = replace(sizing, switch=replace(sizing.switch, dummies=False))
+    switch = switch_cell(layout, sizing.switch)
+    assert sorted(switch_block(switch).wires) == sorted(["in", "out", "g", "phib", "vdd", "vss"])
+    cells = {cell.name: cell for cell in mux4_cells(layout, sizing, switch)}
+    assert sorted(labels(cells["mux4"])) == PORTS["mux4"]
 
 
 # ---------------------------------------------------------------------------

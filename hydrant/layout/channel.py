@@ -490,7 +490,8 @@ def driver_cell(layout, driver, parts):
 SWITCH_GAP    = 400     # booster rings to the switch's p+ ring, past the n+ ring's well
 DRIVER_GAP    = 500     # driver wells and rings to the booster's lowest ring
 COLUMN_PITCH  = 460     # vertical wires left of the booster
-SWITCH_PORTS  = ("in", "out", "g", "d", "phi", "phib", "vdd", "vss")
+SWITCH_PORTS  = ("in", "out", "g", "phib", "vdd", "vss")
+DUMMY_PORTS   = ("d", "phi")       # only where the sizing draws dummies
 
 
 def switch_block(cell):
@@ -506,11 +507,15 @@ def switch_block(cell):
             if not hit.is_empty():
                 wires[shape.text.string] = next(hit.each()).bbox()
     missing = [port for port in SWITCH_PORTS if port not in wires]
+    dummies = [port for port in DUMMY_PORTS if port in wires]
+    if dummies and len(dummies) < len(DUMMY_PORTS):
+        missing += [port for port in DUMMY_PORTS if port not in wires]
     if missing:
         raise LayoutError(f"{cell.name} has no label on metal for {', '.join(missing)}")
     # the phi label sits on one dummy's gate head, under the met2 line that joins both
-    head = db.Region(wires["phi"])
-    wires["phi_line"] = next(regions["met2"].interacting(head).each()).bbox()
+    if dummies:
+        head = db.Region(wires["phi"])
+        wires["phi_line"] = next(regions["met2"].interacting(head).each()).bbox()
     outers = sorted((polygon.bbox() for polygon in regions["tap"].each() if polygon.holes()),
                     key=lambda outer: outer.bottom)
     return Block(cell, wires, {"vss": outers[0], "vdd": outers[-1]})
@@ -569,23 +574,27 @@ def channel_cell(layout, booster, driver, switch):
     via1(cell, x, top_phib)
     track(cell, x_phib, x, top_phib)
     via1(cell, x_phib, top_phib)
-    x, y = centre(ports["d"])
-    riser(cell, x, y, d_level, "met1")
-    via1(cell, x, d_level)
-    track(cell, x_phib, x, d_level)
-    via1(cell, x_phib, d_level)
+    if "d" in ports:
+        x, y = centre(ports["d"])
+        riser(cell, x, y, d_level, "met1")
+        via1(cell, x, d_level)
+        track(cell, x_phib, x, d_level)
+        via1(cell, x_phib, d_level)
     riser(cell, x_phib, driven["phib"].center().y, top_phib, "met1")
 
     # phi, to the switch's dummy gate line from its right end
     for stub in (driven["phi"], booster.wires["phi"]):
         track(cell, x_phi, stub.left, stub.center().y)
         via1(cell, x_phi, stub.center().y)
-    line = ports["phi_line"]
-    x = line.right - VIA_PAD // 2
-    riser(cell, x, line.center().y, top_phi, "met2")
-    track(cell, x_phi, x, top_phi)
-    via1(cell, x_phi, top_phi)
-    riser(cell, x_phi, driven["phi"].center().y, top_phi, "met1")
+    if "phi_line" in ports:
+        line = ports["phi_line"]
+        x = line.right - VIA_PAD // 2
+        riser(cell, x, line.center().y, top_phi, "met2")
+        track(cell, x_phi, x, top_phi)
+        via1(cell, x_phi, top_phi)
+        riser(cell, x_phi, driven["phi"].center().y, top_phi, "met1")
+    else:
+        riser(cell, x_phi, driven["phi"].center().y, booster.wires["phi"].center().y, "met1")
 
     # g over to the main NMOS gate
     g_wire = booster.wires["g"]
