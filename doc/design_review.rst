@@ -193,8 +193,8 @@ of the architecture.
        extracted ``mux4``) and ``ped_model`` are built and measure the
        plain-phase DN today. ``tests/test_pedestal.py`` holds the prediction
        to transients of the switch core with ideal gate edges, as in the
-       probe, with DN held off and switched after MN (-2.80 and -3.88 mV held
-       off, -0.15 and -2.54 mV switched, at 0.1 and 1.1 V, in the run of
+       probe, with DN held off and switched after MN (-2.800 and -3.875 mV held
+       off, -0.147 and -2.537 mV switched, at 0.1 and 1.1 V, in the run of
        ``runs/test-figures.txt``). Forms S and H are not built yet.
    * - Corner note
      - When measured, the kit's fs section gives a slow NMOS and a fast PMOS

@@ -200,3 +200,205 @@ prediction error of 8.2 % at fs_cold, against the specification's 500 ohm, 2.0,
 1 % and 10 %. The prediction error is largest at a 1.2 V input at the cold
 corners, where MN is within 0.3 V of its threshold and the bench's drop moves
 its drive most.
+
+9 Pedestal of mux4
+==================
+
+The pedestal bench (``benches/pedestal.sp``) uses channel 0 of the extracted
+``mux4`` four times at 0.1 V and then once at each of 0.1, 0.35, 0.6, 0.85 and
+1.1 V, 100 ns on and 50 ns off, with 2 pF on out and the other inputs at
+0.6 V. Each pedestal is out 20 ns after the enable falls minus out 1 ns before
+it. The five levels share one transient, which needs a 1 ns step with reltol
+1e-4 and trtol 1 and lies within 0.011 mV of a run with a 0.05 ns step and
+reltol 1e-5 at tt, ss_cold and ff_hot (``runs/ci-budget.md``). The measured
+figures below come from the CI run of ``runs/signoff-table.md``, and those
+without dummies from the same run's planted fault no_dummies_spread, which
+takes DN and DP out of the sizing. The predictions are those that
+``ped_model`` printed in that run. ``hydrant pedestal`` prints the same
+breakdown for any corner and level, and with the sizing of that fault's patch
+it gives the predictions without dummies, on the same extracted netlist.
+
+9.1 Measured and predicted pedestal
+-----------------------------------
+
+The following table gives the pedestal in mV at the five levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 14 14 14
+
+   * - Corner and case
+     - 0.1 V
+     - 0.35 V
+     - 0.6 V
+     - 0.85 V
+     - 1.1 V
+   * - tt, measured
+     - -1.70
+     - -1.91
+     - -2.22
+     - -2.52
+     - -2.79
+   * - tt, predicted
+     - -1.45
+     - -1.74
+     - -2.08
+     - -2.44
+     - -2.88
+   * - tt, measured without dummies
+     - -2.13
+     - -2.42
+     - -2.68
+     - -2.90
+     - -2.98
+   * - tt, predicted without dummies
+     - -2.24
+     - -2.48
+     - -2.71
+     - -2.87
+     - -2.78
+   * - ss_cold, measured
+     - -1.22
+     - -1.48
+     - -1.87
+     - -2.01
+     - -0.80
+   * - ss_cold, predicted
+     - -1.37
+     - -1.62
+     - -1.93
+     - -2.13
+     - -2.50
+   * - ss_cold, measured without dummies
+     - -1.88
+     - -2.13
+     - -2.36
+     - -2.55
+     - -2.37
+   * - ff_hot, measured
+     - -1.86
+     - -2.11
+     - -2.42
+     - -2.78
+     - -3.13
+   * - ff_hot, predicted
+     - -1.55
+     - -1.88
+     - -2.26
+     - -2.72
+     - -3.17
+   * - ff_hot, measured without dummies
+     - -2.22
+     - -2.59
+     - -2.89
+     - -3.10
+     - -3.13
+
+Where the channel settles, the mid-rail pedestal is 1.87 to 2.42 mV and the
+spread 1.06 to 1.29 mV, against the specification's 2 mV and 1 mV. The ss_cold
+sample at 1.1 V is 1.1 mV short of the input when the channel opens, so its
+figure holds the rest of the settling, and at sf_cold the channel does not
+track in 100 ns at all (design review, section 7). Both corners fall outside
+what the prediction describes.
+
+9.2 Contributions at tt
+-----------------------
+
+The prediction integrates the out node through the turn-off. The phases
+switch first, with the driver's RC into the gates and wiring of phib, and g
+then falls at the pull-down's current. Charge put on out while MN still
+conducts returns to the input through it, and the rest stays. The following
+table gives what each device leaves on out at tt, in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Device
+     - 0.1 V
+     - 0.35 V
+     - 0.6 V
+     - 0.85 V
+     - 1.1 V
+   * - MN
+     - -2.24
+     - -2.48
+     - -2.71
+     - -2.93
+     - -3.15
+   * - MP
+     - +0.08
+     - +0.09
+     - +0.12
+     - +0.19
+     - +0.52
+   * - DN
+     - +0.85
+     - +0.83
+     - +0.74
+     - +0.69
+     - +0.72
+   * - DP
+     - -0.08
+     - -0.10
+     - -0.12
+     - -0.28
+     - -0.83
+   * - wiring
+     - -0.07
+     - -0.08
+     - -0.10
+     - -0.12
+     - -0.13
+
+MN's channel charge falls from 2.14 to 1.74 fC on out as its Vgs falls with the
+input, but its overlap charge after cut-off rises from 2.49 to 4.76 fC,
+because g falls from vin plus a threshold to 0 after the channel has closed.
+MN's part therefore grows by 0.9 mV over the range. The PMOS pair cancels
+itself up to 0.6 V, where MP (pfet_01v8, L = 0.35 um) has no channel, and
+leaves -0.31 mV at 1.1 V, where DP's full channel outweighs MP's half share.
+
+DN cannot cancel MN above about 0.55 V. Its gate rises only to vdd, and its
+channel sits at out, so its Vgs is 1.2 V minus the input while its threshold
+with body bias is 0.61 V at 0.1 V and 0.66 V at 0.6 V at tt. DN's channel
+charge drops from 0.92 fC at 0.1 V to 0.34 fC at 0.6 V and 0.02 fC at 1.1 V,
+and only its overlap charge, which does not depend on the input, is left. The
+measured share of the dummies (with them minus without) is +0.43, +0.51,
++0.46, +0.38 and +0.19 mV at tt, so the plain-phase dummies lower the pedestal
+at low inputs and widen the spread, from 0.85 mV without them to 1.10 mV with
+them. A DN whose gate is boosted above out, so that its channel follows MN's
+at every level, is the fix of the plan's section 1.2.
+
+9.3 Accuracy of the prediction
+------------------------------
+
+Without dummies the prediction lies within 0.11 mV of the bench up to 0.85 V
+at tt, and within 0.2 mV at 1.1 V, so MN's and MP's parts are described well.
+With dummies it gives the dummies +0.79 mV at 0.1 V at tt against +0.43 mV
+measured. The model's phase edge is too fast, even with the extracted 14.8 fF
+of phib's wiring: a transient of the extracted ``mux4`` at tt shows phib rising
+over about 1.3 ns and g reaching MN's threshold about 2 ns after the enable
+falls, where the model has MN cut off 0.7 to 0.9 ns after the phases. More of
+DN's charge then returns to the input through MN than the model allows. The
+model was tried twice, as the following table shows, and neither was fitted to
+the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Try
+     - Model
+     - ped_error at the nine settling corners
+   * - 1
+     - Driver RC from the tables' conductance at full drive into the gates on
+       phib, without wiring
+     - 0.15 to 0.40 mV, worst at tt_hot, in a ``signoff run`` of the working
+       tree before commit 7e66c6e
+   * - 2
+     - As 1, with the extracted wiring capacitance of phib
+     - 0.17 to 0.31 mV, worst at tt_hot, in the run of
+       ``runs/signoff-table.md``
+
+The ped_model row stays open. Beyond the nine settling corners it is set by
+the track of ss_cold and sf_cold, which no pedestal model covers.

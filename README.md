@@ -1,6 +1,6 @@
 # hydrant-mux
 
-hydrant sizes the CMOS switches of a sensor front end's analog multiplexer on SKY130 (1.2 V supply, 2 pF hold capacitor) from the kit's models. It builds lookup tables of the kit's devices at every corner of the specification with ngspice, predicts the switch's Ron from them, writes the xschem schematics, LVS netlists and sign-off benches from a sizing file, and draws the layout with klayout.db from its own primitives. The sizing is hand-written until the solver exists. The first block is `mux4`, a 4:1 channel group of bootstrapped switches, which is taken through DRC, LVS and RC extraction. Today `mux4` and its cells (`channel`, `booster`, `driver`, `switch`) pass DRC and LVS, and its Ron rows are met after extraction at every corner. What is not built or not met yet is listed in `signoff/pending`.
+hydrant sizes the CMOS switches of a sensor front end's analog multiplexer on SKY130 (1.2 V supply, 2 pF hold capacitor) from the kit's models. It builds lookup tables of the kit's devices at every corner of the specification with ngspice, predicts the switch's Ron from them, writes the xschem schematics, LVS netlists and sign-off benches from a sizing file, and draws the layout with klayout.db from its own primitives. The sizing is hand-written until the solver exists. The first block is `mux4`, a 4:1 channel group of bootstrapped switches, which is taken through DRC, LVS and RC extraction. Today `mux4` and its cells (`channel`, `booster`, `driver`, `switch`) pass DRC and LVS, and its Ron rows are met after extraction at every corner. Its pedestal rows are measured after extraction and missed, because the dummy DN is still driven from the plain phase, and at the slow-PMOS cold corners the booster does not let the channel settle in a 100 ns track. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Use
 
@@ -13,11 +13,15 @@ On a new machine, from the project's root:
 
 `make` needs Python 3.11 or later, ngspice, xschem, and the sky130A kit under `$PDK_ROOT`. Where `python3` lacks klayout, numpy or pytest, `make` creates a venv in `build/venv`, installs the project's packages there (`pip install ".[test]"`), and puts it first on the PATH of every command that it runs, the sign-off's command benches included. `make test` also needs `signoff extract` for the extracted cells. `make signoff` runs the sign-off with that PATH.
 
-CI (`.ci/run`) runs `make`, `make test` and `make signoff` on a clean clone and prints the time of each. `runs/ci-budget.md` holds the measured time of every stage against the budget of 60 minutes on two cores. Its last two-core run took 10.2 minutes of wall time and 19.1 CPU-minutes.
+CI (`.ci/run`) runs `make`, `make test` and `make signoff` on a clean clone and prints the time of each. `runs/ci-budget.md` holds the measured time of every stage against the budget of 60 minutes on two cores. Its last two-core run took 21.6 minutes of wall time and 40.2 CPU-minutes.
 
 ## Sign-off
 
 The project needs the sign-off command `signoff`, installed on the machine. `make signoff`, which runs `signoff run signoff/mux4.toml` with the PATH above, runs the kit's DRC, Magic and netgen LVS, Magic extraction and the benches at every corner of the specification, `signoff/mux4.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, a row each with its reason.
+
+The benches are `ron` and `pedestal` (decks in `benches/`, written by `hydrant bench`) and the tool's own `ron_model` and `ped_model`, which hold its Ron and pedestal predictions to the same transients. The planted faults pmos_cut, no_dummies_mid and no_dummies_spread (patches in `tests/faults/`) rebuild a copy from a damaged sizing and must fail their rows. `hydrant pedestal` prints the predicted pedestal of a channel device by device, for example:
+
+    python3 -m hydrant.cli pedestal --corner tt --vin 0.6 --netlist build/extracted/mux4.spice
 
 ## Layout
 
@@ -28,6 +32,6 @@ The project needs the sign-off command `signoff`, installed on the machine. `mak
 | xschem/, netlist/ | generated schematics, symbols and LVS netlists of the cells |
 | benches/ | generated sign-off benches |
 | signoff/ | sign-off configuration, the locked specification and the open items |
-| tests/ | unit tests, and test inputs in tests/cases/ |
+| tests/ | unit tests, test inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | the project's table of the design review and the candidate study |
 | runs/ | short reports of sign-off and characterisation runs |

@@ -4,34 +4,38 @@ CI runs `.ci/run` on a clean clone: `make`, `make test` and `make signoff`, one 
 
 ## 1 Two-core runs
 
-Both runs below are `.ci/run` on a clean clone in /work with an empty HOME, started under `taskset -c 0,1` on 2026-12-25 with nothing else running on the machine (8 virtual cores, ngspice-45). The clone of commit 51f5b9e is the project before issue 8. Its `.ci/run` was given the stage timer of the later one and its pytest line `--durations=12`, so that both runs report the same stages. CPU time is user plus sys, children included.
+Every run below is `.ci/run` on a clean clone in /work with an empty HOME, started under `taskset -c 0,1` on 2026-12-25 with nothing else running on the machine (8 virtual cores, ngspice-45). The clone of commit 51f5b9e is the project before issue 8. Its `.ci/run` was given the stage timer of the later one and its pytest line `--durations=12`, so that all runs report the same stages. Commit eefd33e holds the changes of issue 8, and commit 7e66c6e adds the pedestal bench, ped_model and three planted faults of issue 9. CPU time is user plus sys, children included.
 
-| Stage | 51f5b9e wall (s) | 51f5b9e CPU (s) | eefd33e wall (s) | eefd33e CPU (s) |
-|---|---|---|---|---|
-| Python environment (venv and pip) | 8.7 | 8.4 | in `make` | in `make` |
-| `make` (tables, views, layout) | 49.3 | 86.7 | 63.4 | 104.3 |
-| `make test` (pytest) | 606.2 | 1000.7 | 165.7 | 286.5 |
-| `make signoff` (`signoff run signoff/mux4.toml`) | 386.9 | 771.1 | 380.7 | 755.3 |
-| Whole run | 1051.1 | 1866.9 | 609.8 | 1146.0 |
+| Stage | 51f5b9e wall (s) | 51f5b9e CPU (s) | eefd33e wall (s) | eefd33e CPU (s) | 7e66c6e wall (s) | 7e66c6e CPU (s) |
+|---|---|---|---|---|---|---|
+| Python environment (venv and pip) | 8.7 | 8.4 | in `make` | in `make` | in `make` | in `make` |
+| `make` (tables, views, layout) | 49.3 | 86.7 | 63.4 | 104.3 | 84.7 | 139.6 |
+| `make test` (pytest) | 606.2 | 1000.7 | 165.7 | 286.5 | 168.1 | 286.5 |
+| `make signoff` (`signoff run signoff/mux4.toml`) | 386.9 | 771.1 | 380.7 | 755.3 | 1043.4 | 1987.2 |
+| Whole run | 1051.1 | 1866.9 | 609.8 | 1146.0 | 1296.3 | 2413.3 |
 
-The whole run took 31.1 CPU-minutes and 17.5 minutes of wall time before, and 19.1 CPU-minutes and 10.2 minutes after. Both ended with SIGNOFF OPEN, every open item on `signoff/pending`. The after run passed 413 tests with 5 expected failures, and its sign-off table is `runs/signoff-table.md`. An earlier two-core run of 51f5b9e, made while other work ran on the remaining six cores, took 974 s of wall time and 1732 CPU-s, so the figures move by about 10 % with the load of the host.
+The whole run took 31.1 CPU-minutes and 17.5 minutes of wall time before issue 8, and 19.1 CPU-minutes and 10.2 minutes after it. With the pedestal bench, ped_model and the three faults it takes 40.2 CPU-minutes and 21.6 minutes. Every run ended with SIGNOFF OPEN, every open item on `signoff/pending`. The 7e66c6e run passed 445 tests with 5 expected failures, and its sign-off table is `runs/signoff-table.md`. An earlier two-core run of 51f5b9e, made while other work ran on the remaining six cores, took 974 s of wall time and 1732 CPU-s, so the figures move by about 10 % with the load of the host.
 
 ## 2 Stages, benches and tests
 
-The table gives every item of the after run that takes more than a few seconds. CPU-s a run is the item's CPU time divided by its runs. Every run is one ngspice thread, two at a time. The lookup tables are timed by their own log lines in the run, the sign-off benches by the time stamps of their run folders, and the SOA runs by `make soa` on the same clone under `taskset -c 0,1` (`runs/soa-report.txt`).
+The table gives every item of the 7e66c6e run that takes more than a few seconds. CPU-s a run is the item's CPU time divided by its runs. Every run is one ngspice thread, two at a time. The sign-off benches are timed by the time stamps of their run folders, the lookup tables by their own log lines in the eefd33e run, and the SOA runs by `make soa` on the eefd33e clone under `taskset -c 0,1` (`runs/soa-report.txt`). The faults are the rest of the sign-off's CPU time. A ron run took 21.7 s here and 32.1 s in the eefd33e run, so a single bench's figure moves by up to a third with the mix of runs that share the cores, while the totals hold.
 
 | Item | Runs | CPU-s a run | CPU-min in all |
 |---|---|---|---|
 | Lookup tables (`make`, 11 corners) | 11 | 7.9 | 1.5 |
-| Python environment, views, layout and netlists (`make`) | 1 | 17 | 0.3 |
+| Python environment, views, benches, layout and netlists (`make`) | 1 | 53 | 0.9 |
 | SOA sequence of the extracted `mux4` (`tests/conftest.py`, 11 corners) | 11 | 24.5 | 4.5 |
 | Booster Vgs against the transient (`tests/test_booster_transient.py`), read from the ss_cold SOA run | 0 | | 0 |
-| Booster power-up (`tests/test_booster_transient.py`) | 1 | 6.4 | 0.1 |
-| Other tests, 400 cases | 1 | 10 | 0.2 |
-| Sign-off lock, rebuilt, DRC, LVS and extraction | 1 | 10 | 0.2 |
-| Sign-off bench ron (11 corners) | 11 | 32.1 | 5.9 |
-| Sign-off bench ron_model (11 corners) | 11 | 35.7 | 6.5 |
-| Measured total | | | 19.1 |
+| Booster power-up (`tests/test_booster_transient.py`) | 1 | 5.7 | 0.1 |
+| Switch core with ideal gate edges, and the bench's figures on a stepped out (`tests/test_pedestal.py`) | 8 | 1.5 | 0.2 |
+| Other tests, about 430 cases | 1 | 10 | 0.2 |
+| Sign-off lock, rebuilt, DRC, LVS and extraction | 1 | 20 | 0.3 |
+| Sign-off bench ron (11 corners) | 11 | 21.7 | 4.0 |
+| Sign-off bench ron_model (11 corners) | 11 | 30.3 | 5.6 |
+| Sign-off bench pedestal (11 corners, five levels in one transient) | 11 | 28.7 | 5.3 |
+| Sign-off bench ped_model (11 corners) | 11 | 27.8 | 5.1 |
+| Faults pmos_cut, no_dummies_mid and no_dummies_spread: patch, `make views gds`, extraction and the row's bench at 11 corners | 3 | 258 | 12.9 |
+| Measured total | | | 40.2 |
 
 ## 3 Changes to the benches and tests
 
@@ -43,6 +47,7 @@ Each change below was compared with the bench before it at one corner, in runs m
 | Booster Vgs against the transient | own transient at ss_cold | read from the ss_cold SOA run | 1.2 | 0 |
 | Booster power-up | 0.2 ns step, default tolerances | 1 ns step, reltol 1e-4 | 0.6 | 0.1 |
 | Ron benches ron and ron_model, 22 runs | 0.2 us step, default tolerances | 0.5 us step, gear, reltol 1e-4 | 12.7 | 12.4 |
+| Pedestal bench (new), 11 runs | reference: 0.05 ns step, reltol 1e-5, 442 to 461 s a run | 1 ns step, reltol 1e-4, trtol 1, 34 s a run | | 5.3 |
 
 The SOA figures were held against a reference run of the same sequence with a 0.05 ns step and default tolerances, made while the step was chosen (its deck was a copy of the SOA template and is not kept). At ss_cold the worst figure of each rule is listed below in V. The before column is the run of commit c52379e, the after column the run of `runs/soa-report.txt`.
 
@@ -55,6 +60,15 @@ The SOA figures were held against a reference run of the same sequence with a 0.
 | source junction | 0.206 | 0.205 | 0.204 |
 
 The after run is closer to the reference than the run it replaces, because trtol 1 bounds the step by the truncation error where the edges are fast. A 1 ns step with reltol 1e-4 alone gave 1.700 V drain-source, 43 mV low, and was not taken.
+
+The pedestal bench takes its five levels as consecutive uses of one transient of 1.42 us, after four uses at the first level. Each level would otherwise need its own transient of at least the four early uses and the measured one, 0.85 us. Its step was chosen against the reference run of the same deck at tt, ss_cold and ff_hot, each run alone on one core with the kit's library section of the corner. The following table gives the largest difference over the five levels.
+
+| Corner | Largest difference (mV) | Level |
+|---|---|---|
+| tt | 0.0105 | 0.1 V |
+| ss_cold | 0.0330 | 1.1 V, where the sample has not settled (design review, section 7) |
+| ss_cold, the other four levels | 0.0095 | 0.85 V |
+| ff_hot | 0.0094 | 0.1 V |
 
 The booster's Vgs at ss_cold was 1.0976 V at a 0 V input and 1.0163 V at 1.2 V in its own transient (run of commit c52379e), and is 1.0975 V and 1.0162 V read from the SOA run (`runs/test-figures.txt`). The power-up case gave a first Vgs of 1.0606 V before and 1.0605 V after, with CB at 1.2000 V in both.
 
@@ -72,22 +86,17 @@ Over all 11 corners the after run gives a worst ron_max of 352.61 ohm at ss_hot 
 
 ## 4 Benches and faults to come
 
-The estimates below come from hand-written probe decks in `runs/budget-probes/`, run with `run.sh` on the extracted `mux4` at tt on one quiet core: a pedestal-like transient of four uses and five tracked levels (30 s), a 1 kHz sine of two periods (32 s), and an AC run of the twelve isolation points (5 s). A run inside CI costs about 1.3 times as much as the same run alone at tt, as the ron bench shows (26 s alone at tt, 32.1 CPU-s a run in CI over the corners), so the probes are scaled by 1.3. The mismatch bench runs its seeds at tt only, where a run in CI costs about 1.1 times a run alone (27 to 30 s against 26 s for the ron bench). A planted fault rebuilds the views and layout of its copy, extracts it and runs its row's bench at every corner.
+The estimates below come from hand-written probe decks in `runs/budget-probes/`, run with `run.sh` on the extracted `mux4` at tt on one quiet core: a 1 kHz sine of two periods (32 s) and an AC run of the twelve isolation points (5 s). A run inside CI costs about 1.3 times as much as the same run alone at tt, so the probes are scaled by 1.3. The mismatch bench runs its seeds at tt only, and is estimated from the pedestal bench's 28.7 CPU-s a run, rounded up to 33. A layout fault rebuilds its copy and runs only the drawn checks and its own check.
 
 | Item | Runs | CPU-s a run | CPU-min in all |
 |---|---|---|---|
-| Bench pedestal, five levels as consecutive uses of one transient | 11 | 39 | 7.2 |
-| Bench ped_model | 11 | 39 | 7.2 |
 | Bench mismatch, 40 seeds at tt | 40 | 33 | 22.0 |
 | Bench isolation, twelve AC points | 11 | 6.5 | 1.2 |
 | Bench thd (stretch row) | 11 | 42 | 7.7 |
-| Fault pmos_cut, build and ron bench | 11 | 32 | 6.9 |
-| Fault no_dummies_mid, build and pedestal bench | 11 | 39 | 8.0 |
-| Fault no_dummies_spread, build and pedestal bench | 11 | 39 | 8.0 |
 | Faults long_route, no_guard_ring and no_well_tap, build and drawn checks | 3 | 60 | 3.0 |
-| Estimated total to come | | | 71.2 |
+| Estimated total to come | | | 33.9 |
 
-With the measured 19.1 CPU-minutes the estimate comes to 90.3 CPU-minutes, 9.7 under the budget, or about 46 minutes of wall time on two cores. The boosted dummy of form S adds devices to every transient, so the mismatch bench, the largest item, should take its 40 seeds on a transient no longer than it needs. It must be measured when it is built, and this table updated.
+With the measured 40.2 CPU-minutes the estimate comes to 74.1 CPU-minutes, 25.9 under the budget, or about 38 minutes of wall time on two cores. The boosted dummy of form S adds devices to every transient of the pedestal, ped_model and fault runs, so those must be measured again when it is built, and this table updated.
 
 ## 5 Options measured and not taken
 
