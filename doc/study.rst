@@ -369,6 +369,62 @@ at low inputs and widen the spread, from 0.85 mV without them to 1.10 mV with
 them. A DN whose gate is boosted above out, so that its channel follows MN's
 at every level, is the fix of the plan's section 1.2.
 
+At the two extreme corners the parts keep the same order, as the following
+table of predicted contributions (mV) at three levels shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Device
+     - ss_cold, 0.1 V
+     - ss_cold, 0.6 V
+     - ss_cold, 1.1 V
+     - ff_hot, 0.1 V
+     - ff_hot, 0.6 V
+     - ff_hot, 1.1 V
+   * - MN
+     - -2.05
+     - -2.48
+     - -2.88
+     - -2.43
+     - -2.94
+     - -3.42
+   * - MP
+     - +0.07
+     - +0.11
+     - +0.35
+     - +0.08
+     - +0.13
+     - +0.65
+   * - DN
+     - +0.75
+     - +0.66
+     - +0.75
+     - +0.94
+     - +0.81
+     - +0.70
+   * - DP
+     - -0.07
+     - -0.11
+     - -0.60
+     - -0.08
+     - -0.16
+     - -0.97
+   * - wiring
+     - -0.07
+     - -0.10
+     - -0.13
+     - -0.06
+     - -0.10
+     - -0.14
+
+The measured share of the dummies is +0.65, +0.65, +0.49 and +0.54 mV at ss_cold
+from 0.1 to 0.85 V, against +0.69, +0.66, +0.55 and +0.53 mV predicted, and
++0.36, +0.48, +0.47, +0.32 and +0.00 mV at ff_hot, against +0.87, +0.81, +0.67,
++0.33 and -0.25 mV predicted. This suggests that the model's early phase edge
+matters less where MN and the pull-down are slow.
+
 9.3 Accuracy of the prediction
 ------------------------------
 
