@@ -312,7 +312,7 @@ does not track. out reaches only 0.54 V of a 0.6 V input at the end of the
 100 ns track, and the bench's pedestal figures there (19.7 mV at 0.6 V) are
 the rest of the input step, not charge injection. At ss_cold the 1.1 V sample
 stops 1.1 mV short of the input. A transient of the extracted ``mux4`` at
-sf_cold shows two causes, both in the booster's PMOS devices.
+sf_cold shows two symptoms, both at the booster's PMOS devices.
 
 * After turn-off, x is kicked about 0.16 V below ground and the gate hold
   (pfet_01v8 0.42/1) raises it only slowly. The top switch therefore stays on
@@ -322,6 +322,14 @@ sf_cold shows two causes, both in the booster's PMOS devices.
 * At turn-on, g rises through the top switch (pfet_01v8 0.5/0.35), whose
   Vsg of about 1.1 V is little above its threshold at -40 C on the slow PMOS
   section. g takes about 100 ns to reach its boosted level.
+
+The schematic netlist tracks at sf_cold with the same sizing, so the wiring
+that extraction adds tips the booster over. The extracted mux4 of the run of
+``runs/signoff-table.md`` puts 8.8 fF of wiring on g, of which 1.27 fF couples
+to x, the top switch's gate, which g kicks up as it rises. Probes of that
+netlist, made once and not kept, tracked at sf_cold only with every capacitor
+of g removed. Removing the g-to-x coupling alone, or widening the top switch
+to 1 or 2 um alone, left the channel short of the input at the higher levels.
 
 The Ron bench does not see this, because it takes its figures microseconds
 after the fifth turn-on. The top switch is narrow and the gate hold long for
