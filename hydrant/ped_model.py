@@ -2,7 +2,6 @@
 # ped_model.py : pedestal bench of mux4 against the tool's prediction
 # ---------------------------------------------------------------------------
 
-import argparse
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -11,7 +10,7 @@ from hydrant import HydrantError
 from hydrant.benches import PED_LEVELS, run_pedestal_mux4
 from hydrant.corners import LIMITS, find_corner, load_corners
 from hydrant.pedestal import predict_mux4_pedestal
-from hydrant.ron_model import environment
+from hydrant.ron_model import command_main, environment
 
 
 class PedModelError(HydrantError):
@@ -51,27 +50,19 @@ def run(limits=LIMITS, levels=PED_LEVELS):
     bench = run_pedestal_mux4(corner, settings["SIGNOFF_HEADER"], netlist, settings["SIGNOFF_DIR"], levels)
     predictions = predict_mux4_pedestal(corner, levels, netlist)
 
-    rows = compare(bench, {level: prediction.pedestal_mv for level, prediction in zip(levels, predictions)})
-    for row, prediction in zip(rows, predictions):
+    predicted = dict(zip(levels, predictions))
+    rows = compare(bench, {level: prediction.pedestal_mv for level, prediction in predicted.items()})
+    for row in rows:
         print(f"{corner.name} {row.vin:.2f} V: bench {row.bench_mv:+.4f} mV, model {row.predicted_mv:+.4f} mV, "
               f"{row.error_mv:+.4f} mV")
-        print(prediction.breakdown())
+        print(predicted[row.vin].breakdown())
     worst = worst_level(rows)
     print(f"worst at {worst.vin:g} V")
     print(f"ped_error_mv = {abs(worst.error_mv):.4f}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hydrant.ped_model",
-                                     description="Pedestal bench of mux4 on the signed-off netlist against the model")
-    parser.add_argument("--limits", default=LIMITS)
-    args = parser.parse_args(argv)
-    try:
-        run(args.limits)
-    except HydrantError as error:
-        print(f"ped_model: error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command_main("ped_model", "Pedestal bench of mux4 on the signed-off netlist against the model", run, argv)
 
 
 if __name__ == "__main__":

@@ -8,8 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from hydrant import HydrantError
-from hydrant.booster import overlap
+from hydrant.booster import booster_vgs, extracted_parasitics, overlap
 from hydrant.extracted import ExtractedError, capacitors
+from hydrant.lut import Table
+from hydrant.sizing import load_sizing
 
 CHOLD_F = 2e-12
 ALPHA   = 0.5          # MN's and MP's share of their channel charge that leaves by out
@@ -21,6 +23,7 @@ STEP_S   = 2e-12
 WINDOW_S = 20e-9
 
 DEVICES = ("MN", "MP", "DN", "DP", "wiring")
+HALVES  = 2            # each dummy is drawn as two halves, one on each side of its main device
 
 
 class PedestalError(HydrantError):
@@ -104,12 +107,6 @@ def net_swings(vin, vdd, boost):
     }
 
 
-def ramp(times, start, duration, before, after):
-    """A linear edge from before to after between start and start + duration."""
-    fraction = np.clip((times - start) / duration, 0.0, 1.0)
-    return before + (after - before) * fraction
-
-
 def pulldown_current(table, sizing, vdd, phib=None):
     """Saturation current of the booster's pull-down with its gate at phib (vdd if None), square law.
 
@@ -117,14 +114,12 @@ def pulldown_current(table, sizing, vdd, phib=None):
     current is half of beta times the overdrive squared.
     """
     pulldown = sizing.booster["pulldown"]
-    name, l = pulldown.device.name, pulldown.l
     width = max(pulldown.finger_w, float(table.finger_w[0]))
-    vth = float(table.threshold(name, l, width, 0.0))
+    vth = float(table.threshold(pulldown.device.name, pulldown.l, width, 0.0))
     overdrive = vdd - vth
     if overdrive <= 0:
         raise PedestalError(f"the pull-down's threshold {vth:.3f} V is above vdd")
-    conductance = float(table.value("g_ch", name, l, width, vsb=0.0, vgs=vdd)) * pulldown.finger_w / width
-    beta = conductance * pulldown.fingers / overdrive
+    beta = float(_per_finger(table, "g_ch", pulldown, vdd, 0.0)) / overdrive
     gate = vdd if phib is None else np.asarray(phib, dtype=float)
     return beta * np.maximum(gate - vth, 0.0) ** 2 / 2
 
@@ -140,20 +135,16 @@ def phase_time_constant(table, sizing, vin, vdd, wiring=0.0):
     driver, booster, switch = sizing.driver, sizing.booster, sizing.switch
 
     def conductance(transistor, vgs, vsb):
-        width = max(transistor.finger_w, float(table.finger_w[0]))
-        value = float(table.value("g_ch", transistor.device.name, transistor.l, width, vsb=vsb, vgs=vgs))
-        return value * transistor.finger_w / width * transistor.fingers
+        return float(_per_finger(table, "g_ch", transistor, vgs, vsb))
 
     def gate(transistor, vgs, vsb):
-        width = max(transistor.finger_w, float(table.finger_w[0]))
-        value = float(table.value("cgg", transistor.device.name, transistor.l, width, vsb=vsb, vgs=vgs))
-        return value * transistor.finger_w / width * transistor.fingers
+        return float(_per_finger(table, "cgg", transistor, vgs, vsb))
 
     resistance = 1 / conductance(driver["inv_p"], vdd, 0.0)
     resistance += 1 / (conductance(driver["pass_n"], vdd, 0.0) + conductance(driver["pass_p"], vdd, 0.0))
     load = gate(switch.mp, vin, vdd - vin) + gate(booster["pulldown"], 0.0, 0.0) + gate(booster["bottom_charge"], 0.0, 0.0)
     if switch.dummies:
-        load += 2 * gate(switch.dummy_half(switch.mn), -min(vin, 0.4), vin)
+        load += HALVES * gate(switch.dummy_half(switch.mn), -min(vin, 0.4), vin)
     return resistance * (load + wiring)
 
 
@@ -164,21 +155,16 @@ def gate_node_capacitance(table, sizing, vin, boost, parasitics):
     the small PMOS gates on g, the cascode's drain junction and the wiring.
     """
     mn, booster = sizing.switch.mn, sizing.booster
-    vgs = min(boost, float(table.vgs[-1]))
 
-    def cgg(transistor, bias, vsb):
-        width = max(transistor.finger_w, float(table.finger_w[0]))
-        value = float(table.value("cgg", transistor.device.name, transistor.l, width, vsb=vsb, vgs=bias))
-        return value * transistor.finger_w / width * transistor.fingers
+    def cgg(transistor, vgs, vsb):
+        return float(_per_finger(table, "cgg", transistor, vgs, vsb))
 
-    total = cgg(mn, vgs, vin)
+    total = cgg(mn, boost, vin)
     for role in ("bottom_switch", "gate_keep"):
-        total += cgg(booster[role], vgs, vin)
+        total += cgg(booster[role], boost, vin)
     for role in ("top_charge", "gate_hold"):
         total += cgg(booster[role], 0.0, 0.0)
-    cascode = booster["cascode"]
-    total += float(table.value("c_j", cascode.device.name, cascode.l, cascode.finger_w,
-                               vsb=min(vin + boost, float(table.vsb[-1])), vgs=0.0)) * cascode.fingers
+    total += float(_per_finger(table, "c_j", booster["cascode"], 0.0, vin + boost))
     return total + parasitics.gate
 
 
@@ -209,12 +195,6 @@ class Prediction:
     def pedestal_mv(self):
         return sum(part.total_c for part in self.parts) / self.c_out * 1e3
 
-    def part(self, device):
-        for part in self.parts:
-            if part.device == device:
-                return part
-        raise PedestalError(f"no part named {device}")
-
     def breakdown(self):
         lines = [f"vin {self.vin:.3f} V, boosted Vgs {self.boost:.4f} V, out {self.c_out * 1e15:.1f} fF, "
                  f"MN cut off {self.cutoff_s * 1e9:.2f} ns after the phases",
@@ -227,18 +207,16 @@ class Prediction:
 
 
 def _per_finger(table, quantity, transistor, vgs, vsb):
-    """A quantity of every finger of a transistor along arrays of vgs, clamped to the swept gate voltage."""
+    """A quantity of every finger of a transistor at vgs and vsb, scalars or arrays, clamped to the swept grid.
+
+    A finger narrower than the tables is scaled from the narrowest one by width.
+    """
     lowest, highest = float(table.vgs[0]), float(table.vgs[-1])
     vgs = np.clip(np.asarray(vgs, dtype=float), lowest, highest)
     vsb = np.clip(np.broadcast_to(np.asarray(vsb, dtype=float), vgs.shape), float(table.vsb[0]), float(table.vsb[-1]))
     width = max(transistor.finger_w, float(table.finger_w[0]))
     value = table.value(quantity, transistor.device.name, transistor.l, width, vsb=vsb, vgs=vgs)
     return np.asarray(value) * transistor.finger_w / width * transistor.fingers
-
-
-def _halves(switch, main):
-    half = switch.dummy_half(main)
-    return half, 2
 
 
 @dataclass(frozen=True)
@@ -298,12 +276,11 @@ def predict_pedestal(table, sizing, vin, vdd, turn_off, couplings, chold=CHOLD_F
         "MP": (alpha * np.gradient(q_mp, times), overlap(table, mp, "d") * np.gradient(phib, times)),
     }
     if switch.dummies:
-        dn, count = _halves(switch, mn)
-        q_dn = _per_finger(table, "q_ch", dn, turn_off.d - vin, vin) * count
-        c_dn = (overlap(table, dn, "s") + overlap(table, dn, "d")) * count
-        dp, count = _halves(switch, mp)
-        q_dp = _per_finger(table, "q_ch", dp, vin - phi, vdd - vin) * count
-        c_dp = (overlap(table, dp, "s") + overlap(table, dp, "d")) * count
+        dn, dp = switch.dummy_half(mn), switch.dummy_half(mp)
+        q_dn = _per_finger(table, "q_ch", dn, turn_off.d - vin, vin) * HALVES
+        c_dn = (overlap(table, dn, "s") + overlap(table, dn, "d")) * HALVES
+        q_dp = _per_finger(table, "q_ch", dp, vin - phi, vdd - vin) * HALVES
+        c_dp = (overlap(table, dp, "s") + overlap(table, dp, "d")) * HALVES
         injected["DN"] = (-np.gradient(q_dn, times), c_dn * np.gradient(turn_off.d, times))
         injected["DP"] = (np.gradient(q_dp, times), c_dp * np.gradient(phi, times))
     else:
@@ -352,12 +329,10 @@ def out_node_devices(table, sizing, vin, vdd, channels=4):
     switch = sizing.switch
     total = 0.0
     for main, reverse in ((switch.mn, vin), (switch.mp, vdd - vin)):
-        junction = float(table.value("c_j", main.device.name, main.l, main.finger_w,
-                                     vsb=min(max(reverse, 0.0), float(table.vsb[-1])), vgs=0.0))
-        total += junction * main.fingers + overlap(table, main, "d")
+        total += float(_per_finger(table, "c_j", main, 0.0, reverse)) + overlap(table, main, "d")
         if switch.dummies:
-            half, count = _halves(switch, main)
-            total += (overlap(table, half, "s") + overlap(table, half, "d")) * count
+            half = switch.dummy_half(main)
+            total += (overlap(table, half, "s") + overlap(table, half, "d")) * HALVES
     return total * channels
 
 
@@ -371,9 +346,6 @@ SIZING = "design/mux4.sizing.toml"
 
 def predict_mux4_pedestal(corner, vins, netlist, lut_dir=LUT_DIR, sizing_path=SIZING, channel=0):
     """The pedestal of one channel of the extracted mux4 at each input, with its own booster's Vgs."""
-    from hydrant.booster import booster_vgs, extracted_parasitics
-    from hydrant.lut import Table
-    from hydrant.sizing import load_sizing
     table = Table(Path(lut_dir) / f"{corner.name}.npz")
     sizing = load_sizing(sizing_path)
     parasitics = extracted_parasitics(netlist, prefix=f"xch{channel}_")

@@ -67,17 +67,21 @@ def run(limits=LIMITS):
     print(f"ron_error_pct = {abs(worst.error_pct):.4f}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hydrant.ron_model",
-                                     description="Ron bench of mux4 on the signed-off netlist against the model")
+def command_main(name, description, run, argv=None):
+    """The entry of a command bench: reads --limits, runs, and exits 1 with the error on a failure."""
+    parser = argparse.ArgumentParser(prog=f"python -m hydrant.{name}", description=description)
     parser.add_argument("--limits", default=LIMITS)
     args = parser.parse_args(argv)
     try:
         run(args.limits)
     except HydrantError as error:
-        print(f"ron_model: error: {error}", file=sys.stderr)
+        print(f"{name}: error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return command_main("ron_model", "Ron bench of mux4 on the signed-off netlist against the model", run, argv)
 
 
 if __name__ == "__main__":

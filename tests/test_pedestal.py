@@ -13,8 +13,7 @@ from hydrant.benches import (EARLY_USES, OFF_S, PED_LEVELS, BenchError, level_fi
 from hydrant.kit import load_kit
 from hydrant.lut import Table
 from hydrant.ped_model import LevelError, PedModelError, compare, main, worst_level
-from hydrant.pedestal import (Couplings, PedestalError, TurnOff, net_capacitance, out_couplings, predict_pedestal,
-                              ramp)
+from hydrant.pedestal import Couplings, PedestalError, TurnOff, net_capacitance, out_couplings, predict_pedestal
 from hydrant.sizing import load_sizing
 from hydrant.spice import read_values, run_ngspice
 
@@ -192,6 +191,12 @@ def test_couplings_of_a_missing_netlist_fail(tmp_path):
 
 
 IDEAL_LEVELS = (0.1, 1.1)
+
+
+def ramp(times, start, duration, before, after):
+    """A linear edge from before to after between start and start + duration."""
+    fraction = np.clip((times - start) / duration, 0.0, 1.0)
+    return before + (after - before) * fraction
 
 
 def ideal_turn_off(vin, held):
