@@ -8,7 +8,7 @@ BASE_PYTHON := $(PYTHON)
 SIZING      := design/mux4.sizing.toml
 LIMITS      := signoff/mux4.limits.toml
 SOURCES     := $(wildcard hydrant/*.py hydrant/layout/*.py)
-BLOCKS      := switch booster driver channel mux4
+BLOCKS      := switch booster dummy_booster timer driver channel mux4
 CELLS       := $(BLOCKS) prim_nfet_01v8_lvt prim_nfet_01v8 prim_pfet_01v8_lvt prim_pfet_01v8
 
 .PHONY: all lut study views gds test signoff characterise soa commit-views clean

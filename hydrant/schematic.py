@@ -7,7 +7,7 @@ from pathlib import Path
 from hydrant import HydrantError
 
 XSCHEM_VERSION = "3.4.7"
-CELLS          = ("switch", "booster", "driver", "channel", "mux4")
+CELLS          = ("switch", "booster", "dummy_booster", "timer", "driver", "channel", "mux4")
 
 # symbol pin order of each cell, which is also the order of its .subckt line
 PORTS = {
@@ -15,6 +15,10 @@ PORTS = {
                 ("vdd", "inout"), ("vss", "inout")],
     "booster": [("in", "inout"), ("g", "out"), ("phi", "in"), ("phib", "in"), ("vdd", "inout"),
                 ("vss", "inout")],
+    "dummy_booster": [("in", "inout"), ("d", "out"), ("phid", "in"), ("phidb", "in"), ("lift", "in"),
+                      ("liftb", "in"), ("vdd", "inout"), ("vss", "inout")],
+    "timer":   [("phi", "in"), ("phid", "out"), ("phidb", "out"), ("lift", "out"), ("liftb", "out"),
+                ("vdd", "inout"), ("vss", "inout")],
     "driver":  [("en", "in"), ("phi", "out"), ("phib", "out"), ("vdd", "inout"), ("vss", "inout")],
     "channel": [("in", "inout"), ("out", "inout"), ("en", "in"), ("vdd", "inout"), ("vss", "inout")],
     "mux4":    [("in0", "inout"), ("in1", "inout"), ("in2", "inout"), ("in3", "inout"), ("out", "inout"),
@@ -22,7 +26,8 @@ PORTS = {
 }
 
 # right-hand pins of each symbol; vdd is on top, vss below, the rest on the left
-RIGHT = {"switch": ("out",), "booster": ("g",), "driver": ("phi", "phib"), "channel": ("out",), "mux4": ("out",)}
+RIGHT = {"switch": ("out",), "booster": ("g",), "dummy_booster": ("d",), "timer": ("phid", "phidb", "lift", "liftb"),
+         "driver": ("phi", "phib"), "channel": ("out",), "mux4": ("out",)}
 
 # pin offsets of the kit's four-terminal fet symbols
 FET_PINS = {
@@ -96,7 +101,8 @@ def booster_devices(booster):
     return [
         [device("top_charge", "vdd", "g", "t", "t"),
          device("top_switch", "g", "x", "t", "t"),
-         device("gate_hold", "x", "g", "t", "t")],
+         device("gate_hold", "x", "g", "t", "t"),
+         device("gate_set", "x", "phi", "vdd", "t")],
         [device("gate_release", "x", "phi", "b", "vss"),
          device("gate_keep", "x", "g", "b", "vss"),
          device("bottom_charge", "b", "phib", "vss", "vss"),
@@ -104,6 +110,44 @@ def booster_devices(booster):
          device("cascode", "g", "vdd", "c", "vss"),
          device("pulldown", "c", "phib", "vss", "vss"),
          device("cb", "b", "t", "b", "vss")],
+    ]
+
+
+def dummy_booster_devices(dummy_booster):
+    # t and b are CB2's plates, y the join's gate and c the pull-down's middle node
+    device = _sized(dummy_booster)
+    return [
+        [device("top_charge", "vdd", "d", "t", "t"),
+         device("join", "d", "y", "t", "t"),
+         device("gate_set", "y", "phidb", "vdd", "t"),
+         device("bottom_p", "b", "liftb", "in", "vdd")],
+        [device("gate_release", "y", "phidb", "b", "vss"),
+         device("gate_keep", "y", "d", "b", "vss"),
+         device("bottom_charge", "b", "phid", "vss", "vss"),
+         device("bottom_n", "b", "lift", "in", "vss"),
+         device("cascode", "d", "vdd", "c", "vss"),
+         device("pulldown", "c", "phid", "vss", "vss"),
+         device("cb", "b", "t", "b", "vss")],
+    ]
+
+
+def timer_devices(timer):
+    # ends is phid inverted once more through the long end inverter, and nor the
+    # middle of the NOR's PMOS stack
+    device = _sized(timer)
+    return [
+        [device("delay_p", "phidb", "phi", "vdd", "vdd"),
+         device("phase_p", "phid", "phidb", "vdd", "vdd"),
+         device("end_p", "ends", "phid", "vdd", "vdd"),
+         device("nor_pa", "nor", "phid", "vdd", "vdd"),
+         device("nor_pb", "lift", "ends", "nor", "vdd"),
+         device("lift_p", "liftb", "lift", "vdd", "vdd")],
+        [device("delay_n", "phidb", "phi", "vss", "vss"),
+         device("phase_n", "phid", "phidb", "vss", "vss"),
+         device("end_n", "ends", "phid", "vss", "vss"),
+         device("nor_na", "lift", "phid", "vss", "vss"),
+         device("nor_nb", "lift", "ends", "vss", "vss"),
+         device("lift_n", "liftb", "lift", "vss", "vss")],
     ]
 
 
@@ -119,12 +163,23 @@ def driver_devices(driver):
     ]
 
 
-def blocks(cell):
-    """(name, cell, nets in the cell's port order) of every subcell instance."""
+def blocks(cell, sizing=None):
+    """(name, cell, nets in the cell's port order) of every subcell instance.
+
+    Without dummies the channel has no dummy booster or timer, and the switch's
+    unused d is tied to phib.
+    """
     if cell == "channel":
+        dummies = sizing is None or sizing.switch.dummies
+        if not dummies:
+            return [("xdrv", "driver", ["en", "phi", "phib", "vdd", "vss"]),
+                    ("xbst", "booster", ["in", "g", "phi", "phib", "vdd", "vss"]),
+                    ("xsw", "switch", ["in", "out", "g", "phib", "phi", "phib", "vdd", "vss"])]
         return [("xdrv", "driver", ["en", "phi", "phib", "vdd", "vss"]),
+                ("xtim", "timer", ["phi", "phid", "phidb", "lift", "liftb", "vdd", "vss"]),
                 ("xbst", "booster", ["in", "g", "phi", "phib", "vdd", "vss"]),
-                ("xsw", "switch", ["in", "out", "g", "phib", "phi", "phib", "vdd", "vss"])]
+                ("xdb", "dummy_booster", ["in", "d", "phid", "phidb", "lift", "liftb", "vdd", "vss"]),
+                ("xsw", "switch", ["in", "out", "g", "d", "phi", "phib", "vdd", "vss"])]
     if cell == "mux4":
         return [(f"xch{index}", "channel", [f"in{index}", "out", f"en{index}", "vdd", "vss"])
                 for index in range(4)]
@@ -136,6 +191,10 @@ def devices(sizing, cell):
         return switch_devices(sizing.switch)
     if cell == "booster":
         return booster_devices(sizing.booster)
+    if cell == "dummy_booster":
+        return dummy_booster_devices(sizing.dummy_booster)
+    if cell == "timer":
+        return timer_devices(sizing.timer)
     if cell == "driver":
         return driver_devices(sizing.driver)
     return []
@@ -185,7 +244,7 @@ def schematic_text(sizing, cell="switch"):
                              f"{{name=l{label} sig_type=std_logic lab={net}}}")
 
     # subcells, labels on their pins
-    for column, (name, subcell, nets) in enumerate(blocks(cell)):
+    for column, (name, subcell, nets) in enumerate(blocks(cell, sizing)):
         x, y = column * BLOCK_PITCH, 0
         # ./ keeps xschem from taking a library symbol of the same name, such as switch.sym
         lines.append(f"C {{./{subcell}.sym}} {x} {y} 0 0 {{name={name}}}")

@@ -51,6 +51,8 @@ class Sizing:
     switch: Switch
     booster: dict
     driver: dict
+    dummy_booster: dict
+    timer: dict
 
 
 TRANSISTOR_KEYS = {"device", "w", "l", "fingers"}
@@ -61,6 +63,7 @@ BOOSTER_ROLES = {
     "top_charge":    "p",
     "top_switch":    "p",
     "gate_hold":     "p",
+    "gate_set":      "p",
     "gate_release":  "n",
     "gate_keep":     "n",
     "bottom_charge": "n",
@@ -69,6 +72,38 @@ BOOSTER_ROLES = {
     "pulldown":      "n",
     "cb":            "n",
 }
+DUMMY_BOOSTER_ROLES = {
+    "top_charge":    "p",
+    "join":          "p",
+    "gate_set":      "p",
+    "gate_release":  "n",
+    "gate_keep":     "n",
+    "bottom_charge": "n",
+    "bottom_n":      "n",
+    "bottom_p":      "p",
+    "cascode":       "n",
+    "pulldown":      "n",
+    "cb":            "n",
+}
+TIMER_ROLES = {
+    "delay_n":   "n",
+    "delay_p":   "p",
+    "phase_n":   "n",
+    "phase_p":   "p",
+    "end_n":     "n",
+    "end_p":     "p",
+    "nor_na":    "n",
+    "nor_nb":    "n",
+    "nor_pa":    "p",
+    "nor_pb":    "p",
+    "lift_n":    "n",
+    "lift_p":    "p",
+}
+
+# The dummy booster's join and bottom switch may be low-threshold: the join is
+# on only while t and d are joined, and the bottom switch only joins b to in.
+LVT_ROLES = {"dummy_booster": ("join", "bottom_n", "bottom_p")}
+
 DRIVER_ROLES = {
     "inv_n":  "n",
     "inv_p":  "p",
@@ -104,7 +139,7 @@ def _transistor(path, role, table, polarity, section="switch"):
         raise SizingError(f"{where}: fingers must be a positive integer, not {fingers!r}")
     if fingers % 2 == 0:
         raise SizingError(f"{where}: fingers must be odd so that source and drain diffusion match, not {fingers}")
-    if device.lvt and section == "booster":
+    if device.lvt and section in ("booster", "dummy_booster") and role not in LVT_ROLES.get(section, ()):
         raise SizingError(f"{where}: {device.name} is a low-threshold device, which would discharge the boosted "
                           f"nodes; the {section} takes standard-threshold devices")
     if l < device.min_l - 1e-9:
@@ -157,7 +192,9 @@ def load_sizing(path):
 
     booster = _section(path, data, "booster", BOOSTER_ROLES)
     driver = _section(path, data, "driver", DRIVER_ROLES)
-    return Sizing(path, kit, switch, booster, driver)
+    dummy_booster = _section(path, data, "dummy_booster", DUMMY_BOOSTER_ROLES)
+    timer = _section(path, data, "timer", TIMER_ROLES)
+    return Sizing(path, kit, switch, booster, driver, dummy_booster, timer)
 
 
 def _section(path, data, section, roles):
