@@ -57,6 +57,38 @@ def test_bad_sizing_fails(case, words):
     assert words in str(error.value)
 
 
+def variant(tmp_path, old, new):
+    """The design's sizing with one piece of text replaced, as a file."""
+    text = (REPO / "design" / "mux4.sizing.toml").read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "variant.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_dummy_booster_takes_a_low_threshold_join():
+    dummy_booster = load_sizing(REPO / "design" / "mux4.sizing.toml").dummy_booster
+    assert dummy_booster["join"].device.lvt and dummy_booster["bottom_n"].device.lvt
+    assert not dummy_booster["top_charge"].device.lvt
+
+
+@pytest.mark.parametrize("table, device", [
+    ("[dummy_booster.top_charge]\ndevice  = \"pfet_01v8\"", "pfet_01v8_lvt"),
+    ("[booster.top_switch]\ndevice  = \"pfet_01v8\"", "pfet_01v8_lvt"),
+    ("[dummy_booster.gate_keep]\ndevice  = \"nfet_01v8\"", "nfet_01v8_lvt"),
+])
+def test_low_threshold_device_on_a_boosted_node_fails(tmp_path, table, device):
+    replaced = table.rsplit('"', 2)[0] + f'"{device}"'
+    with pytest.raises(SizingError, match="low-threshold device"):
+        load_sizing(variant(tmp_path, table, replaced))
+
+
+def test_sizing_without_a_timer_fails(tmp_path):
+    path = variant(tmp_path, "[timer.delay_n]", "[clock.delay_n]")
+    with pytest.raises(SizingError, match="lacks"):
+        load_sizing(path)
+
+
 def test_missing_sizing_fails():
     with pytest.raises(SizingError, match="not found"):
         load_sizing(CASES / "absent.toml")

@@ -43,6 +43,12 @@ w       = 0.42
 l       = 0.15
 fingers = 1
 
+[booster.gate_set]
+device  = "pfet_01v8"
+w       = 0.42
+l       = 0.15
+fingers = 1
+
 [booster.gate_release]
 device  = "nfet_01v8"
 w       = 1.0
@@ -124,5 +130,143 @@ fingers = 1
 [driver.pass_p]
 device  = "pfet_01v8"
 w       = 2.0
+l       = 0.15
+fingers = 1
+
+[dummy_booster.top_charge]
+device  = "pfet_01v8"
+w       = 1.0
+l       = 0.35
+fingers = 1
+
+[dummy_booster.join]
+device  = "pfet_01v8_lvt"
+w       = 1.0
+l       = 0.35
+fingers = 1
+
+[dummy_booster.gate_set]
+device  = "pfet_01v8"
+w       = 0.42
+l       = 0.15
+fingers = 1
+
+[dummy_booster.gate_release]
+device  = "nfet_01v8"
+w       = 1.0
+l       = 0.15
+fingers = 1
+
+[dummy_booster.gate_keep]
+device  = "nfet_01v8"
+w       = 1.0
+l       = 0.15
+fingers = 1
+
+[dummy_booster.bottom_charge]
+device  = "nfet_01v8"
+w       = 1.0
+l       = 0.15
+fingers = 1
+
+[dummy_booster.bottom_n]
+device  = "nfet_01v8_lvt"
+w       = 3.0
+l       = 0.15
+fingers = 1
+
+[dummy_booster.bottom_p]
+device  = "pfet_01v8_lvt"
+w       = 6.0
+l       = 0.35
+fingers = 3
+
+[dummy_booster.cascode]
+device  = "nfet_01v8"
+w       = 1.0
+l       = 0.15
+fingers = 1
+
+[dummy_booster.pulldown]
+device  = "nfet_01v8"
+w       = 0.42
+l       = 1.0
+fingers = 1
+
+[dummy_booster.cb]
+device  = "nfet_01v8"
+w       = 4.0
+l       = 4.0
+fingers = 1
+
+[timer.delay_n]
+device  = "nfet_01v8"
+w       = 0.42
+l       = 1.5
+fingers = 1
+
+[timer.delay_p]
+device  = "pfet_01v8"
+w       = 0.42
+l       = 1.5
+fingers = 1
+
+[timer.phase_n]
+device  = "nfet_01v8"
+w       = 0.42
+l       = 0.15
+fingers = 1
+
+[timer.phase_p]
+device  = "pfet_01v8"
+w       = 1.0
+l       = 0.15
+fingers = 1
+
+[timer.end_n]
+device  = "nfet_01v8"
+w       = 0.42
+l       = 1.0
+fingers = 1
+
+[timer.end_p]
+device  = "pfet_01v8"
+w       = 0.42
+l       = 1.0
+fingers = 1
+
+[timer.nor_na]
+device  = "nfet_01v8"
+w       = 0.42
+l       = 0.15
+fingers = 1
+
+[timer.nor_nb]
+device  = "nfet_01v8"
+w       = 0.42
+l       = 0.15
+fingers = 1
+
+[timer.nor_pa]
+device  = "pfet_01v8"
+w       = 2.0
+l       = 0.15
+fingers = 1
+
+[timer.nor_pb]
+device  = "pfet_01v8"
+w       = 2.0
+l       = 0.15
+fingers = 1
+
+[timer.lift_n]
+device  = "nfet_01v8"
+w       = 0.42
+l       = 0.15
+fingers = 1
+
+[timer.lift_p]
+device  = "pfet_01v8"
+w       = 1.0
 l       = 0.15
 fingers = 1
