@@ -458,3 +458,205 @@ the bench.
 
 The ped_model row stays open. Beyond the nine settling corners it is set by
 the track of ss_cold and sf_cold, which no pedestal model covers.
+
+
+10 Boosted dummy
+================
+
+With DN on the plain phase, its gate swings from 0 to VDD, so it has no
+channel above an output of about 0.55 V, while MN releases the same charge at
+every level. The block now drives DN from form S of the plan. A second MOS
+capacitor, CB2, is charged to VDD while the channel tracks. After MN has
+closed, its top plate t is joined to DN's gate d and its bottom plate b is
+lifted onto the input for a short pulse, so that d rises to about the input
+plus VDD and DN draws its channel charge from out. b is then released, and CB2
+and d float together until the next turn-on, where b and d are reset while MN
+is on. The following table lists the parts that this adds to each channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - Part
+     - Devices
+     - Role
+   * - Dummy booster
+     - CB2 (nfet_01v8 4/4), top charge, join (pfet_01v8_lvt), gate set,
+       gate release and gate keep, bottom charge, pass gate (nfet_01v8_lvt
+       and pfet_01v8_lvt), cascode and pull-down
+     - charges CB2, joins t to d after MN has closed, lifts b onto the input
+       for the pulse, and resets b and d at turn-on
+   * - Timer
+     - two inverters to phid, a long end inverter, a NOR and an inverter
+     - delays phi to phid, and makes the lift pulse from phid's fall
+   * - Booster gate set
+     - pfet_01v8 0.42/0.15 in the t well, top switch widened to 2 um
+     - holds the top switch off through the off time
+
+The join and the pass gate are low-threshold devices, unlike the rest of the
+boosters. The join conducts only while t and d are joined, and d is held at
+vss by its reset whenever they are apart. The pass gate joins b, which never
+leaves the supply range, to the input. With a pfet_01v8 join, d was still
+rising 20 ns after turn-off at sf_cold, and a standard-threshold pass gate did
+not bring b to a mid-rail input at the cold corners.
+
+10.1 Pedestal of the two forms
+------------------------------
+
+The study runs (``python3 -m hydrant.dummy_study``, written to
+``runs/dummy-study.txt``) use the pedestal bench on the schematic netlist of
+``mux4`` at commit 7d53663, with DN on the plain phase or on form S, each with
+and without MP and DP. The following table gives the pedestal in mV 20 ns after
+the enable falls, and the spread over the five levels.
+
+.. csv-table::
+   :header-rows: 1
+   :widths: 12 8 10 10 10 10 10 10 10
+
+   Corner, Form, MP and DP, 0.1 V, 0.35 V, 0.6 V, 0.85 V, 1.1 V, Spread
+   tt, plain, yes, -1.899, -2.101, -2.385, -2.668, -2.919, 1.020
+   tt, plain, no, -1.917, -2.122, -2.401, -2.675, -2.891, 0.974
+   tt, S, yes, +0.199, +0.078, +0.053, +0.086, -0.032, 0.231
+   tt, S, no, +0.185, +0.034, +0.016, +0.111, +0.112, 0.169
+   tt_cold, plain, yes, -1.779, -2.025, -2.360, -2.639, -2.840, 1.061
+   tt_cold, plain, no, -1.843, -2.087, -2.402, -2.677, -2.880, 1.037
+   tt_cold, S, yes, +0.016, -0.108, -0.160, -0.070, -0.129, 0.176
+   tt_cold, S, no, -0.007, -0.142, -0.194, -0.107, -0.108, 0.186
+   tt_hot, plain, yes, -1.971, -2.146, -2.400, -2.693, -2.971, 1.000
+   tt_hot, plain, no, -1.979, -2.154, -2.407, -2.688, -2.919, 0.940
+   tt_hot, S, yes, +0.284, +0.163, +0.155, +0.171, -0.004, 0.288
+   tt_hot, S, no, +0.283, +0.155, +0.170, +0.248, +0.199, 0.128
+   ss_cold, plain, yes, -1.683, -1.928, -2.263, -2.513, -2.687, 1.004
+   ss_cold, plain, no, -1.764, -1.999, -2.308, -2.548, -2.727, 0.963
+   ss_cold, S, yes, -0.078, -0.195, -0.367, -0.196, -0.229, 0.289
+   ss_cold, S, no, -0.102, -0.228, -0.409, -0.237, -0.224, 0.307
+   ss_hot, plain, yes, -1.904, -2.056, -2.301, -2.574, -2.821, 0.917
+   ss_hot, plain, no, -1.913, -2.062, -2.305, -2.565, -2.769, 0.856
+   ss_hot, S, yes, +0.220, +0.116, +0.056, +0.038, -0.094, 0.314
+   ss_hot, S, no, +0.219, +0.106, +0.025, +0.097, +0.102, 0.193
+   ff_cold, plain, yes, -1.869, -2.122, -2.456, -2.767, -2.999, 1.130
+   ff_cold, plain, no, -1.922, -2.178, -2.502, -2.804, -3.040, 1.118
+   ff_cold, S, yes, +0.106, -0.023, -0.018, +0.054, -0.024, 0.130
+   ff_cold, S, no, +0.087, -0.047, -0.048, +0.034, +0.019, 0.136
+   ff_hot, plain, yes, -2.038, -2.248, -2.510, -2.820, -3.129, 1.091
+   ff_hot, plain, no, -2.045, -2.256, -2.520, -2.819, -3.081, 1.036
+   ff_hot, S, yes, +0.347, +0.279, +0.338, +0.330, +0.001, 0.346
+   ff_hot, S, no, +0.350, +0.284, +0.355, +0.411, +0.202, 0.209
+   sf_cold, plain, yes, -1.611, -1.875, -2.273, -2.627, -2.848, 1.237
+   sf_cold, plain, no, -1.776, -2.030, -2.397, -2.741, -2.986, 1.210
+   sf_cold, S, yes, +0.235, +0.132, -0.069, -0.123, -0.084, 0.358
+   sf_cold, S, no, +0.180, +0.065, -0.148, -0.207, -0.163, 0.387
+   sf_hot, plain, yes, -1.954, -2.150, -2.418, -2.730, -3.023, 1.069
+   sf_hot, plain, no, -1.974, -2.174, -2.443, -2.755, -3.024, 1.050
+   sf_hot, S, yes, +0.428, +0.269, +0.205, +0.249, +0.176, 0.252
+   sf_hot, S, no, +0.425, +0.263, +0.199, +0.279, +0.296, 0.227
+   fs_cold, plain, yes, -1.813, -2.049, -2.346, -2.576, -2.782, 0.969
+   fs_cold, plain, no, -1.831, -2.061, -2.345, -2.564, -2.722, 0.891
+   fs_cold, S, yes, -0.055, -0.169, -0.135, -0.089, -0.261, 0.206
+   fs_cold, S, no, -0.058, -0.174, -0.141, -0.075, -0.084, 0.116
+   fs_hot, plain, yes, -1.960, -2.142, -2.388, -2.662, -2.944, 0.984
+   fs_hot, plain, no, -1.961, -2.138, -2.378, -2.613, -2.800, 0.839
+   fs_hot, S, yes, +0.098, +0.064, +0.116, +0.067, -0.395, 0.511
+   fs_hot, S, no, +0.104, +0.075, +0.150, +0.203, -0.078, 0.281
+
+Form S brings the mid-rail pedestal from 2.26 to 2.52 mV down to at most
+0.37 mV (ss_cold) with the PMOS pair and 0.41 mV without it, and the spread from 0.84 to 1.24 mV down to 0.13 to 0.51 mV
+(fs_hot) with the PMOS pair and 0.12 to 0.39 mV (sf_cold) without it. Form H
+was not built, because form S meets both rows with more than half of each
+limit to spare and form H needs the three rebuilt switches of findings R2 and
+R3 (``doc/design_review.rst``).
+
+10.2 Held-sample drift
+----------------------
+
+The drift runs of the same study use channel 0 five times at each of 0.1, 0.6
+and 1.1 V and then hold it for a microsecond, with the other inputs at 0.6 V.
+The following table gives the move of out in mV from 20 ns to 1020 ns after
+the enable falls, at every corner that is not at 27 C. The plain phase
+shows MN's and MP's own leakage droop, and that of the three other channels,
+whose inputs sit 0.5 V away at the 0.1 and 1.1 V levels.
+
+.. csv-table::
+   :header-rows: 1
+   :widths: 16 12 24 24 24
+
+   Corner, Form, 0.1 V, 0.6 V, 1.1 V
+   tt_cold, plain, +0.010, +0.000, -0.010
+   tt_cold, S, +0.012, -0.008, -0.019
+   tt_hot, plain, +0.052, +0.000, -0.010
+   tt_hot, S, +0.260, -0.026, -0.250
+   ss_cold, plain, +0.010, -0.000, -0.009
+   ss_cold, S, +0.011, -0.007, -0.019
+   ss_hot, plain, +0.020, +0.000, -0.010
+   ss_hot, S, +0.122, -0.128, -0.228
+   ff_cold, plain, +0.010, +0.000, -0.010
+   ff_cold, S, +0.014, -0.007, -0.026
+   ff_hot, plain, +0.239, +0.000, -0.009
+   ff_hot, S, +0.349, -0.030, -0.177
+   sf_cold, plain, +0.010, -0.000, -0.010
+   sf_cold, S, -0.031, +0.040, +0.112
+   sf_hot, plain, +0.143, +0.000, -0.010
+   sf_hot, S, +0.236, -0.045, -0.088
+   fs_cold, plain, +0.010, +0.000, -0.010
+   fs_cold, S, +0.012, -0.007, -0.072
+   fs_hot, plain, +0.023, +0.000, -0.009
+   fs_hot, S, +0.272, +0.011, -0.098
+
+At 0.6 V, where the other channels' leakage cancels, form S drifts by at most
+0.13 mV (ss_hot), which is CB2, d and b settling after b's release. The pass
+gate's channel charge kicked b by 0.08 V when it opened at 1.1 V at ff_hot in a
+scratch probe, and at
+the hot corners b then leaks back to the input through the low-threshold pass
+gate, taking d with it. This adds up to 0.24 mV at 1.1 V at tt_hot over the
+microsecond. The study bounds the drift at 1.1 V by 0.3 mV, the part of the
+specification's ped_spread row (1 mV) above the plan's design target for the
+spread (0.7 mV). ``tests/test_hold.py`` holds the extracted ``mux4`` to that
+bound at ff_hot.
+
+10.3 PMOS pair
+--------------
+
+The PMOS pair stays in this block. Both forms meet the pedestal rows with and
+without it, and it costs 0.23 mV of spread at fs_hot (0.51 against 0.28 mV),
+where MP's gate swing after cut-off falls as the input rises. Without MP, the
+Ron bench on the study's variant of the schematic netlist (scratch runs of
+``run_ron_mux4`` at commit 7d53663, not kept) gave 249 ohm at ss_hot and a ratio of 1.32
+at ss_cold, against 237 ohm and 1.29 with it, so MP buys about 5 % of Ron. The
+choice between an LVT PMOS, a standard PMOS and none belongs to ``hydrant
+solve``, which weighs it from the tables for every row.
+
+10.4 Order of the edges
+-----------------------
+
+DN must turn on after MN's channel has closed, or the input supplies part of
+DN's charge through MN. The timer's first inverter sets the margin, which is
+smallest at the fast hot corner, where g falls slowly through the LVT
+threshold and the timer is fastest. In scratch runs of the switching sequence
+of the safe-operating-area check on the schematic netlist at ff_hot, d
+crossed out plus DN's threshold 0.63 ns after g had crossed the input plus
+MN's threshold with that inverter 1 um long, and 2.2 ns after with it 1.5 um
+long, at a 0 V input. ``tests/test_hold.py`` measures the same delay on the
+extracted ``mux4`` at ff_hot and ss_cold at every turn-off of the switching
+sequence.
+
+10.5 Booster turn-on at the slow-PMOS cold corners
+--------------------------------------------------
+
+At sf_cold the extracted channel did not track a 0.6 V input in 100 ns
+(``doc/design_review.rst``, section 7). A scratch probe of one channel's
+schematic with 7.5 fF on g and 1.3 fF from g to x, about the extracted wiring,
+reproduced it. After turn-off
+the top switch's gate x was kicked below ground and the top switch stayed
+weakly on, so CB's top plate was not full at the next turn-on, and the top
+switch, a pfet_01v8 0.5/0.35 with 1.15 V of Vsg, was barely above threshold.
+The gate set pulls x to vdd as soon as phi falls, and the top switch is now
+2 um wide. With both, the same probe tracked every level at sf_cold, ss_cold,
+fs_hot and ff_hot, and a low-threshold top switch without the gate set left g
+at 0.29 V through the hold at ff_hot, which is why the top switch stays a
+pfet_01v8.
+
+The first pedestal bench also held en0 wrongly. Each enable fall was
+joined straight to the next rise, so en0 ramped from 0 to VDD over the whole
+50 ns off time and stood near 0.5 V at the 20 ns measurement. The bench now
+holds en0 low until each rise, and ``tests/test_pedestal.py`` checks it. The
+pedestal figures of section 9 were taken with the ramp.
