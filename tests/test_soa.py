@@ -411,7 +411,7 @@ def test_deck_is_filled_for_the_corner(deck):
     assert "{" not in deck and "}" not in deck
     assert ".lib kit.lib ss\n" in deck and ".option temp=-40\n" in deck and ".include mux4.spice\n" in deck
     assert "set num_threads=1\n" in deck
-    assert "tran 1e-09 1.2e-06 0 1e-09\n" in deck and "write soa.raw\n" in deck
+    assert "tran 1e-09 1.45e-06 0 1e-09\n" in deck and "write soa.raw\n" in deck
     assert ".option reltol=1e-4 trtol=1\n" in deck
     assert re.search(r"^Xdut\s+" + r"\s+".join(PORTS) + r"\s+mux4$", deck, re.MULTILINE)
     assert re.search(r"^Chold\s+out\s+vss\s+2e-12$", deck, re.MULTILINE)
@@ -424,21 +424,40 @@ def test_every_enable_starts_low_for_100_ns(deck):
 
 
 @pytest.mark.parametrize("moment, high", [(99, None), (100.2, "en0"), (300.2, None), (350.2, "en1"), (550.2, None),
-                                          (600.2, "en0"), (800.2, None), (900.2, "en0"), (1100.2, None)])
+                                          (600.2, "en0"), (800.2, None), (900.2, "en0"), (1100.2, None),
+                                          (1150.2, "en2"), (1250.2, None), (1300.2, "en1"), (1400.2, None)])
 def test_sequence_turns_one_channel_on_at_a_time(deck, moment, high):
     enabled = [name for name in ("en0", "en1", "en2", "en3") if level(deck, "V" + name, moment * NS) == 1.2]
     assert enabled == ([high] if high else [])
 
 
-def test_edges_take_0_2_ns(deck):
-    times, values = pwl(deck, "Ven0")
-    edges = [later - earlier for earlier, later, low, high in zip(times, times[1:], values, values[1:]) if low != high]
-    assert edges == pytest.approx([0.2 * NS] * 6)
+def edges(deck, source):
+    """Start and length of each change of a source's PWL."""
+    times, values = pwl(deck, source)
+    return [(earlier, later - earlier) for earlier, later, low, high in zip(times, times[1:], values, values[1:])
+            if low != high]
+
+
+@pytest.mark.parametrize("source, count", [("Ven0", 6), ("Ven1", 4), ("Ven2", 2)])
+def test_edges_take_0_2_ns(deck, source, count):
+    assert [length for start, length in edges(deck, source)] == pytest.approx([0.2 * NS] * count)
 
 
 def test_inputs_follow_the_sequence(deck):
-    assert [level(deck, "Vin0", moment * NS) for moment in (800, 880, 1200)] == [0.0, 1.2, 1.2]
-    assert [level(deck, source, 0.0) for source in ("Vin1", "Vin2", "Vin3")] == [1.2, 0.6, 0.6]
+    assert [level(deck, "Vin0", moment * NS) for moment in (800, 880, 1450)] == [0.0, 1.2, 1.2]
+    assert [level(deck, source, 0.0) for source in ("Vin1", "Vin2", "Vin3")] == [1.2, 0.0, 0.6]
+
+
+def test_out_is_driven_to_both_rails_while_channel_0_holds_1_2_v(deck):
+    # channel 0 last turns off at 1100 ns; channel 1 also turns on again from its own hold at 1.2 V
+    driven = [(name, level(deck, "Vin" + name[-1], moment * NS)) for moment in (1200, 1350)
+              for name in ("en0", "en1", "en2", "en3") if level(deck, "V" + name, moment * NS) == 1.2]
+    assert driven == [("en2", 0.0), ("en1", 1.2)]
+    assert level(deck, "Vin1", 550 * NS) == 1.2
+
+    # the dummy's gate of the last channel used is boosted about 20 ns after its turn-off at sf_cold
+    last = max(start + length for source in ("Ven0", "Ven1", "Ven2") for start, length in edges(deck, source))
+    assert soa.STOP_S - last > 40 * NS
 
 
 # ---------------------------------------------------------------------------
@@ -479,7 +498,8 @@ def test_stub_stresses_match_the_sequence(stub_run):
     # channel 1 off, holding in1 at vdd against the output at 0 V
     result = stub_run[0]
     held = finding(result, "xdut.xch1.xn", "drain-source")
-    assert held.value == pytest.approx(1.2, abs=0.01) and not 350 * NS <= held.time <= 550.2 * NS
+    assert held.value == pytest.approx(1.2, abs=0.01)
+    assert not any(start * NS <= held.time <= end * NS for start, end in ((350, 550.2), (1300, 1400.2)))
 
     # the inverters' outputs overshoot the rails on the 0.2 ns edges
     assert 1.2 < result.worst("drain-source").value < 1.5

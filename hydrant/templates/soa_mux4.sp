@@ -12,7 +12,7 @@ Switching sequence of the 4:1 multiplexer for the SOA check, filled in by hydran
 Vvdd  vdd  0  {vdd}
 Vvss  vss  0  0
 Vin1  in1  0  {vdd}
-Vin2  in2  0  {mid}
+Vin2  in2  0  0
 Vin3  in3  0  {mid}
 
 * in0 rises in the hold before channel 0 last turns on
@@ -22,11 +22,15 @@ Vin0  in0  0  PWL(0 0 820n 0 880n {vdd})
 * enables, 0.2 ns edges
 * ---------------------------------------------------------------------------
 * Every enable stays low for the first 100 ns, so that each boot capacitor is
-* charged before its channel first turns on.
+* charged before its channel first turns on. From 1100 ns channel 0 holds a
+* 1.2 V input, its dummy's gate boosted to about 2.3 V, while channel 2 drives
+* out to 0 V and channel 1, boosted the same way since 550 ns, drives it back
+* to 1.2 V. Channel 3 is never used, so its dummy booster stays as it powered up.
 Ven0  en0  0  PWL(0 0 100n 0 100.2n {vdd} 300n {vdd} 300.2n 0 600n 0 600.2n {vdd} 800n {vdd} 800.2n 0
 +                 900n 0 900.2n {vdd} 1100n {vdd} 1100.2n 0)
-Ven1  en1  0  PWL(0 0 350n 0 350.2n {vdd} 550n {vdd} 550.2n 0)
-Ven2  en2  0  0
+Ven1  en1  0  PWL(0 0 350n 0 350.2n {vdd} 550n {vdd} 550.2n 0
++                 1300n 0 1300.2n {vdd} 1400n {vdd} 1400.2n 0)
+Ven2  en2  0  PWL(0 0 1150n 0 1150.2n {vdd} 1250n {vdd} 1250.2n 0)
 Ven3  en3  0  0
 
 * ---------------------------------------------------------------------------
