@@ -84,6 +84,15 @@ The Ron bench was compared at ss_cold and tt with a reference run at reltol 1e-5
 
 Over all 11 corners the after run gives a worst ron_max of 352.61 ohm at ss_hot (351.01 before), a worst ratio of 1.3938 at ss_cold (1.3981 before), the same ron_method of 0.0927 % at fs_hot, and a worst ron_model error of 8.24 % at fs_cold (9.18 % before). The ron_model error is lower at every corner, because the bench's Vgs no longer carries the numerical error. The Ron benches take about as long as before (30.4 and 38.5 s a run for ron and ron_model before, 32.1 and 35.7 s after), because the tighter tolerance takes back what the longer step saves. They were changed for the accuracy of the figures, not for time.
 
+The SOA sequence of form S (commit 38c5e68) is 1450 ns long, 250 ns more than before. Channel 2 drives out to 0 V and channel 1 back to 1.2 V while channel 0 holds 1.2 V with its dummy's gate boosted, and channel 1 turns on again after its own boosted hold. Its cost was measured on the schematic `mux4` of form S, since the extracted one needs the layout of form S, which is not drawn yet. Each sequence ran four times at ss_cold and at tt, alternating with the other, one run at a time, on 2026-12-25 with other work on the machine (load average about 3.5 of 8 cores). The following table gives the median CPU time of a run, ngspice and the check together.
+
+| Corner | Time points before | Time points after | CPU-s before | CPU-s after |
+|---|---|---|---|---|
+| ss_cold | 2201 | 2955 | 6.75 | 7.39 |
+| tt | 2145 | 2847 | 6.20 | 6.86 |
+
+The longer sequence adds about 0.65 CPU-s a corner on the schematic netlist, 10 %, or 7 CPU-s over the 11 corners. Single runs moved by up to 30 % with the load. The extracted sequence of section 2 must be measured again once the layout of form S exists.
+
 ## 4 Benches and faults to come
 
 The estimates below come from hand-written probe decks in `runs/budget-probes/`, run with `run.sh` on the extracted `mux4` at tt on one quiet core: a 1 kHz sine of two periods (32 s) and an AC run of the twelve isolation points (5 s). A run inside CI costs about 1.3 times as much as the same run alone at tt, so the probes are scaled by 1.3. The mismatch bench runs its seeds at tt only, and is estimated from the pedestal bench's 28.7 CPU-s a run, rounded up to 33. A layout fault rebuilds its copy and runs only the drawn checks and its own check.
