@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_layout_channel.py : MOS capacitor, booster, driver, channel and mux4
+# test_layout_channel.py : MOS capacitor, boosters, timer, driver, channel and mux4
 # ---------------------------------------------------------------------------
 
 from dataclasses import replace
@@ -21,6 +21,8 @@ NFET = DEVICES["nfet_01v8"]
 
 PORTS = {
     "booster": ["g", "in", "phi", "phib", "vdd", "vss"],
+    "dummy_booster": ["d", "in", "lift", "liftb", "phid", "phidb", "vdd", "vss"],
+    "timer":   ["lift", "liftb", "phi", "phid", "phidb", "vdd", "vss"],
     "driver":  ["en", "phi", "phib", "vdd", "vss"],
     "channel": ["en", "in", "out", "vdd", "vss"],
     "mux4":    ["en0", "en1", "en2", "en3", "in0", "in1", "in2", "in3", "out", "vdd", "vss"],
@@ -165,6 +167,11 @@ def test_channel_without_dummies():
     assert sorted(switch_block(switch).wires) == sorted(["in", "out", "g", "phib", "vdd", "vss"])
     cells = {cell.name: cell for cell in mux4_cells(layout, sizing, switch)}
     assert sorted(labels(cells["mux4"])) == PORTS["mux4"]
+    assert not children(cells["channel"]) & {"dummy_booster", "timer"}
+
+
+def children(cell):
+    return {cell.layout().cell(index).name for index in cell.each_child_cell()}
 
 
 # ---------------------------------------------------------------------------
@@ -179,6 +186,22 @@ def test_ports_are_labelled_on_metal(cells, name):
     for text, (metal, point) in found.items():
         under = region(cell, metal).interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
         assert not under.is_empty(), f"{name}: {text} is not on {metal}"
+
+
+def test_channel_places_every_block(cells):
+    assert {"switch", "booster", "dummy_booster", "timer", "driver"} <= children(cells["channel"])
+
+
+@pytest.mark.parametrize("name", ["booster", "dummy_booster", "timer", "driver"])
+def test_every_finger_is_drawn(cells, name):
+    # the gates over n and p diffusion, against the sizing's fingers of each polarity
+    sizes = getattr(load_sizing(REPO / "design" / "mux4.sizing.toml"), name)
+    cell = cells[name]
+    gates = region(cell, "poly") & region(cell, "diff")
+    drawn = [(gates & region(cell, implant)).count() for implant in ("nsdm", "psdm")]
+    expected = [sum(size.fingers for size in sizes.values() if size.device.polarity == polarity)
+                for polarity in ("n", "p")]
+    assert drawn == expected
 
 
 def _device_wells(cell):
@@ -210,13 +233,28 @@ def test_booster_t_well_apart_from_every_other_well(cells):
     assert t_well.separation_check(others, tech.NWELL_SPACE).is_empty()
 
 
-def test_driver_well_is_tapped_to_vdd(cells):
-    driver = cells["driver"]
-    wells = _device_wells(driver)
+@pytest.mark.parametrize("name", ["driver", "timer"])
+def test_well_is_tapped_to_vdd(cells, name):
+    cell = cells[name]
+    wells = _device_wells(cell)
     assert len(wells) == 1
-    taps = region(driver, "tap") & region(driver, "nsdm") & db.Region(wells[0])
-    nets = Nets(driver)
-    assert nets.on("tap", next(taps.each())) == nets.at("met1", labels(driver)["vdd"][1])
+    taps = region(cell, "tap") & region(cell, "nsdm") & db.Region(wells[0])
+    nets = Nets(cell)
+    assert nets.on("tap", next(taps.each())) == nets.at("met1", labels(cell)["vdd"][1])
+
+
+def test_dummy_booster_wells_on_t_and_vdd(cells):
+    # the t-well is tapped to CB2's top plate, the bottom PMOS's own well to vdd
+    dummy = cells["dummy_booster"]
+    nets = Nets(dummy)
+    taps = region(dummy, "tap") & region(dummy, "nsdm")
+    tapped = sorted((nets.on("tap", next((taps & db.Region(well)).each())) for well in _device_wells(dummy)),
+                    key=lambda net: net == nets.at("met1", labels(dummy)["vdd"][1]))
+    gates = region(dummy, "poly") & region(dummy, "diff")
+    plate = max(gates.each(), key=lambda gate: gate.bbox().width())
+    assert len(tapped) == 2
+    assert tapped[0] == nets.on("poly", plate)
+    assert tapped[1] == nets.at("met1", labels(dummy)["vdd"][1])
 
 
 def test_driver_pass_gate_is_always_on(cells):
@@ -233,7 +271,7 @@ def test_driver_pass_gate_is_always_on(cells):
 
 
 def test_mux4_supplies_are_one_net_each(cells):
-    # every p+ tap on vss; the n+ taps on vdd but for the four t-well taps
+    # every p+ tap on vss; the n+ taps on vdd but for the eight t-well taps, two in each channel
     mux4 = cells["mux4"]
     nets = Nets(mux4)
     vdd, vss = (nets.at(*labels(mux4)[name]) for name in ("vdd", "vss"))
@@ -242,7 +280,7 @@ def test_mux4_supplies_are_one_net_each(cells):
     n_taps = [nets.on("tap", tap) for tap in (taps & region(mux4, "nsdm")).each()]
     assert p_taps == {vss}
     assert vdd in n_taps
-    assert len(set(n_taps) - {vdd}) == 4
+    assert len(set(n_taps) - {vdd}) == 8
 
 
 def test_mux4_out_joins_four_channels(cells):

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# channel.py : booster, driver, channel and mux4 layouts
+# channel.py : boosters, timer, driver, channel and mux4 layouts
 # ---------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
@@ -24,6 +24,8 @@ LEVEL_PITCH   = 480     # met2 tracks above the gate heads
 WIRE          = 200
 RAIL_HEIGHT   = 290
 STUB          = 300     # port stubs beyond a cell's rings
+CAP_CLEAR     = 300     # a wire beside a capacitor to its diffusion
+B_DROP        = 400     # top of a capacitor's diffusion to where b meets its first strip
 
 
 # ---------------------------------------------------------------------------
@@ -62,6 +64,22 @@ class Parts:
             self.drawn[key] = part
         return self.drawn[key]
 
+    def moscap(self, transistor):
+        """A MOS capacitor, drawn once like a transistor."""
+        key = (transistor.device.name, transistor.finger_w, transistor.l, transistor.fingers, "moscap")
+        if key not in self.drawn:
+            scratch = tech.new_layout()
+            capacitor = moscap(scratch, transistor.device, transistor.finger_w, transistor.l, transistor.fingers)
+            name = capacitor.cell.name
+            if self.layout.has_cell(name):
+                capacitor.part.cell = self.layout.cell(name)
+            else:
+                cell = self.layout.create_cell(name)
+                cell.copy_tree(capacitor.cell)
+                capacitor.part.cell = cell
+            self.drawn[key] = capacitor
+        return self.drawn[key]
+
 
 @dataclass
 class Device:
@@ -93,6 +111,10 @@ class Device:
         return self._placed(self.part.drain_bus)
 
     @property
+    def source_bus(self):
+        return self._placed(self.part.source_bus)
+
+    @property
     def bbox(self):
         return self._placed(self.part.cell.bbox())
 
@@ -107,6 +129,13 @@ def place(cell, part, x, top, mirror=False):
         trans = db.Trans(db.Trans.M90, x + width, top - height)
     else:
         trans = db.Trans(db.Trans.R0, x, top - height)
+    cell.insert(db.CellInstArray(part.cell.cell_index(), trans))
+    return Device(part, trans)
+
+
+def place_flipped(cell, part, x, bottom):
+    """Places a transistor upside down, gate head below, its diffusion's bottom left corner at (x, bottom)."""
+    trans = db.Trans(db.Trans.M0, x, bottom + part.diff.height())
     cell.insert(db.CellInstArray(part.cell.cell_index(), trans))
     return Device(part, trans)
 
@@ -129,6 +158,12 @@ def extend_down(cell, strip, bottom):
     """Carries a met1 strip down to bottom."""
     if strip.bottom > bottom:
         box(cell, "met1", strip.left, bottom, strip.right, strip.bottom)
+
+
+def extend_up(cell, strip, top):
+    """Carries a met1 strip up to top."""
+    if strip.top < top:
+        box(cell, "met1", strip.left, strip.top, strip.right, top)
 
 
 def rail(cell, first, last, bottom):
@@ -178,6 +213,15 @@ def well_around(cell, shapes):
     return well
 
 
+def vdd_under(charge, gate_set):
+    """Where the vdd wire leaves the top charge's drain: clear under the gate set's drain, which is x or y."""
+    x, y = centre(charge.pad)
+    y = min(y, gate_set.pad.bottom - tech.MET2_SPACE - VIA_PAD // 2)
+    if y - WIRE // 2 < charge.pad.bottom:
+        raise LayoutError(f"{charge.part.cell.name}: no room for vdd under the gate set's drain")
+    return x, y
+
+
 def join_corner(cell, side, end):
     """Joins the met1 of a ring's vertical side to that of a horizontal side at their corner."""
     if side.right <= end.left:
@@ -216,30 +260,33 @@ def booster_cell(layout, booster, parts):
     rail(cell, pulldown.drain, cascode.source, n_rail)
     rail_y = n_rail + RAIL_HEIGHT // 2
 
-    # tracks above the gate heads, phib and x on one level at opposite ends
+    # tracks above the gate heads, phib and x on one level at opposite ends, vdd between g and phi
     head_y = bottom_switch.gate.center().y
-    x_level, g_level, phi_level, vdd_level = [head_y + index * LEVEL_PITCH for index in range(4)]
+    x_level, g_level, vdd_level, phi_level = [head_y + index * LEVEL_PITCH for index in range(4)]
     phib_level = x_level
     n_content = db.Box()
     for device in nmos:
         n_content += device.bbox
-    n_content += db.Box(bottom_switch.diff.left, vdd_level + VIA_PAD // 2, keep.diff.right, vdd_level + VIA_PAD // 2)
+    n_content += db.Box(bottom_switch.diff.left, phi_level + VIA_PAD // 2, keep.diff.right, phi_level + VIA_PAD // 2)
     n_inner = n_content.enlarged(RING_CLEAR, RING_CLEAR)
 
     # t-well PMOS row right of the NMOS ring
     # The tap's well reaches past the first device by as much as a ring's well past its tap.
     p_left = n_inner.right + tech.TAP_WIDTH + RING_GAP + RING_WELL + tech.TAP_WIDTH + WELL_CLEAR + RING_WELL
-    pmos = place_row(cell, [parts.fet(booster[role]) for role in ("top_charge", "gate_hold", "top_switch")],
-                     p_left, 0, mirrored=(0,))
-    top_charge, hold, top_switch = pmos
+    # The gate set, whose source is on vdd, sits first, so that its source meets top_charge's vdd wire
+    # and its drain rises straight into the x track.
+    pmos = place_row(cell, [parts.fet(booster[role])
+                            for role in ("gate_set", "top_charge", "gate_hold", "top_switch")],
+                     p_left, 0, mirrored=(1,))
+    gate_set, top_charge, hold, top_switch = pmos
     p_rail = rail_level(pmos)
-    for device in pmos:
+    for device in (top_charge, hold, top_switch):
         extend_down(cell, device.source, p_rail)
     row_implant(cell, pmos)
     t_rail = rail(cell, top_charge.source, top_switch.source, p_rail)
     lowest = min(device.diff.bottom for device in pmos)
-    tap = well_tap(layout, (top_switch.diff.right - top_charge.diff.left) / 1000, name="booster_well_tap")
-    tap_trans = db.Trans(top_charge.diff.left, lowest - TAP_GAP - tap.tap.height())
+    tap = well_tap(layout, (top_switch.diff.right - gate_set.diff.left) / 1000, name="booster_well_tap")
+    tap_trans = db.Trans(gate_set.diff.left, lowest - TAP_GAP - tap.tap.height())
     cell.insert(db.CellInstArray(tap.cell.cell_index(), tap_trans))
     tap_metal = tap_trans * tap.metal
     box(cell, "met1", t_rail.left, tap_metal.top - WIRE, t_rail.right, t_rail.bottom)
@@ -257,8 +304,7 @@ def booster_cell(layout, booster, parts):
     join_corner(cell, nmos_ring.metal["left"], nmos_ring.metal["bottom"])
 
     # CB below both rings, top plate up
-    size = booster["cb"]
-    capacitor = moscap(layout, size.device, size.finger_w, size.l, size.fingers)
+    capacitor = parts.moscap(booster["cb"])
     cap_box = capacitor.cell.bbox()
     cap_outer_top = min(nmos_ring.outer.bottom, pmos_ring.outer.bottom - RING_WELL) - RING_GAP
     cap_inner_top = cap_outer_top - tech.TAP_WIDTH
@@ -303,6 +349,7 @@ def booster_cell(layout, booster, parts):
     x_release = release.pad.center().x
     riser(cell, x_release, release.pad.center().y, x_level, "met2")
     riser(cell, hold.pad.center().x, hold.pad.center().y, x_level, "met2")
+    riser(cell, gate_set.pad.center().x, gate_set.pad.center().y, x_level, "met2")
     x_top_gate = min(top_switch.gate.left + VIA_PAD // 2,
                      top_switch.pad.center().x - WIRE // 2 - tech.MET2_SPACE - VIA_PAD // 2)
     via1(cell, x_top_gate, x_level)
@@ -331,7 +378,10 @@ def booster_cell(layout, booster, parts):
     x_phi = release.gate.left + WIRE
     via1(cell, x_phi, phi_level)
     riser(cell, x_phi, head_y, phi_level, "met1")
-    phi_wire = track(cell, stub_x, x_phi, phi_level)
+    x_set = gate_set.gate.left + WIRE
+    via1(cell, x_set, phi_level)
+    riser(cell, x_set, head_y, phi_level, "met1")
+    phi_wire = track(cell, stub_x, x_set, phi_level)
 
     # vdd
     x_vdd = cascode.gate.left + WIRE
@@ -340,9 +390,10 @@ def booster_cell(layout, booster, parts):
     ring_x = pmos_ring.metal["left"].center().x
     via1(cell, ring_x, vdd_level)
     track(cell, x_vdd, ring_x, vdd_level)
-    x_charge, y_charge = centre(top_charge.pad)
+    x_charge, y_charge = vdd_under(top_charge, gate_set)
     via1(cell, ring_x, y_charge)
     track(cell, x_charge, ring_x, y_charge)
+    via1(cell, gate_set.source.center().x, y_charge)
 
     # in
     x_in, y_in = centre(bottom_switch.pad)
@@ -356,6 +407,222 @@ def booster_cell(layout, booster, parts):
     label(cell, "met1", "vdd", *centre(pmos_ring.metal["right"]))
     label(cell, "met1", "vss", *centre(nmos_ring.metal["left"]))
     wires = {"in": in_wire, "g": g_wire, "phi": phi_wire, "phib": phib_wire}
+    rings = {"vss": nmos_ring, "cap": cap_ring, "vdd": pmos_ring}
+    return Block(cell, wires, rings)
+
+
+# ---------------------------------------------------------------------------
+# dummy booster
+# ---------------------------------------------------------------------------
+
+def dummy_booster_cell(layout, sizes, parts):
+    """Form S dummy booster, drawn as the booster: NMOS row, t-well PMOS row and CB2, each group in its ring.
+
+    The bottom PMOS sits beside CB2 in the capacitor's ring, in an n-well of its own tapped to vdd. Returns
+    the cell with the stubs of in, phid, lift, phidb and liftb on the left, the d stub out of the right, and
+    the three rings.
+    """
+    cell = layout.create_cell("dummy_booster")
+
+    # NMOS row, tops on y = 0; release and keep nearest the t-well row, as in the booster
+    order = ["bottom_n", "bottom_charge", "pulldown", "cascode", "gate_release", "gate_keep"]
+    nmos = place_row(cell, [parts.fet(sizes[role]) for role in order], 0, 0, mirrored=(5,))
+    bottom_n, bottom_charge, pulldown, cascode, release, keep = nmos
+    n_rail = rail_level(nmos)
+    for device in nmos:
+        extend_down(cell, device.source, n_rail)
+    extend_down(cell, pulldown.drain, n_rail)
+    row_implant(cell, nmos)
+    vss_rail = rail(cell, bottom_charge.source, pulldown.source, n_rail)
+    rail(cell, pulldown.drain, cascode.source, n_rail)
+    rail_y = n_rail + RAIL_HEIGHT // 2
+
+    # tracks above the gate heads, phid and y on one level at opposite ends, lift and d on the next,
+    # vdd between d and phidb
+    head_y = bottom_n.gate.center().y
+    y_level, d_level, vdd_level, phidb_level = [head_y + index * LEVEL_PITCH for index in range(4)]
+    phid_level, lift_level = y_level, d_level
+    n_content = db.Box()
+    for device in nmos:
+        n_content += device.bbox
+    n_content += db.Box(bottom_n.diff.left, phidb_level + VIA_PAD // 2, keep.diff.right, phidb_level + VIA_PAD // 2)
+    n_inner = n_content.enlarged(RING_CLEAR, RING_CLEAR)
+
+    # t-well PMOS row right of the NMOS ring, the gate set first as in the booster
+    p_left = n_inner.right + tech.TAP_WIDTH + RING_GAP + RING_WELL + tech.TAP_WIDTH + WELL_CLEAR + RING_WELL
+    pmos = place_row(cell, [parts.fet(sizes[role]) for role in ("gate_set", "top_charge", "join")],
+                     p_left, 0, mirrored=(1,))
+    gate_set, top_charge, join = pmos
+    p_rail = rail_level(pmos)
+    for device in (top_charge, join):
+        extend_down(cell, device.source, p_rail)
+    row_implant(cell, pmos)
+    t_rail = rail(cell, top_charge.source, join.source, p_rail)
+    lowest = min(device.diff.bottom for device in pmos)
+    tap = well_tap(layout, (join.diff.right - gate_set.diff.left) / 1000, name="dummy_booster_well_tap")
+    tap_trans = db.Trans(gate_set.diff.left, lowest - TAP_GAP - tap.tap.height())
+    cell.insert(db.CellInstArray(tap.cell.cell_index(), tap_trans))
+    tap_metal = tap_trans * tap.metal
+    box(cell, "met1", t_rail.left, tap_metal.top - WIRE, t_rail.right, t_rail.bottom)
+    t_well = well_around(cell, [device.diff.enlarged(tech.NWELL_PDIFF_ENC, tech.NWELL_PDIFF_ENC)
+                                for device in pmos] + [tap_trans * tap.well])
+
+    # rings of the two rows, of one height
+    p_inner = t_well.enlarged(WELL_CLEAR, WELL_CLEAR)
+    top = max(n_inner.top, p_inner.top)
+    bottom = min(n_inner.bottom, p_inner.bottom)
+    n_inner = db.Box(n_inner.left, bottom, n_inner.right, top)
+    p_inner = db.Box(p_inner.left, bottom, p_inner.right, top)
+    nmos_ring = guard_ring(cell, "p", n_inner, metal_sides=("left", "bottom"))
+    pmos_ring = guard_ring(cell, "n", p_inner, metal_sides=("left", "right"))
+    join_corner(cell, nmos_ring.metal["left"], nmos_ring.metal["bottom"])
+    ring_x = pmos_ring.metal["left"].center().x
+
+    # CB2 below the t-well row, top plate up, so that t drops straight onto it
+    capacitor = parts.moscap(sizes["cb"])
+    cap_box = capacitor.cell.bbox()
+    cap_diff = capacitor.part.diff
+    cap_outer_top = min(nmos_ring.outer.bottom, pmos_ring.outer.bottom - RING_WELL) - RING_GAP
+    cap_inner_top = cap_outer_top - tech.TAP_WIDTH
+    x_t = tech.snap((t_rail.left + t_rail.right) / 2)
+    cap_left = max(x_t - tech.snap(cap_diff.width() / 2), ring_x + WIRE // 2 + CAP_CLEAR)
+    cap_trans = db.Trans(cap_left - cap_diff.left, cap_inner_top - RING_CLEAR - cap_box.top)
+    cell.insert(db.CellInstArray(capacitor.cell.cell_index(), cap_trans))
+    top_plate = cap_trans * capacitor.top
+    cap_strip = cap_trans * capacitor.part.strips[0]
+    b_y = (cap_trans * cap_diff).top - B_DROP
+
+    # the bottom PMOS beside it under the NMOS row, upside down so that its source bus meets b from above
+    # and liftb enters under it
+    bottom_p_part = parts.fet(sizes["bottom_p"])
+    bus_centre = -(bottom_p_part.source_bus.center().y)
+    # its implant clear of the ring's by the implant space
+    bottom_p_left = n_inner.left + 2 * tech.IMPLANT_ENC + tech.IMPLANT_SPACE
+    bottom_p = place_flipped(cell, bottom_p_part, bottom_p_left, b_y - bus_centre - bottom_p_part.diff.height())
+    bottom_tap = well_tap(layout, bottom_p_part.diff.height() / 1000, name="dummy_booster_bottom_tap")
+    bottom_tap_trans = db.Trans(db.Trans.R90, bottom_p.diff.right + TAP_GAP + bottom_tap.tap.height(),
+                                bottom_p.diff.bottom)
+    cell.insert(db.CellInstArray(bottom_tap.cell.cell_index(), bottom_tap_trans))
+    bottom_well = well_around(cell, [bottom_p.diff.enlarged(tech.NWELL_PDIFF_ENC, tech.NWELL_PDIFF_ENC),
+                                 bottom_tap_trans * bottom_tap.well])
+    bottom_tap_metal = bottom_tap_trans * bottom_tap.metal
+
+    # the capacitor's ring round both
+    cap_content = (cap_trans * cap_box) + bottom_p.bbox + bottom_well
+    cap_inner = cap_content.enlarged(RING_CLEAR, RING_CLEAR)
+    cap_inner = db.Box(n_inner.left, cap_inner.bottom, max(cap_inner.right, p_inner.right), cap_inner.top)
+    cap_ring = guard_ring(cell, "p", cap_inner, metal_sides=("left", "bottom"))
+    join_corner(cell, cap_ring.metal["left"], cap_ring.metal["bottom"])
+    bridge_implant(cell, cap_ring.outer, nmos_ring.outer)
+
+    # vss
+    box(cell, "met1", vss_rail.left, nmos_ring.metal["bottom"].top - WIRE, vss_rail.right, vss_rail.bottom)
+    left = nmos_ring.metal["left"]
+    box(cell, "met1", left.left, cap_ring.metal["left"].top - WIRE, left.right, left.bottom + WIRE)
+
+    # vdd to the bottom PMOS's tap, down from the left side of the n+ ring
+    vdd_y = bottom_tap_metal.top - WIRE // 2
+    riser(cell, ring_x, vdd_y - WIRE // 2, pmos_ring.metal["left"].bottom + WIRE, "met1")
+    track(cell, bottom_tap_metal.left, ring_x + WIRE // 2, vdd_y, "met1")
+
+    # b: the NMOS row's drops and the bottom PMOS's source bus, along to the capacitor's first strip
+    bus = bottom_p.source_bus
+    x_bus = bus.center().x
+    via1(cell, x_bus, b_y)
+    drops = [device.source.center().x for device in (bottom_n, release, keep)]
+    for x in drops:
+        via1(cell, x, rail_y)
+        riser(cell, x, rail_y, b_y, "met2")
+    x, y = centre(bottom_charge.pad)
+    riser(cell, x, y, b_y, "met2")
+    drops.append(x)
+    x_strip = cap_strip.center().x
+    via1(cell, x_strip, b_y)
+    track(cell, min(drops + [x_bus]), x_strip, b_y)
+
+    # t down to the top plate, lengthened to meet it
+    box(cell, "met1", x_t - WIRE, top_plate.bottom, x_t + WIRE, tap_metal.bottom + WIRE)
+    box(cell, "met1", min(top_plate.left, x_t - WIRE), top_plate.bottom, max(top_plate.right, x_t + WIRE),
+        top_plate.top)
+
+    # phid heads
+    box(cell, "met1", bottom_charge.gate.left, bottom_charge.gate.bottom, pulldown.gate.right,
+        bottom_charge.gate.top)
+
+    # y
+    box(cell, "met2", release.pad.left, keep.pad.bottom, keep.pad.right, keep.pad.top)
+    x_release = release.pad.center().x
+    riser(cell, x_release, release.pad.center().y, y_level, "met2")
+    riser(cell, gate_set.pad.center().x, gate_set.pad.center().y, y_level, "met2")
+    x_join_gate = min(join.gate.left + VIA_PAD // 2,
+                      join.pad.center().x - WIRE // 2 - tech.MET2_SPACE - VIA_PAD // 2)
+    via1(cell, x_join_gate, y_level)
+    track(cell, x_release, x_join_gate, y_level)
+
+    # d, on to the stub out of the right
+    x_cascode, y_cascode = centre(cascode.pad)
+    riser(cell, x_cascode, y_cascode, d_level, "met2")
+    x_join, y_join = centre(join.pad)
+    riser(cell, x_join, y_join, d_level, "met2")
+    for x in (keep.gate.right - WIRE, top_charge.gate.left + WIRE):
+        riser(cell, x, head_y, d_level, "met1")
+        via1(cell, x, d_level)
+    d_end = pmos_ring.outer.right + RING_WELL + STUB
+    track(cell, x_cascode, x_join, d_level)
+    d_wire = track(cell, x_join, d_end, d_level)
+
+    # phid, lift and phidb from the left
+    stub_x = nmos_ring.outer.left - STUB
+    x_phid = bottom_charge.gate.left + WIRE
+    via1(cell, x_phid, phid_level)
+    phid_wire = track(cell, stub_x, x_phid, phid_level)
+    x_lift = bottom_n.gate.left + WIRE
+    riser(cell, x_lift, head_y, lift_level, "met1")
+    via1(cell, x_lift, lift_level)
+    lift_wire = track(cell, stub_x, x_lift, lift_level)
+    x_phidb = release.gate.left + WIRE
+    x_set = gate_set.gate.left + WIRE
+    for x in (x_phidb, x_set):
+        riser(cell, x, head_y, phidb_level, "met1")
+        via1(cell, x, phidb_level)
+    phidb_wire = track(cell, stub_x, x_set, phidb_level)
+
+    # vdd
+    x_vdd = cascode.gate.left + WIRE
+    riser(cell, x_vdd, head_y, vdd_level, "met1")
+    via1(cell, x_vdd, vdd_level)
+    via1(cell, ring_x, vdd_level)
+    track(cell, x_vdd, ring_x, vdd_level)
+    x_charge, y_charge = vdd_under(top_charge, gate_set)
+    via1(cell, ring_x, y_charge)
+    track(cell, x_charge, ring_x, y_charge)
+    via1(cell, gate_set.source.center().x, y_charge)
+
+    # in, to the bottom NMOS and down the left to the bottom PMOS
+    x_in, y_in = centre(bottom_n.pad)
+    in_wire = track(cell, stub_x, x_in, y_in)
+    x_pad, y_pad = centre(bottom_p.pad)
+    via1(cell, stub_x, y_in)
+    riser(cell, stub_x, y_in, y_pad, "met1")
+    via1(cell, stub_x, y_pad)
+    track(cell, stub_x, x_pad, y_pad)
+
+    # liftb under the bottom PMOS
+    x_liftb, y_liftb = bottom_p.gate.left + VIA_PAD // 2, bottom_p.gate.center().y
+    via1(cell, x_liftb, y_liftb)
+    liftb_wire = track(cell, stub_x, x_liftb, y_liftb)
+
+    # port labels
+    label(cell, "met2", "in", stub_x + WIRE, y_in)
+    label(cell, "met2", "d", d_end - WIRE, d_level)
+    label(cell, "met2", "phid", stub_x + WIRE, phid_level)
+    label(cell, "met2", "lift", stub_x + WIRE, lift_level)
+    label(cell, "met2", "phidb", stub_x + WIRE, phidb_level)
+    label(cell, "met2", "liftb", stub_x + WIRE, y_liftb)
+    label(cell, "met1", "vdd", *centre(pmos_ring.metal["right"]))
+    label(cell, "met1", "vss", *centre(nmos_ring.metal["left"]))
+    wires = {"in": in_wire, "d": d_wire, "phid": phid_wire, "lift": lift_wire, "phidb": phidb_wire,
+             "liftb": liftb_wire}
     rings = {"vss": nmos_ring, "cap": cap_ring, "vdd": pmos_ring}
     return Block(cell, wires, rings)
 
@@ -484,6 +751,142 @@ def driver_cell(layout, driver, parts):
 
 
 # ---------------------------------------------------------------------------
+# timer
+# ---------------------------------------------------------------------------
+
+# Columns of the timer, NMOS under PMOS, with the nets of their gates and drains. The NOR's PMOS in
+# series meet on a rail above the row, so nor_pa's drain has no wire.
+TIMER_COLUMNS = [
+    # NMOS,      PMOS,      gate,    NMOS drain, PMOS drain
+    ("delay_n", "delay_p", "phi",   "phidb",    "phidb"),
+    ("phase_n", "phase_p", "phidb", "phid",     "phid"),
+    ("end_n",   "end_p",   "phid",  "ends",     "ends"),
+    ("lift_n",  "lift_p",  "lift",  "liftb",    "liftb"),
+    ("nor_na",  "nor_pa",  "phid",  "lift",     None),
+    ("nor_nb",  "nor_pb",  "ends",  "lift",     "lift"),
+]
+# met2 level of each net between the rows; phi and ends share one, apart along it
+TIMER_LEVELS = {"phi": 0, "ends": 0, "phidb": 1, "phid": 2, "liftb": 3, "lift": 4}
+TIMER_PORTS = ("phi", "phidb", "phid", "liftb", "lift")
+
+
+def timer_cell(layout, timer, parts):
+    """Timer of form S: the NMOS row in a p+ ring, the PMOS row above it upside down in a tapped n-well
+    in an n+ ring, as in the driver; the gate heads face each other across the wires between the rows.
+
+    Each column holds an NMOS under a PMOS on one gate net. Gates and drains cross between the rows on met1
+    and join along met2 levels, which run out to the stubs on the left. Returns the cell with the stubs of
+    phi, phidb, phid, liftb and lift, and the two rings.
+    """
+    cell = layout.create_cell("timer")
+    n_parts = [parts.fet(timer[column[0]]) for column in TIMER_COLUMNS]
+    p_parts = [parts.fet(timer[column[1]]) for column in TIMER_COLUMNS]
+
+    # NMOS row, tops on y = 0; the two devices of a column right-aligned, so that their drains line up
+    nmos, rights, x = [], [], 0
+    for n_part, p_part in zip(n_parts, p_parts):
+        width = max(n_part.diff.width(), p_part.diff.width())
+        rights.append(x + width)
+        nmos.append(place(cell, n_part, x + width - n_part.diff.width(), 0))
+        x += width + DEVICE_GAP
+    row_implant(cell, nmos)
+    n_rail = rail_level(nmos)
+    for device in nmos:
+        extend_down(cell, device.source, n_rail)
+    vss_rail = rail(cell, nmos[0].source, nmos[-1].source, n_rail)
+
+    # levels between the rows: the NMOS drains turn to met1 clear of the heads, then the met2 levels
+    levels_count = max(TIMER_LEVELS.values()) + 1
+    n_turn = max(device.gate.top for device in nmos) + tech.MET1_SPACE + VIA_PAD // 2
+    # a level clear of the turns' vias on every net, since a drain may have both at one place
+    first = n_turn + VIA_PAD + tech.MET2_SPACE
+    levels = [first + index * LEVEL_PITCH for index in range(levels_count)]
+    p_turn = levels[-1] + VIA_PAD + tech.MET2_SPACE
+    head_bottom = p_turn + VIA_PAD // 2 + tech.MET1_SPACE
+
+    # the p+ ring round the NMOS row, and how high that puts the PMOS well
+    n_content = db.Box()
+    for device in nmos:
+        n_content += device.bbox
+    n_inner = n_content.enlarged(RING_CLEAR, RING_CLEAR)
+    well_bottom = n_inner.top + tech.TAP_WIDTH + RING_GAP + RING_WELL + tech.TAP_WIDTH + WELL_CLEAR
+    p_bottom = max(head_bottom + max(part.gate_head.top - part.diff.top for part in p_parts),
+                   well_bottom + max(tech.NWELL_PDIFF_ENC, RING_WELL))
+
+    # PMOS row, upside down, bottoms on p_bottom, sources up to a rail
+    pmos = [place_flipped(cell, part, right - part.diff.width(), p_bottom) for part, right in zip(p_parts, rights)]
+    row_implant(cell, pmos)
+    p_rail = max(device.source.top for device in pmos)
+    for device in pmos:
+        extend_up(cell, device.source, p_rail)
+    nor_pa, nor_pb = pmos[4], pmos[5]
+    extend_up(cell, nor_pa.drain, p_rail)
+    vdd_rail = rail(cell, pmos[0].source, nor_pa.source, p_rail - RAIL_HEIGHT)
+    rail(cell, nor_pa.drain, nor_pb.source, p_rail - RAIL_HEIGHT)
+
+    # well tap on the right, vdd over the rails to it and on to the n+ ring
+    highest = max(device.diff.top for device in pmos)
+    tap = well_tap(layout, (highest - p_bottom) / 1000, name="timer_well_tap")
+    tap_trans = db.Trans(db.Trans.R90, pmos[-1].diff.right + TAP_GAP + tap.tap.height(), p_bottom)
+    cell.insert(db.CellInstArray(tap.cell.cell_index(), tap_trans))
+    tap_metal = tap_trans * tap.metal
+    well = well_around(cell, [device.diff.enlarged(tech.NWELL_PDIFF_ENC, tech.NWELL_PDIFF_ENC) for device in pmos]
+                       + [tap_trans * tap.well])
+    bar_y = p_rail + tech.MET1_SPACE + WIRE // 2
+    box(cell, "met1", vdd_rail.left, vdd_rail.bottom, vdd_rail.right, bar_y + WIRE // 2)
+    box(cell, "met1", tap_metal.left, tap_metal.top - WIRE, tap_metal.right, bar_y + WIRE // 2)
+
+    # rings, left sides in line so that the channel's vss runs down over the n+ ring's
+    p_inner = well.enlarged(WELL_CLEAR, WELL_CLEAR)
+    p_inner += db.Box(p_inner.left, bar_y + WIRE // 2 + RING_CLEAR, p_inner.right, bar_y + WIRE // 2 + RING_CLEAR)
+    left = min(n_inner.left, p_inner.left)
+    n_inner = db.Box(left, n_inner.bottom, n_inner.right, n_inner.top)
+    p_inner = db.Box(left, p_inner.bottom, p_inner.right, p_inner.top)
+    nmos_ring = guard_ring(cell, "p", n_inner, metal_sides=("left", "bottom"))
+    pmos_ring = guard_ring(cell, "n", p_inner, metal_sides=("right",))
+    join_corner(cell, nmos_ring.metal["left"], nmos_ring.metal["bottom"])
+    box(cell, "met1", vss_rail.left, nmos_ring.metal["bottom"].top - WIRE, vss_rail.right, vss_rail.bottom)
+    track(cell, vdd_rail.left, pmos_ring.metal["right"].right, bar_y, "met1")
+
+    # gates and drains across, each column's on one met1 wire, and the met2 levels along
+    stops = {}
+    for (_, _, gate, n_drain, p_drain), n_dev, p_dev in zip(TIMER_COLUMNS, nmos, pmos):
+        x_gate = max(n_dev.gate.left, p_dev.gate.left) + WIRE // 2
+        riser(cell, x_gate, n_dev.gate.center().y, p_dev.gate.center().y, "met1")
+        stops.setdefault(gate, []).append(x_gate)
+
+        x_drain = n_dev.pad.center().x
+        riser(cell, x_drain, n_dev.pad.center().y, n_turn, "met2")
+        via1(cell, x_drain, n_turn)
+        top = levels[TIMER_LEVELS[n_drain]]
+        if p_drain is not None:
+            if p_drain != n_drain:
+                raise LayoutError(f"timer: the drains of {n_dev.part.cell.name} and {p_dev.part.cell.name} "
+                                  f"are on different nets")
+            riser(cell, x_drain, p_dev.pad.center().y, p_turn, "met2")
+            via1(cell, x_drain, p_turn)
+            top = p_turn
+        riser(cell, x_drain, n_turn, top, "met1")
+        stops.setdefault(n_drain, []).append(x_drain)
+
+    stub_x = nmos_ring.outer.left - STUB
+    wires = {}
+    for net, xs in stops.items():
+        y = levels[TIMER_LEVELS[net]]
+        for x in xs:
+            via1(cell, x, y)
+        start = stub_x if net in TIMER_PORTS else min(xs)
+        wire = track(cell, start, max(xs), y)
+        if net in TIMER_PORTS:
+            wires[net] = wire
+            label(cell, "met2", net, stub_x + WIRE, y)
+
+    label(cell, "met1", "vdd", *centre(pmos_ring.metal["right"]))
+    label(cell, "met1", "vss", *centre(nmos_ring.metal["left"]))
+    return Block(cell, wires, {"vss": nmos_ring, "vdd": pmos_ring})
+
+
+# ---------------------------------------------------------------------------
 # channel
 # ---------------------------------------------------------------------------
 
@@ -512,17 +915,40 @@ def switch_block(cell):
         missing += [port for port in DUMMY_PORTS if port not in wires]
     if missing:
         raise LayoutError(f"{cell.name} has no label on metal for {', '.join(missing)}")
-    # the phi label sits on one dummy's gate head, under the met2 line that joins both
+    # the phi and d labels sit on one dummy's gate head each, under the met2 line that joins both
     if dummies:
-        head = db.Region(wires["phi"])
-        wires["phi_line"] = next(regions["met2"].interacting(head).each()).bbox()
+        for port in DUMMY_PORTS:
+            head = db.Region(wires[port])
+            wires[f"{port}_line"] = next(regions["met2"].interacting(head).each()).bbox()
     outers = sorted((polygon.bbox() for polygon in regions["tap"].each() if polygon.holes()),
                     key=lambda outer: outer.bottom)
     return Block(cell, wires, {"vss": outers[0], "vdd": outers[-1]})
 
 
-def channel_cell(layout, booster, driver, switch):
-    """One channel: driver, booster and switch stacked, phi, phib and in on wires to their left."""
+def place_block(cell, block, x, top, flip=False):
+    """Places a block with the centre of its vss ring's left side on x and its top edge (upside down if
+    flip) on top. Returns the transformation."""
+    frame = block.cell.bbox()
+    side = block.rings["vss"].metal["left"]
+    if flip:
+        trans = db.Trans(db.Trans.M0, x - side.center().x, top + frame.bottom)
+    else:
+        trans = db.Trans(x - side.center().x, top - frame.top)
+    cell.insert(db.CellInstArray(block.cell.cell_index(), trans))
+    return trans
+
+
+def channel_cell(layout, booster, driver, switch, dummy=None, timer=None):
+    """One channel: switch over booster, then the dummy booster and its timer, then the driver.
+
+    The p+ ring sides of every block are in line on the left, where vss runs up them. phi, phib, in and
+    the timer's outputs run on wires left of the blocks; d runs up the right past the booster, beside vdd.
+    Without dummy booster and timer (a switch without dummies) the driver sits under the booster.
+    """
+    if (dummy is None) != (timer is None):
+        raise LayoutError("a channel takes the dummy booster and the timer together")
+    if (dummy is None) != ("d" not in switch.wires):
+        raise LayoutError("a channel takes the dummy booster and timer exactly when its switch has dummies")
     cell = layout.create_cell("channel")
     cell.insert(db.CellInstArray(booster.cell.cell_index(), db.Trans()))
     nmos_ring, cap_ring, pmos_ring = (booster.rings[name] for name in ("vss", "cap", "vdd"))
@@ -542,28 +968,64 @@ def channel_cell(layout, booster, driver, switch):
     g_level = switch_bottom
     d_level = g_level - LEVEL_PITCH
 
+    # vss ring sides, bottom to top, to be joined up the left
+    vss_sides = [cap_ring.metal["left"], nmos_ring.metal["left"]]
+    vdd_sides = [pmos_ring.metal["right"]]
+    lowest = cap_ring.outer.bottom
+
+    # dummy booster under the booster's capacitor, its n+ ring's well clear of that p+ ring, and the
+    # timer under the dummy booster's capacitor
+    if dummy:
+        dummy_top = lowest - RING_GAP
+        dummy_trans = place_block(cell, dummy, ring_x, dummy_top)
+        dummy_rings = {name: dummy.rings[name] for name in ("vss", "cap", "vdd")}
+        bridge_implant(cell, dummy_trans * dummy_rings["vss"].outer, cap_ring.outer)
+        vss_sides = [dummy_trans * dummy_rings[name].metal["left"] for name in ("cap", "vss")] + vss_sides
+        vdd_sides.append(dummy_trans * dummy_rings["vdd"].metal["right"])
+        lowest = (dummy_trans * dummy_rings["cap"].outer).bottom
+        timer_trans = place_block(cell, timer, ring_x, lowest - RING_GAP)
+        vss_sides.insert(0, timer_trans * timer.rings["vss"].metal["left"])
+        vdd_sides.append(timer_trans * timer.rings["vdd"].metal["right"])
+        lowest = (timer_trans * timer.rings["vss"].outer).bottom
+        dummies = {name: dummy_trans * shape for name, shape in dummy.wires.items()}
+        timed = {name: timer_trans * shape for name, shape in timer.wires.items()}
+
     # driver below, upside down so that en leaves at the bottom
-    driver_box = driver.cell.bbox()
-    driver_x = ring_x - driver.rings["vss"].metal["left"].center().x
-    driver_trans = db.Trans(db.Trans.M0, driver_x, cap_ring.outer.bottom - DRIVER_GAP + driver_box.bottom)
-    cell.insert(db.CellInstArray(driver.cell.cell_index(), driver_trans))
+    driver_trans = place_block(cell, driver, ring_x, lowest - DRIVER_GAP, flip=True)
     driven = {name: driver_trans * shape for name, shape in driver.wires.items()}
     driven_vss, driven_vdd = ({side: driver_trans * metal for side, metal in driver.rings[name].metal.items()}
                               for name in ("vss", "vdd"))
+    vss_sides.insert(0, driven_vss["left"])
+    vdd_sides.append(driven_vdd["right"])
 
-    # wires on the left, in on the ends of the booster's stubs
+    # wires on the left, in on the ends of the stubs; the timer's outputs between in and phib
     x_in = booster.wires["in"].left
-    x_phib = x_in - COLUMN_PITCH
+    columns = {}
+    if dummy:
+        columns = {"liftb": x_in, "phidb": x_in - COLUMN_PITCH, "phid": x_in - 2 * COLUMN_PITCH,
+                   "lift": x_in - 3 * COLUMN_PITCH}
+    x_phib = x_in - (len(columns) or 1) * COLUMN_PITCH
     x_phi = x_phib - COLUMN_PITCH
 
     # in, into the switch between its rings
     in_gap = switch_vss.top + 2 * WIRE
-    in_stub = booster.wires["in"]
-    via1(cell, x_in, in_stub.center().y)
-    riser(cell, x_in, in_stub.center().y, in_gap, "met1")
+    in_stubs = [booster.wires["in"]] + ([dummies["in"]] if dummy else [])
+    for stub in in_stubs:
+        via1(cell, x_in, stub.center().y)
+    in_bottom = min(stub.center().y for stub in in_stubs)
+    riser(cell, x_in, in_bottom, in_gap, "met1")
     track(cell, x_in, ports["in"].center().x, in_gap, "met1")
 
-    # phib, to the switch's main PMOS gate and NMOS dummy gates
+    # the timer's outputs across to the dummy booster
+    for net, x in columns.items():
+        stubs = [timed[net], dummies[net]]
+        for stub in stubs:
+            if stub.left != x:
+                track(cell, x, stub.left, stub.center().y)
+            via1(cell, x, stub.center().y)
+        riser(cell, x, stubs[0].center().y, stubs[1].center().y, "met1")
+
+    # phib, to the switch's main PMOS gate
     top_phib = switch_vdd.top - WIRE // 2
     top_phi = top_phib + LEVEL_PITCH
     for stub in (driven["phib"], booster.wires["phib"]):
@@ -574,16 +1036,11 @@ def channel_cell(layout, booster, driver, switch):
     via1(cell, x, top_phib)
     track(cell, x_phib, x, top_phib)
     via1(cell, x_phib, top_phib)
-    if "d" in ports:
-        x, y = centre(ports["d"])
-        riser(cell, x, y, d_level, "met1")
-        via1(cell, x, d_level)
-        track(cell, x_phib, x, d_level)
-        via1(cell, x_phib, d_level)
     riser(cell, x_phib, driven["phib"].center().y, top_phib, "met1")
 
-    # phi, to the switch's dummy gate line from its right end
-    for stub in (driven["phi"], booster.wires["phi"]):
+    # phi, to the timer and the switch's dummy gate line from its right end
+    phi_stubs = [driven["phi"], booster.wires["phi"]] + ([timed["phi"]] if timer else [])
+    for stub in phi_stubs:
         track(cell, x_phi, stub.left, stub.center().y)
         via1(cell, x_phi, stub.center().y)
     if "phi_line" in ports:
@@ -606,35 +1063,51 @@ def channel_cell(layout, booster, driver, switch):
     via1(cell, x, g_level)
     riser(cell, x, g_level, y, "met1")
 
-    # out to the right edge, above the in crossing
-    out_y = in_gap + LEVEL_PITCH
-    edge = pmos_ring.outer.right + RING_WELL
-    out_wire = track(cell, ports["out"].left, edge, out_y)
-
-    # vss ring sides straight up the left
-    left = nmos_ring.metal["left"]
-    box(cell, "met1", left.left, driven_vss["left"].top - WIRE, left.right, cap_ring.metal["left"].bottom + WIRE)
-    box(cell, "met1", left.left, left.top - WIRE, left.right, ports["vss"].bottom + WIRE)
-
-    # vdd on the right, over the booster's n+ ring side up to the switch's
-    x_vdd = pmos_ring.metal["right"].right
-    side = driven_vdd["right"]
-    jog_y = tech.snap((side.top + cap_ring.outer.bottom) / 2)
-    box(cell, "met1", side.left, side.top - WIRE, side.right, jog_y + WIRE // 2)
-    track(cell, side.left, x_vdd, jog_y, "met1")
-    vdd_wire = riser(cell, x_vdd, jog_y, ports["vdd"].center().y, "met1")
+    # vdd up the right, over the booster's n+ ring side, with a jog from each block's
+    x_vdd = max(side.right for side in vdd_sides)
+    jogs = []
+    for side in vdd_sides:
+        y = side.center().y
+        if side.right < x_vdd:
+            track(cell, side.left, x_vdd, y, "met1")
+        jogs.append(y)
+    vdd_wire = riser(cell, x_vdd, min(jogs), ports["vdd"].center().y, "met1")
     ring_right = switch_vdd.right - tech.TAP_WIDTH // 2
     track(cell, ring_right, x_vdd, ports["vdd"].center().y, "met1")
 
+    # d from the dummy booster's stub up beside vdd, over to the right dummy's gate at the end of its line
+    x_d = x_vdd + COLUMN_PITCH
+    edge = pmos_ring.outer.right + RING_WELL
+    if dummy:
+        stub = dummies["d"]
+        track(cell, stub.right, x_d, stub.center().y)
+        riser(cell, x_d, stub.center().y, d_level, "met2")
+        line = ports["d_line"]
+        x, y = line.right - VIA_PAD // 2, line.top - VIA_PAD // 2
+        track(cell, x, x_d, d_level)
+        via1(cell, x, d_level)
+        riser(cell, x, d_level, y, "met1")
+        edge = max(edge, x_d + WIRE // 2)
+
+    # out to the right edge, above the in crossing
+    out_y = in_gap + LEVEL_PITCH
+    out_wire = track(cell, ports["out"].left, edge, out_y)
+
+    # vss ring sides straight up the left
+    for lower, upper in zip(vss_sides, vss_sides[1:]):
+        box(cell, "met1", lower.left, lower.top - WIRE, lower.right, upper.bottom + WIRE)
+    left = nmos_ring.metal["left"]
+    box(cell, "met1", left.left, left.top - WIRE, left.right, ports["vss"].bottom + WIRE)
+
     # port labels
-    label(cell, "met1", "in", x_in, (in_stub.center().y + in_gap) // 2)
+    label(cell, "met1", "in", x_in, (booster.wires["in"].center().y + in_gap) // 2)
     label(cell, "met2", "out", edge - WIRE, out_y)
     label(cell, "met1", "en", *centre(db.Box(driven["en"].left, driven["en"].bottom, driven["en"].right,
                                              driven["en"].bottom + 2 * WIRE)))
-    label(cell, "met1", "vdd", x_vdd, jog_y + WIRE)
+    label(cell, "met1", "vdd", x_vdd, jogs[0])
     label(cell, "met1", "vss", *centre(left))
-    wires = {"in": db.Box(x_in - WIRE // 2, in_stub.center().y, x_in + WIRE // 2, in_gap), "out": out_wire,
-             "en": driven["en"], "vdd": vdd_wire, "vss": left,
+    wires = {"in": db.Box(x_in - WIRE // 2, booster.wires["in"].center().y, x_in + WIRE // 2, in_gap),
+             "out": out_wire, "en": driven["en"], "vdd": vdd_wire, "vss": left,
              "vss_bottom": driven_vss["left"]}
     return Block(cell, wires)
 
@@ -688,10 +1161,18 @@ def mux4_cell(layout, channel):
 
 
 def mux4_cells(layout, sizing, switch):
-    """Draws the booster, driver, channel and mux4 cells around an already drawn switch cell."""
+    """Draws the boosters, timer, driver, channel and mux4 cells around an already drawn switch cell.
+
+    Every cell is drawn; the channel takes the dummy booster and timer only where the switch has dummies.
+    """
     parts = Parts(layout)
     booster = booster_cell(layout, sizing.booster, parts)
+    dummy = dummy_booster_cell(layout, sizing.dummy_booster, parts)
+    timer = timer_cell(layout, sizing.timer, parts)
     driver = driver_cell(layout, sizing.driver, parts)
-    channel = channel_cell(layout, booster, driver, switch_block(switch))
+    if sizing.switch.dummies:
+        channel = channel_cell(layout, booster, driver, switch_block(switch), dummy, timer)
+    else:
+        channel = channel_cell(layout, booster, driver, switch_block(switch))
     mux4 = mux4_cell(layout, channel)
-    return [booster.cell, driver.cell, channel.cell, mux4.cell]
+    return [booster.cell, dummy.cell, timer.cell, driver.cell, channel.cell, mux4.cell]
