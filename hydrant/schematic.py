@@ -120,7 +120,7 @@ def dummy_booster_devices(dummy_booster):
         [device("top_charge", "vdd", "d", "t", "t"),
          device("join", "d", "y", "t", "t"),
          device("gate_set", "y", "phidb", "vdd", "t"),
-         device("bottom_p", "b", "liftb", "in", "vdd")],
+         device("bottom_p", "b", "liftb", "in", "t")],
         [device("gate_release", "y", "phidb", "b", "vss"),
          device("gate_keep", "y", "d", "b", "vss"),
          device("bottom_charge", "b", "phid", "vss", "vss"),
@@ -132,22 +132,29 @@ def dummy_booster_devices(dummy_booster):
 
 
 def timer_devices(timer):
-    # ends is phid inverted once more through the long end inverter, and nor the
-    # middle of the NOR's PMOS stack
+    # Every slow edge is an NMOS pull-down, so that the delay tracks the
+    # booster's pull-down of g across the skew corners. early is phi inverted,
+    # slow falls through the long delay NMOS when phi falls, and ends falls
+    # through the long end NMOS once phidb has risen; nand is the middle of
+    # the NAND's NMOS stack.
     device = _sized(timer)
     return [
-        [device("delay_p", "phidb", "phi", "vdd", "vdd"),
+        [device("pre_p", "early", "phi", "vdd", "vdd"),
+         device("delay_p", "slow", "early", "vdd", "vdd"),
+         device("lead_p", "phidb", "slow", "vdd", "vdd"),
          device("phase_p", "phid", "phidb", "vdd", "vdd"),
-         device("end_p", "ends", "phid", "vdd", "vdd"),
-         device("nor_pa", "nor", "phid", "vdd", "vdd"),
-         device("nor_pb", "lift", "ends", "nor", "vdd"),
-         device("lift_p", "liftb", "lift", "vdd", "vdd")],
-        [device("delay_n", "phidb", "phi", "vss", "vss"),
+         device("end_p", "ends", "phidb", "vdd", "vdd"),
+         device("nand_pa", "liftb", "phidb", "vdd", "vdd"),
+         device("nand_pb", "liftb", "ends", "vdd", "vdd"),
+         device("lift_p", "lift", "liftb", "vdd", "vdd")],
+        [device("pre_n", "early", "phi", "vss", "vss"),
+         device("delay_n", "slow", "early", "vss", "vss"),
+         device("lead_n", "phidb", "slow", "vss", "vss"),
          device("phase_n", "phid", "phidb", "vss", "vss"),
-         device("end_n", "ends", "phid", "vss", "vss"),
-         device("nor_na", "lift", "phid", "vss", "vss"),
-         device("nor_nb", "lift", "ends", "vss", "vss"),
-         device("lift_n", "liftb", "lift", "vss", "vss")],
+         device("end_n", "ends", "phidb", "vss", "vss"),
+         device("nand_na", "liftb", "phidb", "nand", "vss"),
+         device("nand_nb", "nand", "ends", "vss", "vss"),
+         device("lift_n", "lift", "liftb", "vss", "vss")],
     ]
 
 

@@ -148,7 +148,7 @@ fingers = 1
 [dummy_booster.gate_set]
 device  = "pfet_01v8"
 w       = 0.42
-l       = 0.15
+l       = 1.0
 fingers = 1
 
 [dummy_booster.gate_release]
@@ -195,78 +195,102 @@ fingers = 1
 
 [dummy_booster.cb]
 device  = "nfet_01v8"
-w       = 4.0
+w       = 9.0
 l       = 4.0
-fingers = 1
+fingers = 3
 
-[timer.delay_n]
-device  = "nfet_01v8"
-w       = 0.42
-l       = 1.5
-fingers = 1
-
-[timer.delay_p]
-device  = "pfet_01v8"
-w       = 0.42
-l       = 1.5
-fingers = 1
-
-[timer.phase_n]
+[timer.pre_n]
 device  = "nfet_01v8"
 w       = 0.42
 l       = 0.15
 fingers = 1
 
-[timer.phase_p]
+[timer.pre_p]
 device  = "pfet_01v8"
 w       = 1.0
+l       = 0.15
+fingers = 1
+
+[timer.delay_n]
+device  = "nfet_01v8"
+w       = 0.42
+l       = 8.0
+fingers = 1
+
+[timer.delay_p]
+device  = "pfet_01v8"
+w       = 0.42
+l       = 0.15
+fingers = 1
+
+[timer.lead_n]
+device  = "nfet_01v8"
+w       = 1.0
+l       = 0.15
+fingers = 1
+
+[timer.lead_p]
+device  = "pfet_01v8"
+w       = 2.0
+l       = 0.15
+fingers = 1
+
+[timer.phase_n]
+device  = "nfet_01v8"
+w       = 1.0
+l       = 0.15
+fingers = 1
+
+[timer.phase_p]
+device  = "pfet_01v8"
+w       = 2.0
 l       = 0.15
 fingers = 1
 
 [timer.end_n]
 device  = "nfet_01v8"
 w       = 0.42
-l       = 1.0
+l       = 5.0
 fingers = 1
 
 [timer.end_p]
 device  = "pfet_01v8"
 w       = 0.42
-l       = 1.0
+l       = 0.15
 fingers = 1
 
-[timer.nor_na]
+[timer.nand_na]
 device  = "nfet_01v8"
-w       = 0.42
+w       = 1.0
 l       = 0.15
 fingers = 1
 
-[timer.nor_nb]
+[timer.nand_nb]
 device  = "nfet_01v8"
-w       = 0.42
+w       = 1.0
 l       = 0.15
 fingers = 1
 
-[timer.nor_pa]
+[timer.nand_pa]
 device  = "pfet_01v8"
-w       = 2.0
+w       = 1.0
 l       = 0.15
 fingers = 1
 
-[timer.nor_pb]
+[timer.nand_pb]
 device  = "pfet_01v8"
-w       = 2.0
+w       = 1.0
 l       = 0.15
 fingers = 1
 
 [timer.lift_n]
 device  = "nfet_01v8"
-w       = 0.42
+w       = 1.0
 l       = 0.15
 fingers = 1
 
 [timer.lift_p]
 device  = "pfet_01v8"
-w       = 1.0
+w       = 2.0
 l       = 0.15
 fingers = 1
