@@ -120,7 +120,7 @@ def dummy_booster_devices(dummy_booster):
         [device("top_charge", "vdd", "d", "t", "t"),
          device("join", "d", "y", "t", "t"),
          device("gate_set", "y", "phidb", "vdd", "t"),
-         device("bottom_p", "b", "liftb", "in", "t")],
+         device("bottom_p", "b", "liftb", "in", "vdd")],
         [device("gate_release", "y", "phidb", "b", "vss"),
          device("gate_keep", "y", "d", "b", "vss"),
          device("bottom_charge", "b", "phid", "vss", "vss"),
