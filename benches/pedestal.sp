@@ -16,7 +16,7 @@ Vin0   in0   0  PWL(0 0.1 8.25e-07 0.1 8.3e-07 0.35 9.75e-07 0.35 9.8e-07 0.6 1.
 Vin1   in1   0  0.6
 Vin2   in2   0  0.6
 Vin3   in3   0  0.6
-Ven0   en0   0  PWL(0 0 1e-07 0 1.002e-07 {vdd} 2e-07 {vdd} 2.002e-07 0 2.502e-07 {vdd} 3.5e-07 {vdd} 3.502e-07 0 4.002e-07 {vdd} 5e-07 {vdd} 5.002e-07 0 5.502e-07 {vdd} 6.5e-07 {vdd} 6.502e-07 0 7.002e-07 {vdd} 8e-07 {vdd} 8.002e-07 0 8.502e-07 {vdd} 9.5e-07 {vdd} 9.502e-07 0 1.0002e-06 {vdd} 1.1e-06 {vdd} 1.1002e-06 0 1.1502e-06 {vdd} 1.25e-06 {vdd} 1.2502e-06 0 1.3002e-06 {vdd} 1.4e-06 {vdd} 1.4002e-06 0)
+Ven0   en0   0  PWL(0 0 1e-07 0 1.002e-07 {vdd} 2e-07 {vdd} 2.002e-07 0 2.5e-07 0 2.502e-07 {vdd} 3.5e-07 {vdd} 3.502e-07 0 4e-07 0 4.002e-07 {vdd} 5e-07 {vdd} 5.002e-07 0 5.5e-07 0 5.502e-07 {vdd} 6.5e-07 {vdd} 6.502e-07 0 7e-07 0 7.002e-07 {vdd} 8e-07 {vdd} 8.002e-07 0 8.5e-07 0 8.502e-07 {vdd} 9.5e-07 {vdd} 9.502e-07 0 1e-06 0 1.0002e-06 {vdd} 1.1e-06 {vdd} 1.1002e-06 0 1.15e-06 0 1.1502e-06 {vdd} 1.25e-06 {vdd} 1.2502e-06 0 1.3e-06 0 1.3002e-06 {vdd} 1.4e-06 {vdd} 1.4002e-06 0)
 Ven1   en1   0  0
 Ven2   en2   0  0
 Ven3   en3   0  0

@@ -331,9 +331,9 @@ def pedestal_deck(vdd=None, header="", levels=PED_LEVELS, mid=PED_MID):
     vdd_text = "{vdd}" if vdd is None else spice_number(vdd)
     rises, measured = pedestal_uses(levels)
 
-    enable = [(0.0, "0"), (PRECHARGE_S, "0")]
+    enable = [(0.0, "0")]
     for rise in rises:
-        enable += [(rise + EDGE_S, vdd_text), (rise + USE_S, vdd_text), (rise + USE_S + EDGE_S, "0")]
+        enable += [(rise, "0"), (rise + EDGE_S, vdd_text), (rise + USE_S, vdd_text), (rise + USE_S + EDGE_S, "0")]
     source = [(0.0, levels[0])]
     for fall, (level, following) in zip(measured, zip(levels, levels[1:])):
         source += [(fall + PED_MOVE_S, level), (fall + PED_MOVE_S + PED_SLEW_S, following)]

@@ -68,6 +68,34 @@ def test_input_moves_only_while_the_channel_is_off():
     assert levels[0] == PED_LEVELS[0] and levels[-1] == PED_LEVELS[-1]
 
 
+def pwl_points(deck, source):
+    line = next(line for line in deck.splitlines() if line.startswith(source))
+    values = [float(value) for value in line.split("PWL(")[1].rstrip(")").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_enable_stays_low_through_every_off_time():
+    # A deck that joined each fall straight to the next rise ramped en0 up
+    # over the whole 50 ns off time.
+    times, levels = pwl_points(pedestal_deck(VDD), "Ven0")
+    assert np.all(np.diff(times) > 0)
+    rises, _ = pedestal_uses()
+    for rise in rises:
+        off = np.linspace(rise - OFF_S + 0.5e-9, rise, 20)
+        assert np.interp(off, times, levels) == pytest.approx(np.zeros_like(off))
+        assert np.interp(rise + 1e-9, times, levels) == pytest.approx(VDD)
+
+
+def test_an_enable_that_ramps_through_the_off_time_is_caught():
+    deck = pedestal_deck(VDD)
+    line = next(line for line in deck.splitlines() if line.startswith("Ven0"))
+    rises, _ = pedestal_uses()
+    ramped = line.replace(f" {rises[1]:g} 0 ", " ")
+    assert ramped != line
+    times, levels = pwl_points(deck.replace(line, ramped), "Ven0")
+    assert np.interp(rises[1] - 10e-9, times, levels) > 0.1
+
+
 def test_deck_leaves_the_supply_to_signoff():
     deck = pedestal_deck()
     assert "{vdd}" in deck and deck.startswith("Pedestal bench of mux4")
