@@ -18,7 +18,7 @@ from hydrant.kit import load_kit
 from hydrant.raw import RawError, read_raw as read_raw_file
 from hydrant.spice import SpiceError, run_ngspice
 
-FORMAT = 2
+FORMAT = 3
 
 
 class LutError(HydrantError):
@@ -118,7 +118,7 @@ def deck(corner, lib, devices=DEVICES, widths=FINGER_WIDTHS):
     for start in range(0, len(saves + currents), 8):
         lines.append(".save " + " ".join((saves + currents)[start:start + 8]))
     sweep = f"Vg {VGS_START:g} {VGS_STOP:g} {VGS_STEP:g} Vb 0 {-VSB_STOP:g} {-VSB_STEP:g}"
-    off_sweep = f"Vg {VGS_START:g} {OFF_VGS_STOP:g} {VGS_STEP:g}"
+    full_sweep = f"Vg {VGS_START:g} {VGS_STOP:g} {VGS_STEP:g}"
     lines += [".control",
               "set num_threads=1",
               "set filetype=binary",
@@ -131,7 +131,7 @@ def deck(corner, lib, devices=DEVICES, widths=FINGER_WIDTHS):
               "alter Vb dc=0",
               f"alter Vdn dc={VDS_OFF:g}",
               f"alter Vdp dc={-VDS_OFF:g}",
-              f"dc {off_sweep}",
+              f"dc {full_sweep}",
               "write off.raw " + " ".join(currents),
               ".endc",
               ".end",
@@ -192,7 +192,7 @@ def collect(folder, corner, devices=DEVICES, widths=FINGER_WIDTHS):
     shape = (len(VSB), len(VGS))
     for path, raw, points in ((folder / "main.raw", main, shape[0] * shape[1]),
                               (folder / "threshold.raw", low, shape[0] * shape[1]),
-                              (folder / "off.raw", off, len(VGS_OFF))):
+                              (folder / "off.raw", off, len(VGS))):
         length = len(next(iter(raw.values())))
         if length != points:
             raise LutError(f"{path}: {length} points, expected {points}")
@@ -200,6 +200,7 @@ def collect(folder, corner, devices=DEVICES, widths=FINGER_WIDTHS):
     arrays = {name: np.zeros((len(devices), len(widths)) + shape) for name in QUANTITIES}
     arrays["vth"] = np.zeros((len(devices), len(widths), len(VSB)))
     arrays["i_off"] = np.zeros((len(devices), len(widths), len(VGS_OFF)))
+    arrays["i_sat"] = np.zeros((len(devices), len(widths), len(VGS)))
     for index, device, width in _instances(devices, widths):
         d, w = divmod(index, len(widths))
         sign = 1.0 if device.polarity == "n" else -1.0
@@ -234,7 +235,10 @@ def collect(folder, corner, devices=DEVICES, widths=FINGER_WIDTHS):
                 arrays["vth"][d, w, row] = threshold(VGS, threshold_current[row], target)
             except LutError as error:
                 raise LutError(f"{corner.name}: {device.key} at {width} um, vsb {VSB[row]:g} V: {error}") from None
-        arrays["i_off"][d, w] = np.abs(_vector(off, f"i(vd{index})", folder / "off.raw"))
+        # the drain current at vds_off over the whole gate sweep; its part below
+        # 0 V is the off current
+        arrays["i_sat"][d, w] = np.abs(_vector(off, f"i(vd{index})", folder / "off.raw"))
+        arrays["i_off"][d, w] = arrays["i_sat"][d, w, :len(VGS_OFF)]
 
     for name, values in arrays.items():
         if name != "vth" and not np.all(np.isfinite(values)):
@@ -303,7 +307,7 @@ def build_tables(corners, out_dir, kit="sky130", jobs=None, devices=DEVICES, wid
 # Reader
 # ---------------------------------------------------------------------------
 
-ARRAYS = ("devices", "polarity", "finger_w", "vgs", "vsb", "vgs_off", "vth", "i_off") + QUANTITIES
+ARRAYS = ("devices", "polarity", "finger_w", "vgs", "vsb", "vgs_off", "vth", "i_off", "i_sat") + QUANTITIES
 
 
 class Table:
@@ -321,6 +325,7 @@ class Table:
                 self.corner = str(data["corner"])
                 self.temp = float(data["temp"])
                 self.vdd = float(data["vdd"])
+                self.vds_off = float(data["vds_off"])
                 self.arrays = {name: data[name] for name in ARRAYS}
         except FileNotFoundError:
             raise LutError(f"{self.path}: no such table (run hydrant lut)") from None
@@ -365,6 +370,11 @@ class Table:
                            f"the swept gate voltage at vsb = {float(np.max(vsb)):g} V")
         return values
 
+    def thresholds(self, device, l, finger_w):
+        """The threshold of a finger at every swept vsb, NaN where it lies above the gate sweep."""
+        d, w = self._index(device, l, finger_w)
+        return np.array(self.arrays["vth"][d, w], dtype=float)
+
     def value(self, quantity, device, l, finger_w, vsb, vgs=None, vov=None):
         """A quantity per finger at (vgs or overdrive, vsb), bilinear inside the swept grid."""
         if quantity not in QUANTITIES:
@@ -380,6 +390,12 @@ class Table:
         self._check_range("vgs", vgs, self.vgs)
         vsb, vgs = np.broadcast_arrays(vsb, vgs)
         return _bilinear(self.vsb, self.vgs, self.arrays[quantity][d, w], vsb, vgs)
+
+    def saturation_current(self, device, l, finger_w, vgs):
+        """Drain current of a finger at the drain voltage vds_off and vsb 0, as an NMOS reads it."""
+        d, w = self._index(device, l, finger_w)
+        self._check_range("vgs", vgs, self.vgs)
+        return np.interp(vgs, self.vgs, self.arrays["i_sat"][d, w])
 
     def off_current(self, device, l, finger_w, vgs):
         d, w = self._index(device, l, finger_w)

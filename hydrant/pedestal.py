@@ -8,17 +8,20 @@ from pathlib import Path
 import numpy as np
 
 from hydrant import HydrantError
-from hydrant.booster import booster_vgs, extracted_parasitics, overlap
+from hydrant.benches import EDGE_S
+from hydrant.booster import CASCODE_SOURCE, Parasitics, booster_vgs, extracted_parasitics, overlap
+from hydrant.dummy_booster import NO_WIRING, dummy_gate, extracted_wiring
 from hydrant.extracted import ExtractedError, capacitors
+from hydrant.injection import left_on_node, per_finger
 from hydrant.lut import Table
 from hydrant.sizing import load_sizing
+from hydrant.transient import channel_turn_off
 
 CHOLD_F = 2e-12
 ALPHA   = 0.5          # MN's and MP's share of their channel charge that leaves by out
 
-# Turn-off sequence. The driver's phases switch first, and phib starts the
-# booster's pull-down, which takes g down through the cascode. The step and
-# the window are counts, so the integration is the same at every corner.
+# Turn-off from the enable's fall to the bench's reading of out. The step
+# and the window are counts, so the integration is the same at every corner.
 STEP_S   = 2e-12
 WINDOW_S = 20e-9
 
@@ -75,97 +78,30 @@ def _capacitors(path):
         raise PedestalError(str(error)) from None
 
 
-def net_capacitance(path, net):
-    """Wiring capacitance of one net of an extracted netlist to every other net, in F."""
-    total, seen = 0.0, False
-    for a, b, farad in _capacitors(path):
-        if net in (a, b) and (a, b) != (net, net):
-            total += farad
-            seen = True
-    if not seen:
-        raise PedestalError(f"{path}: no capacitor on {net}")
-    return total
-
-
 # ---------------------------------------------------------------------------
 # Net voltages through the turn-off
 # ---------------------------------------------------------------------------
 
-def net_swings(vin, vdd, boost):
-    """Each moving net's voltage while the channel is on and once it holds."""
-    on = vin + boost
-    return {
-        "g":         (on, 0.0),
-        "xbst_t":    (on, vdd),
-        "xbst_b":    (vin, 0.0),
-        "xbst_x":    (vin, vdd),
-        "xbst_c":    (2 / 3 * vdd, 0.0),
-        "phi":       (vdd, 0.0),
-        "phib":      (0.0, vdd),
-        "xdrv_enb":  (0.0, vdd),
-        "en":        (vdd, 0.0),
-    }
+def net_waveforms(turn_off):
+    """Each moving net's voltage through the turn-off, by its name in the channel.
 
-
-def pulldown_current(table, sizing, vdd, phib=None):
-    """Saturation current of the booster's pull-down with its gate at phib (vdd if None), square law.
-
-    The table's conductance at 5 mV is beta times the overdrive, so the
-    current is half of beta times the overdrive squared.
+    Every net follows the channel's transient, but for d and the plates of
+    CB2 once the lift has risen, which follow DN's gate model (t joined to
+    d, y held on b). A turn-off without a transient has only the gates of
+    the devices on out.
     """
-    pulldown = sizing.booster["pulldown"]
-    width = max(pulldown.finger_w, float(table.finger_w[0]))
-    vth = float(table.threshold(pulldown.device.name, pulldown.l, width, 0.0))
-    overdrive = vdd - vth
-    if overdrive <= 0:
-        raise PedestalError(f"the pull-down's threshold {vth:.3f} V is above vdd")
-    beta = float(_per_finger(table, "g_ch", pulldown, vdd, 0.0)) / overdrive
-    gate = vdd if phib is None else np.asarray(phib, dtype=float)
-    return beta * np.maximum(gate - vth, 0.0) ** 2 / 2
-
-
-def phase_time_constant(table, sizing, vin, vdd, wiring=0.0):
-    """RC of the driver's phib edge: the pull-up and the always-on pass gate into the gates on phib.
-
-    Each conductance is the table's at full drive, as the pass gate's two
-    devices are when the edge starts, and the load is the gate capacitance
-    of MP, DN, the pull-down and the bottom charge switch with their
-    channels off, and the wiring capacitance of phib.
-    """
-    driver, booster, switch = sizing.driver, sizing.booster, sizing.switch
-
-    def conductance(transistor, vgs, vsb):
-        return float(_per_finger(table, "g_ch", transistor, vgs, vsb))
-
-    def gate(transistor, vgs, vsb):
-        return float(_per_finger(table, "cgg", transistor, vgs, vsb))
-
-    resistance = 1 / conductance(driver["inv_p"], vdd, 0.0)
-    resistance += 1 / (conductance(driver["pass_n"], vdd, 0.0) + conductance(driver["pass_p"], vdd, 0.0))
-    load = gate(switch.mp, vin, vdd - vin) + gate(booster["pulldown"], 0.0, 0.0) + gate(booster["bottom_charge"], 0.0, 0.0)
-    if switch.dummies:
-        load += HALVES * gate(switch.dummy_half(switch.mn), -min(vin, 0.4), vin)
-    return resistance * (load + wiring)
-
-
-def gate_node_capacitance(table, sizing, vin, boost, parasitics):
-    """Capacitance of g alone once the top switch has let go, in F.
-
-    MN's gate at its on bias, the gates of the bottom switch and gate keep,
-    the small PMOS gates on g, the cascode's drain junction and the wiring.
-    """
-    mn, booster = sizing.switch.mn, sizing.booster
-
-    def cgg(transistor, vgs, vsb):
-        return float(_per_finger(table, "cgg", transistor, vgs, vsb))
-
-    total = cgg(mn, boost, vin)
-    for role in ("bottom_switch", "gate_keep"):
-        total += cgg(booster[role], boost, vin)
-    for role in ("top_charge", "gate_hold"):
-        total += cgg(booster[role], 0.0, 0.0)
-    total += float(_per_finger(table, "c_j", booster["cascode"], 0.0, vin + boost))
-    return total + parasitics.gate
+    edges = turn_off.edges
+    if edges is None:
+        return {"g": turn_off.g, "phib": turn_off.phib, "d": turn_off.d, "phi": turn_off.phi}
+    waves = dict(edges.voltages)
+    waves["en"] = turn_off.enable
+    if turn_off.dummy is not None:
+        lifted = turn_off.times >= edges.lifted_s
+        waves["d"] = turn_off.dummy.d
+        waves["xdb_b"] = turn_off.dummy.b
+        waves["xdb_t"] = np.where(lifted, turn_off.dummy.d, edges["xdb_t"])
+        waves["xdb_y"] = np.where(lifted, turn_off.dummy.b, edges["xdb_y"])
+    return waves
 
 
 # ---------------------------------------------------------------------------
@@ -190,6 +126,7 @@ class Prediction:
     c_out: float
     parts: tuple
     cutoff_s: float
+    dummy: object = None     # DN's gate (hydrant.dummy_booster.DummyGate), with dummies
 
     @property
     def pedestal_mv(self):
@@ -197,26 +134,18 @@ class Prediction:
 
     def breakdown(self):
         lines = [f"vin {self.vin:.3f} V, boosted Vgs {self.boost:.4f} V, out {self.c_out * 1e15:.1f} fF, "
-                 f"MN cut off {self.cutoff_s * 1e9:.2f} ns after the phases",
-                 f"{'device':8s} {'channel fC':>11s} {'overlap fC':>11s} {'total fC':>9s} {'mV':>8s}"]
+                 f"MN cut off {self.cutoff_s * 1e9:.2f} ns after the enable falls"]
+        if self.dummy is not None:
+            gate = self.dummy
+            lines.append(f"d joined at {gate.joined_s * 1e9:.2f} ns, released at {gate.released_s * 1e9:.2f} ns; "
+                         f"d - vin {gate.lift_v - self.vin:.4f} V lifted ({gate.lost_c * 1e15:.2f} fC lost), "
+                         f"kick on b {gate.kick_v * 1e3:+.1f} mV, held {gate.held_v - self.vin:.4f} V")
+        lines.append(f"{'device':8s} {'channel fC':>11s} {'overlap fC':>11s} {'total fC':>9s} {'mV':>8s}")
         for part in self.parts:
             lines.append(f"{part.device:8s} {part.channel_c * 1e15:11.3f} {part.overlap_c * 1e15:11.3f} "
                          f"{part.total_c * 1e15:9.3f} {part.total_c / self.c_out * 1e3:8.3f}")
         lines.append(f"{'pedestal':8s} {'':11s} {'':11s} {'':9s} {self.pedestal_mv:8.3f}")
         return "\n".join(lines)
-
-
-def _per_finger(table, quantity, transistor, vgs, vsb):
-    """A quantity of every finger of a transistor at vgs and vsb, scalars or arrays, clamped to the swept grid.
-
-    A finger narrower than the tables is scaled from the narrowest one by width.
-    """
-    lowest, highest = float(table.vgs[0]), float(table.vgs[-1])
-    vgs = np.clip(np.asarray(vgs, dtype=float), lowest, highest)
-    vsb = np.clip(np.broadcast_to(np.asarray(vsb, dtype=float), vgs.shape), float(table.vsb[0]), float(table.vsb[-1]))
-    width = max(transistor.finger_w, float(table.finger_w[0]))
-    value = table.value(quantity, transistor.device.name, transistor.l, width, vsb=vsb, vgs=vgs)
-    return np.asarray(value) * transistor.finger_w / width * transistor.fingers
 
 
 @dataclass(frozen=True)
@@ -229,26 +158,35 @@ class TurnOff:
     phi: np.ndarray          # DP
     boost: float
     cutoff_s: float
+    dummy: object = None     # DN's gate model (hydrant.dummy_booster.DummyGate), with dummies
+    edges: object = None     # the channel's transient (hydrant.transient.Edges)
+    enable: object = None    # en
 
 
-def booster_turn_off(table, sizing, vin, vdd, boost, parasitics, phase_wiring=0.0):
-    """The turn-off as the driver and booster make it.
+def turn_off_edges(table, sizing, vin, vdd, boost, wiring=None, dummy_wiring=NO_WIRING):
+    """The turn-off as the driver, booster, timer and dummy booster make it.
 
-    The phases switch first, each an exponential edge with the driver's RC,
-    and DN's gate is phib. g then falls from vin + boost at the pull-down's
-    current into the gate node, a current that grows with phib.
+    The enable falls over the bench's edge at time 0, and the channel's
+    transient (hydrant.transient) gives the phases, g and the timer's
+    edges. DN's gate d follows hydrant.dummy_booster.dummy_gate: at 0 until
+    the join, then CB2's charge less the pull-down's loss, then the pass
+    gate's kick on b and b's drift.
     """
     mn = sizing.switch.mn
     times = np.arange(0.0, WINDOW_S + STEP_S / 2, STEP_S)
-    phib = vdd * (1 - np.exp(-times / phase_time_constant(table, sizing, vin, vdd, phase_wiring)))
-    c_gate = gate_node_capacitance(table, sizing, vin, boost, parasitics)
-    discharge = np.concatenate(([0.0], np.cumsum(pulldown_current(table, sizing, vdd, phib)[1:] * np.diff(times))))
-    gate = np.maximum(vin + boost - discharge / c_gate, 0.0)
+    edges = channel_turn_off(table, sizing, vin, vdd, boost, times, EDGE_S, CASCODE_SOURCE * vdd, wiring)
+    gate = edges["g"]
     vth = float(table.threshold(mn.device.name, mn.l, mn.finger_w, vin))
     below = np.nonzero(gate <= vin + vth)[0]
     if len(below) == 0:
         raise PedestalError(f"g does not fall to MN's threshold within {WINDOW_S * 1e9:g} ns")
-    return TurnOff(times, gate, phib, phib, vdd - phib, boost, float(times[below[0]]))
+    enable = vdd * np.clip(1 - times / EDGE_S, 0.0, 1.0)
+    if not sizing.switch.dummies:
+        return TurnOff(times, gate, edges["phib"], np.zeros_like(times), edges["phi"], boost,
+                       float(times[below[0]]), None, edges, enable)
+    dummy = dummy_gate(table, sizing, vin, vdd, edges, dummy_wiring)
+    return TurnOff(times, gate, edges["phib"], dummy.d, edges["phi"], boost, float(times[below[0]]), dummy,
+                   edges, enable)
 
 
 def predict_pedestal(table, sizing, vin, vdd, turn_off, couplings, chold=CHOLD_F, alpha=ALPHA, channels=4):
@@ -260,43 +198,40 @@ def predict_pedestal(table, sizing, vin, vdd, turn_off, couplings, chold=CHOLD_F
     the tables. Each device's injected charge is kept apart, so the
     breakdown shows what each leaves on out. MN and MP put a share alpha of
     their released channel charge on out, and the dummies take all of their
-    channel charge from out.
+    channel charge from out. DN's gate rises once MN has closed, so none of
+    its charge returns to the input.
     """
     switch = sizing.switch
     mn, mp = switch.mn, switch.mp
     times, gate, phib, phi = turn_off.times, turn_off.g, turn_off.phib, turn_off.phi
 
     # charges of each device along the turn-off, as an NMOS reads them
-    q_mn = _per_finger(table, "q_ch", mn, gate - vin, vin)
-    g_mn = _per_finger(table, "g_ch", mn, gate - vin, vin)
-    q_mp = _per_finger(table, "q_ch", mp, vin - phib, vdd - vin)
-    g_mp = _per_finger(table, "g_ch", mp, vin - phib, vdd - vin)
+    q_mn = per_finger(table, "q_ch", mn, gate - vin, vin)
+    g_mn = per_finger(table, "g_ch", mn, gate - vin, vin)
+    q_mp = per_finger(table, "q_ch", mp, vin - phib, vdd - vin)
+    g_mp = per_finger(table, "g_ch", mp, vin - phib, vdd - vin)
     injected = {
         "MN": (-alpha * np.gradient(q_mn, times), overlap(table, mn, "d") * np.gradient(gate, times)),
         "MP": (alpha * np.gradient(q_mp, times), overlap(table, mp, "d") * np.gradient(phib, times)),
     }
     if switch.dummies:
         dn, dp = switch.dummy_half(mn), switch.dummy_half(mp)
-        q_dn = _per_finger(table, "q_ch", dn, turn_off.d - vin, vin) * HALVES
+        q_dn = per_finger(table, "q_ch", dn, turn_off.d - vin, vin) * HALVES
         c_dn = (overlap(table, dn, "s") + overlap(table, dn, "d")) * HALVES
-        q_dp = _per_finger(table, "q_ch", dp, vin - phi, vdd - vin) * HALVES
+        q_dp = per_finger(table, "q_ch", dp, vin - phi, vdd - vin) * HALVES
         c_dp = (overlap(table, dp, "s") + overlap(table, dp, "d")) * HALVES
         injected["DN"] = (-np.gradient(q_dn, times), c_dn * np.gradient(turn_off.d, times))
         injected["DP"] = (np.gradient(q_dp, times), c_dp * np.gradient(phi, times))
     else:
         injected["DN"] = injected["DP"] = (np.zeros_like(times), np.zeros_like(times))
 
-    # wiring to the channel's moving nets: the booster's follow g, the rest the phases
-    swings = net_swings(vin, vdd, turn_off.boost)
-    fallen = 1 - gate / (vin + turn_off.boost)
-    switched = phib / vdd
+    # wiring to the channel's moving nets
+    waves = net_waveforms(turn_off) if couplings.moving else {}
     wiring = np.zeros_like(times)
     for role, farad in couplings.moving.items():
-        if role not in swings:
+        if role not in waves:
             raise PedestalError(f"out couples to the channel's net {role}, whose swing the model does not know")
-        before, after = swings[role]
-        progress = fallen if role in ("g", "xbst_t", "xbst_b", "xbst_x", "xbst_c") else switched
-        wiring += farad * np.gradient(before + (after - before) * progress, times)
+        wiring += farad * np.gradient(waves[role], times)
     injected["wiring"] = (np.zeros_like(times), wiring)
 
     c_out = chold + couplings.still + sum(couplings.moving.values())
@@ -305,23 +240,9 @@ def predict_pedestal(table, sizing, vin, vdd, turn_off, couplings, chold=CHOLD_F
     parts = []
     for device in DEVICES:
         channel, coupled = injected[device]
-        parts.append(Part(device, _left_on_out(times, channel, conductance, c_out),
-                          _left_on_out(times, coupled, conductance, c_out)))
-    return Prediction(vin, turn_off.boost, c_out, tuple(parts), turn_off.cutoff_s)
-
-
-def _left_on_out(times, current, conductance, c_out):
-    """Charge that an injected current leaves on out once the channel has closed, in C.
-
-    The out node relaxes to the input through the channel's conductance,
-    integrated step by step with the exact exponential of each step.
-    """
-    steps = np.diff(times)
-    decay = np.exp(-conductance[1:] * steps / c_out)
-
-    # what each step injects, times the decay of every later step
-    later = np.concatenate((np.cumsum(np.log(decay)[::-1])[::-1][1:], [0.0]))
-    return float(np.sum(current[1:] * steps * np.exp(later)))
+        parts.append(Part(device, left_on_node(times, channel, conductance, c_out),
+                          left_on_node(times, coupled, conductance, c_out)))
+    return Prediction(vin, turn_off.boost, c_out, tuple(parts), turn_off.cutoff_s, turn_off.dummy)
 
 
 def out_node_devices(table, sizing, vin, vdd, channels=4):
@@ -329,7 +250,7 @@ def out_node_devices(table, sizing, vin, vdd, channels=4):
     switch = sizing.switch
     total = 0.0
     for main, reverse in ((switch.mn, vin), (switch.mp, vdd - vin)):
-        total += float(_per_finger(table, "c_j", main, 0.0, reverse)) + overlap(table, main, "d")
+        total += float(per_finger(table, "c_j", main, 0.0, reverse)) + overlap(table, main, "d")
         if switch.dummies:
             half = switch.dummy_half(main)
             total += (overlap(table, half, "s") + overlap(table, half, "d")) * HALVES
@@ -344,16 +265,46 @@ LUT_DIR = "build/lut"
 SIZING = "design/mux4.sizing.toml"
 
 
+def channel_wiring(path, prefix=""):
+    """Wiring capacitance of each net of a channel of an extracted netlist to everything else, in F.
+
+    The channel's nets are prefix followed by their name in the channel,
+    and are returned by that name (xbst_t for xch0_xbst_t). A capacitor
+    between two pieces of one net is left out.
+    """
+    totals = {}
+    for a, b, farad in _capacitors(path):
+        if a == b:
+            continue
+        for net in (a, b):
+            if net.startswith(prefix):
+                name = net[len(prefix):]
+                totals[name] = totals.get(name, 0.0) + farad
+    return totals
+
+
 def predict_mux4_pedestal(corner, vins, netlist, lut_dir=LUT_DIR, sizing_path=SIZING, channel=0):
-    """The pedestal of one channel of the extracted mux4 at each input, with its own booster's Vgs."""
+    """The pedestal of one channel of mux4 at each input, with its own booster's Vgs and DN's gate.
+
+    An extracted netlist gives the wiring of the channel's nets; a netlist
+    without capacitors (the schematic's) has none.
+    """
     table = Table(Path(lut_dir) / f"{corner.name}.npz")
     sizing = load_sizing(sizing_path)
-    parasitics = extracted_parasitics(netlist, prefix=f"xch{channel}_")
-    couplings = out_couplings(netlist, channel)
-    phase_wiring = net_capacitance(netlist, f"xch{channel}_phib")
+    if _capacitors(netlist):
+        parasitics = extracted_parasitics(netlist, prefix=f"xch{channel}_")
+        couplings = out_couplings(netlist, channel)
+        prefix = f"xch{channel}_"
+        wiring = channel_wiring(netlist, prefix)
+        ports = {f"in{channel}": "in", f"en{channel}": "en"}
+        dummy_wiring = extracted_wiring(netlist, prefix, ports) if sizing.switch.dummies else NO_WIRING
+    else:
+        parasitics = Parasitics(0.0, 0.0, f"schematic {netlist}, no wiring")
+        couplings = Couplings({}, 0.0, f"schematic {netlist}, no wiring")
+        wiring, dummy_wiring = {}, NO_WIRING
     predictions = []
     for vin in vins:
         boost = booster_vgs(table, sizing, float(vin), corner.vdd, parasitics)
-        turn_off = booster_turn_off(table, sizing, float(vin), corner.vdd, boost, parasitics, phase_wiring)
+        turn_off = turn_off_edges(table, sizing, float(vin), corner.vdd, boost, wiring, dummy_wiring)
         predictions.append(predict_pedestal(table, sizing, float(vin), corner.vdd, turn_off, couplings))
     return predictions

@@ -50,13 +50,21 @@ Vgp1 gp1 0 -1.0
 Vbp1 bp1 0 0.2
 Vdp1 dp1 0 -0.005
 Xp1 dp1 gp1 0 bp1 sky130_fd_pr__pfet_01v8 L=0.35 W=1.5 nf=1
+Vgn3 gn3 0 0.8
+Vdn3 dn3 0 1.2
+Xn3 dn3 gn3 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1
+Vgp3 gp3 0 -0.9
+Vdp3 dp3 0 -1.2
+Xp3 dp3 gp3 0 0 sky130_fd_pr__pfet_01v8 L=0.35 W=1.5 nf=1
 .control
 set num_threads=1
 op
 let g_n1 = -i(Vdn1) / 0.005
 let g_n2 = -i(Vdn2) / 0.005
 let g_p1 = i(Vdp1) / 0.005
-print g_n1 g_n2 g_p1
+let i_n3 = -i(Vdn3)
+let i_p3 = i(Vdp3)
+print g_n1 g_n2 g_p1 i_n3 i_p3
 .endc
 .end
 """
@@ -66,7 +74,7 @@ print g_n1 g_n2 g_p1
 def operating_points(tmp_path_factory):
     deck = OP_DECK.format(lib=load_kit("sky130").spice_lib)
     output = run_ngspice(deck, tmp_path_factory.mktemp("op"), "op")
-    return read_values(output, ["g_n1", "g_n2", "g_p1"])
+    return read_values(output, ["g_n1", "g_n2", "g_p1", "i_n3", "i_p3"])
 
 
 def test_conductance_at_grid_point_matches_operating_point(table, operating_points):
@@ -74,6 +82,19 @@ def test_conductance_at_grid_point_matches_operating_point(table, operating_poin
     pmos = table.value("g_ch", "pfet_01v8", 0.35, 1.5, vsb=0.2, vgs=1.0)
     assert nmos == pytest.approx(operating_points["g_n1"], rel=1e-3)
     assert pmos == pytest.approx(operating_points["g_p1"], rel=1e-3)
+
+
+def test_saturation_current_matches_operating_point(table, operating_points):
+    nmos = table.saturation_current("nfet_01v8_lvt", 0.15, 2.0, 0.8)
+    pmos = table.saturation_current("pfet_01v8", 0.35, 1.5, 0.9)
+    assert table.vds_off == 1.2
+    assert nmos == pytest.approx(operating_points["i_n3"], rel=1e-3)
+    assert pmos == pytest.approx(operating_points["i_p3"], rel=1e-3)
+
+
+def test_saturation_current_off_the_sweep_fails(table):
+    with pytest.raises(LutError, match="vgs = 1.5 V is outside"):
+        table.saturation_current("nfet_01v8_lvt", 0.15, 2.0, 1.5)
 
 
 def test_conductance_between_grid_points_matches_operating_point(table, operating_points):

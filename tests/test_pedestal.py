@@ -10,10 +10,12 @@ import pytest
 
 from hydrant.benches import (EARLY_USES, OFF_S, PED_LEVELS, BenchError, level_figure, pedestal_deck,
                              pedestal_uses, read_pedestals)
+from hydrant.corners import find_corner, load_corners
 from hydrant.kit import load_kit
 from hydrant.lut import Table
 from hydrant.ped_model import LevelError, PedModelError, compare, main, worst_level
-from hydrant.pedestal import Couplings, PedestalError, TurnOff, net_capacitance, out_couplings, predict_pedestal
+from hydrant.pedestal import (Couplings, PedestalError, TurnOff, channel_wiring, out_couplings, predict_mux4_pedestal,
+                              predict_pedestal)
 from hydrant.sizing import load_sizing
 from hydrant.spice import read_values, run_ngspice
 
@@ -204,13 +206,12 @@ def test_garbled_or_empty_couplings_fail(tmp_path, text, message):
         out_couplings(netlist)
 
 
-def test_net_capacitance_sums_every_neighbour(tmp_path):
+def test_channel_wiring_sums_every_neighbour(tmp_path):
     netlist = tmp_path / "mux4.spice"
     netlist.write_text("C1 xch0_phib__a_1 vss 2f\nC2 out xch0_phib 1e-16\nC3 xch0_phib__a xch0_phib__b 5f\n"
-                       "C4 xch1_phib vss 7f\n")
-    assert net_capacitance(netlist, "xch0_phib") == pytest.approx(2.1e-15)
-    with pytest.raises(PedestalError, match="no capacitor on xch2_phib"):
-        net_capacitance(netlist, "xch2_phib")
+                       "C4 xch1_phib vss 7f\nC5 xch0_d xch0_xdb_t 3f\n")
+    wiring = channel_wiring(netlist, "xch0_")
+    assert wiring == pytest.approx({"phib": 2.1e-15, "d": 3e-15, "xdb_t": 3e-15})
 
 
 def test_couplings_of_a_missing_netlist_fail(tmp_path):
@@ -219,6 +220,7 @@ def test_couplings_of_a_missing_netlist_fail(tmp_path):
 
 
 IDEAL_LEVELS = (0.1, 1.1)
+IDEAL_TOLERANCE_MV = 0.1
 
 
 def ramp(times, start, duration, before, after):
@@ -227,48 +229,71 @@ def ramp(times, start, duration, before, after):
     return before + (after - before) * fraction
 
 
-def ideal_turn_off(vin, held):
-    """g falls from vin + 1.2 V over 0.5 ns; d is held at 0 or rises 1.2 ns after g has fallen."""
+# DN's gate in each case: held at 0, switched to vdd as the plain phase did, or
+# boosted to vin + vdd as the dummy booster does, 1.2 ns after g has fallen
+DN_CASES = ("held", "switched", "boosted")
+
+
+def dn_level(vin, case):
+    return {"held": 0.0, "switched": VDD, "boosted": vin + VDD}[case]
+
+
+def ideal_turn_off(vin, case):
+    """g falls from vin + 1.2 V over 0.5 ns; d is held at 0 or rises over 0.5 ns 1.2 ns after g has fallen."""
     times = np.arange(0.0, 20e-9 + 1e-12, 2e-12)
     gate = ramp(times, 0.0, 0.5e-9, vin + VDD, 0.0)
-    dummy = np.zeros_like(times) if held else ramp(times, 1.7e-9, 0.5e-9, 0.0, VDD)
+    dummy = ramp(times, 1.7e-9, 0.5e-9, 0.0, dn_level(vin, case))
     off = np.full_like(times, VDD)
     return TurnOff(times, gate, off, dummy, off, VDD, 0.0)
 
 
 @pytest.fixture(scope="module")
 def ideal_switch(tmp_path_factory):
-    """Transients of the switch core's schematic, with ideal gate edges, at 0.1 and 1.1 V (four runs)."""
+    """Transients of the switch core's schematic, with ideal gate edges, at 0.1 and 1.1 V (six runs)."""
     lib = load_kit("sky130").spice_lib
     template = (CASES / "pedestal" / "switch_ideal.cir").read_text()
     netlist = (REPO / "netlist" / "switch.spice").resolve()
     results = {}
     for vin in IDEAL_LEVELS:
-        for held in (True, False):
+        for case in DN_CASES:
+            level = dn_level(vin, case)
             deck = template.format(lib=lib, netlist=netlist, vin=vin, gate_on=vin + VDD,
-                                   dn_gate="0" if held else "PWL(0 0 11.7n 0 12.2n 1.2)")
-            folder = tmp_path_factory.mktemp(f"ideal_{vin}_{held}")
-            results[vin, held] = read_values(run_ngspice(deck, folder, "switch_ideal"), ["ped_mv"])["ped_mv"]
+                                   dn_gate=f"PWL(0 0 11.7n 0 12.2n {level:g})")
+            folder = tmp_path_factory.mktemp(f"ideal_{vin}_{case}")
+            results[vin, case] = read_values(run_ngspice(deck, folder, "switch_ideal"), ["ped_mv"])["ped_mv"]
     return results
 
 
 @pytest.mark.parametrize("vin", IDEAL_LEVELS)
-@pytest.mark.parametrize("held", [True, False], ids=["dn_held", "dn_switched"])
-def test_prediction_against_the_switch_transient(ideal_switch, vin, held):
+@pytest.mark.parametrize("case", DN_CASES, ids=[f"dn_{case}" for case in DN_CASES])
+def test_prediction_against_the_switch_transient(ideal_switch, vin, case):
     table = Table(REPO / "build" / "lut" / "tt.npz")
     sizing = load_sizing(REPO / "design" / "mux4.sizing.toml")
-    prediction = predict_pedestal(table, sizing, vin, VDD, ideal_turn_off(vin, held), Couplings({}, 0.0), channels=1)
-    transient = ideal_switch[vin, held]
-    print(f"tt, vin {vin} V, DN {'held at 0' if held else 'switched'}: transient {transient:+.3f} mV, "
-          f"model {prediction.pedestal_mv:+.3f} mV")
-    assert prediction.pedestal_mv == pytest.approx(transient, abs=0.25)
+    prediction = predict_pedestal(table, sizing, vin, VDD, ideal_turn_off(vin, case), Couplings({}, 0.0), channels=1)
+    transient = ideal_switch[vin, case]
+    print(f"tt, vin {vin} V, DN {case}: transient {transient:+.3f} mV, model {prediction.pedestal_mv:+.3f} mV")
+    assert prediction.pedestal_mv == pytest.approx(transient, abs=IDEAL_TOLERANCE_MV)
+
+
+def test_prediction_on_the_schematic(capsys):
+    # a netlist without capacitors has no wiring, and DN's gate rises once MN has closed
+    corner = find_corner(load_corners(REPO / "signoff" / "mux4.limits.toml"), "tt")
+    prediction, = predict_mux4_pedestal(corner, [0.6], REPO / "netlist" / "mux4.spice", REPO / "build" / "lut",
+                                        REPO / "design" / "mux4.sizing.toml")
+    parts = {part.device: part for part in prediction.parts}
+    print(prediction.breakdown())
+    assert parts["wiring"].total_c == 0.0
+    assert parts["DN"].channel_c > 0 > parts["MN"].channel_c
+    assert 0.9 < prediction.dummy.held_v - 0.6 < 1.2
+    assert prediction.dummy.joined_s > prediction.cutoff_s
+    assert "kick on b" in prediction.breakdown()
 
 
 def test_unknown_moving_net_fails():
     table = Table(REPO / "build" / "lut" / "tt.npz")
     sizing = load_sizing(REPO / "design" / "mux4.sizing.toml")
     with pytest.raises(PedestalError, match="xbst_q"):
-        predict_pedestal(table, sizing, 0.6, VDD, ideal_turn_off(0.6, True), Couplings({"xbst_q": 1e-16}, 0.0))
+        predict_pedestal(table, sizing, 0.6, VDD, ideal_turn_off(0.6, "held"), Couplings({"xbst_q": 1e-16}, 0.0))
 
 
 # ---------------------------------------------------------------------------

@@ -2,10 +2,11 @@ Pedestal of the switch core with ideal gate edges, for tests/test_pedestal.py
 * ---------------------------------------------------------------------------
 * switch_ideal.cir : MN and DN switched by ideal sources, as in finding R1
 * ---------------------------------------------------------------------------
-* The test fills in {lib}, {netlist}, {vin} and {dn_gate}. g falls from vin
-* + 1.2 V to 0 over 0.5 ns from 10 ns, and d is either held at 0 or rises to
-* 1.2 V over 0.5 ns from 11.7 ns. MP and DP are held off with their gates at
-* vdd, so their gates do not move.
+* The test fills in {lib}, {netlist}, {vin}, {gate_on} and {dn_gate}. g falls
+* from vin + 1.2 V to 0 over 0.5 ns from 10 ns, and d is held at 0 or rises
+* over 0.5 ns from 11.7 ns, to 1.2 V as the plain phase did or to vin + 1.2 V
+* as the dummy booster does. MP and DP are held off with their gates at vdd,
+* so their gates do not move.
 .lib {lib} tt
 .include {netlist}
 .option temp=27
