@@ -458,3 +458,127 @@ the bench.
 
 The ped_model row stays open. Beyond the nine settling corners it is set by
 the track of ss_cold and sf_cold, which no pedestal model covers.
+
+9.4 Form S on the schematic
+---------------------------
+
+With form S, DN's gate d comes from the dummy booster. ``hydrant.dummy_booster``
+predicts it from the charge of CB2's top plate joined to d, in the manner of
+the booster's model of section 8, at the bias of every device on the node
+before the join and once the lift holds CB2's bottom plate b on the input.
+Three effects move d from that level. The join conducts while phid is still
+high, so the pull-down takes 2.8 to 10.4 fC of CB2's charge before it lets go,
+which lowers d by about 20 to 70 mV. The pass gate's release then kicks b by
+-27 to +109 mV, the NMOS at low inputs and the PMOS at high ones, each with
+half of its channel charge and its overlap, less what returns to the input
+while it still conducts. At the hot corners b then leaks back towards the
+input through the off pass gate, by up to 50 mV at ff_hot before the bench's
+reading. d follows b through CB2, and DN, which turns on after MN has closed,
+takes its whole channel and overlap charge from out.
+
+The edges of the turn-off come from ``hydrant.transient``, a transient of the
+channel's driver, booster, timer and dummy booster on the lookup tables, with
+in and out held at the input. Each device's current is the tables' channel
+conductance at 5 mV integrated along the channel and scaled to the tables'
+drain current at 1.2 V, which the tables now hold over the whole gate sweep,
+and each node's capacitance is its gates (divided as Meyer's model does),
+overlaps and junctions. The transient gives g, the phases, the pull-down's
+loss and the lift's edges. At tt and 0.1 V it has g through 0.6 V at 1.63 ns
+against 1.73 ns in ngspice, phid's fall at 3.93 against 4.06 ns, the loss at
+4.17 against 4.01 fC and the lift's release at 5.43 against 6.09 ns
+(``tests/test_transient.py`` on commit 21e1fc6). The model's d at the bench's
+reading lies within 6 mV of a transient of the channel at tt at 0.1 and 1.1 V
+(``tests/test_dummy_booster.py``).
+
+The following table gives the model's error (prediction minus bench) in mV
+against the pedestal bench of ``mux4``'s schematic, from
+``signoff sim signoff/mux4.toml ped_model --schematic`` at every corner on
+commit 21e1fc6 (``runs/ped-model-schematic.txt``). The bench's pedestal lies
+between -0.33 mV (fs_hot, 1.1 V) and +0.45 mV (sf_hot, 0.1 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - 0.1 V
+     - 0.35 V
+     - 0.6 V
+     - 0.85 V
+     - 1.1 V
+   * - tt
+     - -0.017
+     - -0.001
+     - -0.005
+     - -0.005
+     - -0.011
+   * - tt_cold
+     - +0.003
+     - +0.012
+     - +0.012
+     - -0.006
+     - -0.007
+   * - tt_hot
+     - -0.022
+     - +0.021
+     - +0.017
+     - -0.025
+     - -0.028
+   * - ss_cold
+     - +0.043
+     - +0.051
+     - +0.167
+     - +0.032
+     - +0.032
+   * - ss_hot
+     - -0.006
+     - +0.002
+     - -0.013
+     - -0.011
+     - -0.014
+   * - ff_cold
+     - -0.030
+     - -0.019
+     - -0.030
+     - -0.043
+     - -0.038
+   * - ff_hot
+     - -0.032
+     - -0.002
+     - -0.026
+     - -0.058
+     - -0.049
+   * - sf_cold
+     - -0.016
+     - -0.011
+     - -0.007
+     - -0.042
+     - -0.038
+   * - sf_hot
+     - -0.030
+     - +0.024
+     - +0.004
+     - -0.032
+     - -0.044
+   * - fs_cold
+     - +0.005
+     - +0.014
+     - +0.008
+     - +0.008
+     - +0.009
+   * - fs_hot
+     - -0.012
+     - +0.006
+     - -0.012
+     - -0.038
+     - -0.043
+
+Every error is within 0.06 mV but one, 0.167 mV at ss_cold and 0.6 V. There
+the pass gate's two low-threshold devices are both near their thresholds, and
+b, which the model takes to reach the input while the lift is high, stops at
+0.537 V, 63 mV short, when the lift lets it go. d is then 58 mV lower than the
+model's. With b's level from the bench, the model gives -0.293 mV against the
+bench's -0.286 mV. The transient on the tables puts b 154 mV short, because
+its lift rises to only 1.06 V where the kit's overshoots vdd to 1.26 V, as the
+NOR's upper PMOS turns off early in a race with the end inverter. It is
+therefore not used for b's level.

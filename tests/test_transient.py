@@ -143,7 +143,7 @@ def test_net_without_a_voltage_fails(tt, sizing):
 # ---------------------------------------------------------------------------
 # One ngspice run of the channel's schematic at tt with 0.1 V in. The model's
 # lift ends about 10 % early, because its ends rises early as the NOR's upper
-# PMOS turns on; the other events lie within 5 %.
+# PMOS turns on; the other events lie within 6 %.
 
 EVENT_TOLERANCE = 0.15
 LOSS_TOLERANCE  = 0.25
