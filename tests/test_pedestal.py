@@ -289,6 +289,22 @@ def test_prediction_on_the_schematic(capsys):
     assert "kick on b" in prediction.breakdown()
 
 
+def test_prediction_with_wiring_of_form_s(tmp_path):
+    # out couples to d, CB2's top plate and the lift, each of which the model moves
+    netlist = tmp_path / "mux4.spice"
+    netlist.write_text("* wiring of channel 0 in an extracted form\n"
+                       "C1 xch0_g vss 4f\nC2 xch0_xbst_t vss 3f\nC3 xch0_phib vss 10f\nC4 out vss 20f\n"
+                       "C5 out xch0_d 0.2f\nC6 out xch0_xdb_t 0.1f\nC7 out xch0_lift 0.1f\n"
+                       "C8 xch0_d vss 2f\nC9 xch0_xdb_t xch0_phid 1f\nC10 xch0_xdb_b in0 0.5f\n")
+    corner = find_corner(load_corners(REPO / "signoff" / "mux4.limits.toml"), "tt")
+    prediction, = predict_mux4_pedestal(corner, [0.6], netlist, REPO / "build" / "lut",
+                                        REPO / "design" / "mux4.sizing.toml")
+    wiring = next(part for part in prediction.parts if part.device == "wiring")
+    gate = prediction.dummy
+    # after MN has closed, d rises from 0 and CB2's top plate from vdd to d's level, and the lift returns to 0
+    assert wiring.overlap_c == pytest.approx(0.2e-15 * gate.held_v + 0.1e-15 * gate.held_v - 0.1e-15 * VDD, rel=0.1)
+
+
 def test_unknown_moving_net_fails():
     table = Table(REPO / "build" / "lut" / "tt.npz")
     sizing = load_sizing(REPO / "design" / "mux4.sizing.toml")
