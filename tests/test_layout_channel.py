@@ -243,18 +243,39 @@ def test_well_is_tapped_to_vdd(cells, name):
     assert nets.on("tap", next(taps.each())) == nets.at("met1", labels(cell)["vdd"][1])
 
 
-def test_dummy_booster_wells_on_t_and_vdd(cells):
-    # the t-well is tapped to CB2's top plate, the bottom PMOS's own well to vdd
+def test_dummy_booster_wells_are_tapped_to_t(cells):
+    # the t-well and the bottom PMOS's own well, both on CB2's top plate and neither on a supply
     dummy = cells["dummy_booster"]
     nets = Nets(dummy)
     taps = region(dummy, "tap") & region(dummy, "nsdm")
-    tapped = sorted((nets.on("tap", next((taps & db.Region(well)).each())) for well in _device_wells(dummy)),
-                    key=lambda net: net == nets.at("met1", labels(dummy)["vdd"][1]))
+    tapped = [nets.on("tap", next((taps & db.Region(well)).each())) for well in _device_wells(dummy)]
     gates = region(dummy, "poly") & region(dummy, "diff")
     plate = max(gates.each(), key=lambda gate: gate.bbox().width())
+    supplies = {nets.at("met1", labels(dummy)[name][1]) for name in ("vdd", "vss")}
     assert len(tapped) == 2
-    assert tapped[0] == nets.on("poly", plate)
-    assert tapped[1] == nets.at("met1", labels(dummy)["vdd"][1])
+    assert set(tapped) == {nets.on("poly", plate)}
+    assert not supplies & set(tapped)
+
+
+def test_dummy_booster_bottom_pmos_in_a_t_well(cells):
+    # bottom_p's three fingers in a well apart from the t-well row's, both drawn on t
+    dummy = cells["dummy_booster"]
+    gates = region(dummy, "poly") & region(dummy, "diff") & region(dummy, "psdm")
+    wells = _device_wells(dummy)
+    per_well = sorted(len([gate for gate in gates.each() if db.Region(well).interacting(db.Region(gate)).count()])
+                      for well in wells)
+    assert per_well == [3, 3]
+
+
+def test_timer_nand_stack_meets_off_the_supplies(cells):
+    # the NAND's series NMOS meet on a net of their own, between liftb and vss
+    timer = cells["timer"]
+    nets = Nets(timer)
+    ports = {nets.at(*labels(timer)[name]) for name in ("vdd", "vss", "liftb", "phidb", "phid", "lift", "phi")}
+    strips = region(timer, "li") & region(timer, "diff") & region(timer, "nsdm")
+    inner = {nets.on("li", strip) for strip in strips.each()} - ports
+    # early, slow and ends are drains of the inverters; the fourth is the NAND's middle
+    assert len(inner) == 4
 
 
 def test_driver_pass_gate_is_always_on(cells):
@@ -271,7 +292,7 @@ def test_driver_pass_gate_is_always_on(cells):
 
 
 def test_mux4_supplies_are_one_net_each(cells):
-    # every p+ tap on vss; the n+ taps on vdd but for the eight t-well taps, two in each channel
+    # every p+ tap on vss; the n+ taps on vdd but for the taps of the eight t nets, two in each channel
     mux4 = cells["mux4"]
     nets = Nets(mux4)
     vdd, vss = (nets.at(*labels(mux4)[name]) for name in ("vdd", "vss"))

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from hydrant.layout import tech
-from hydrant.layout.fet import LayoutError, fet
+from hydrant.layout.fet import SOURCE_BUS_GAP, LayoutError, fet
 from hydrant.layout.guard_ring import guard_ring
 from hydrant.layout.moscap import moscap
 from hydrant.layout.route import VIA_PAD, via1
@@ -24,7 +24,6 @@ LEVEL_PITCH   = 480     # met2 tracks above the gate heads
 WIRE          = 200
 RAIL_HEIGHT   = 290
 STUB          = 300     # port stubs beyond a cell's rings
-CAP_CLEAR     = 300     # a wire beside a capacitor to its diffusion
 B_DROP        = 400     # top of a capacitor's diffusion to where b meets its first strip
 
 
@@ -133,9 +132,15 @@ def place(cell, part, x, top, mirror=False):
     return Device(part, trans)
 
 
-def place_flipped(cell, part, x, bottom):
-    """Places a transistor upside down, gate head below, its diffusion's bottom left corner at (x, bottom)."""
-    trans = db.Trans(db.Trans.M0, x, bottom + part.diff.height())
+def place_flipped(cell, part, x, bottom, mirror=False):
+    """Places a transistor upside down, gate head below, its diffusion's bottom left corner at (x, bottom).
+
+    mirror puts the source strip on the right.
+    """
+    if mirror:
+        trans = db.Trans(db.Trans.R180, x + part.diff.width(), bottom + part.diff.height())
+    else:
+        trans = db.Trans(db.Trans.M0, x, bottom + part.diff.height())
     cell.insert(db.CellInstArray(part.cell.cell_index(), trans))
     return Device(part, trans)
 
@@ -418,7 +423,7 @@ def booster_cell(layout, booster, parts):
 def dummy_booster_cell(layout, sizes, parts):
     """Form S dummy booster, drawn as the booster: NMOS row, t-well PMOS row and CB2, each group in its ring.
 
-    The bottom PMOS sits beside CB2 in the capacitor's ring, in an n-well of its own tapped to vdd. Returns
+    The bottom PMOS sits beside CB2 in the capacitor's ring, in an n-well of its own tapped to t. Returns
     the cell with the stubs of in, phid, lift, phidb and liftb on the left, the d stub out of the right, and
     the three rings.
     """
@@ -478,34 +483,41 @@ def dummy_booster_cell(layout, sizes, parts):
     join_corner(cell, nmos_ring.metal["left"], nmos_ring.metal["bottom"])
     ring_x = pmos_ring.metal["left"].center().x
 
-    # CB2 below the t-well row, top plate up, so that t drops straight onto it
+    # CB2 under both rows, top plate up, so that t drops straight onto it
     capacitor = parts.moscap(sizes["cb"])
     cap_box = capacitor.cell.bbox()
     cap_diff = capacitor.part.diff
     cap_outer_top = min(nmos_ring.outer.bottom, pmos_ring.outer.bottom - RING_WELL) - RING_GAP
     cap_inner_top = cap_outer_top - tech.TAP_WIDTH
-    x_t = tech.snap((t_rail.left + t_rail.right) / 2)
-    cap_left = max(x_t - tech.snap(cap_diff.width() / 2), ring_x + WIRE // 2 + CAP_CLEAR)
-    cap_trans = db.Trans(cap_left - cap_diff.left, cap_inner_top - RING_CLEAR - cap_box.top)
-    cell.insert(db.CellInstArray(capacitor.cell.cell_index(), cap_trans))
-    top_plate = cap_trans * capacitor.top
-    cap_strip = cap_trans * capacitor.part.strips[0]
-    b_y = (cap_trans * cap_diff).top - B_DROP
+    cap_y = cap_inner_top - RING_CLEAR - cap_box.top
+    b_y = cap_y + cap_diff.top - B_DROP
 
-    # the bottom PMOS beside it under the NMOS row, upside down so that its source bus meets b from above
+    # the bottom PMOS left of it under the NMOS row, upside down so that its source bus meets b from above
     # and liftb enters under it
     bottom_p_part = parts.fet(sizes["bottom_p"])
     bus_centre = -(bottom_p_part.source_bus.center().y)
     # its implant clear of the ring's by the implant space
     bottom_p_left = n_inner.left + 2 * tech.IMPLANT_ENC + tech.IMPLANT_SPACE
     bottom_p = place_flipped(cell, bottom_p_part, bottom_p_left, b_y - bus_centre - bottom_p_part.diff.height())
-    bottom_tap = well_tap(layout, bottom_p_part.diff.height() / 1000, name="dummy_booster_bottom_tap")
-    bottom_tap_trans = db.Trans(db.Trans.R90, bottom_p.diff.right + TAP_GAP + bottom_tap.tap.height(),
-                                bottom_p.diff.bottom)
+
+    # its well tap above it, over b's via
+    bottom_tap = well_tap(layout, bottom_p_part.diff.width() / 1000, name="dummy_booster_bottom_tap")
+    tap_bottom = max(bottom_p.diff.top + TAP_GAP,
+                     b_y + VIA_PAD // 2 + tech.MET1_SPACE - (bottom_tap.metal.bottom - bottom_tap.tap.bottom))
+    bottom_tap_trans = db.Trans(bottom_p.diff.left, tap_bottom)
     cell.insert(db.CellInstArray(bottom_tap.cell.cell_index(), bottom_tap_trans))
     bottom_well = well_around(cell, [bottom_p.diff.enlarged(tech.NWELL_PDIFF_ENC, tech.NWELL_PDIFF_ENC),
                                  bottom_tap_trans * bottom_tap.well])
     bottom_tap_metal = bottom_tap_trans * bottom_tap.metal
+
+    # CB2 right of the bottom PMOS's well, its implant clear of the tap's
+    tap_right = (bottom_tap_trans * bottom_tap.tap).right
+    cap_left = max(bottom_well.right + tech.NDIFF_NWELL, tap_right + 2 * tech.IMPLANT_ENC + tech.IMPLANT_SPACE)
+    cap_trans = db.Trans(cap_left - cap_diff.left, cap_y)
+    cell.insert(db.CellInstArray(capacitor.cell.cell_index(), cap_trans))
+    top_plate = cap_trans * capacitor.top
+    cap_strip = cap_trans * capacitor.part.strips[0]
+    x_t = tech.snap((t_rail.left + t_rail.right) / 2)
 
     # the capacitor's ring round both
     cap_content = (cap_trans * cap_box) + bottom_p.bbox + bottom_well
@@ -520,10 +532,9 @@ def dummy_booster_cell(layout, sizes, parts):
     left = nmos_ring.metal["left"]
     box(cell, "met1", left.left, cap_ring.metal["left"].top - WIRE, left.right, left.bottom + WIRE)
 
-    # vdd to the bottom PMOS's tap, down from the left side of the n+ ring
-    vdd_y = bottom_tap_metal.top - WIRE // 2
-    riser(cell, ring_x, vdd_y - WIRE // 2, pmos_ring.metal["left"].bottom + WIRE, "met1")
-    track(cell, bottom_tap_metal.left, ring_x + WIRE // 2, vdd_y, "met1")
+    # t from the top plate over to the bottom PMOS's tap
+    box(cell, "met1", bottom_tap_metal.right - WIRE, bottom_tap_metal.bottom, bottom_tap_metal.right, top_plate.top)
+    box(cell, "met1", bottom_tap_metal.right - WIRE, top_plate.bottom, top_plate.left, top_plate.top)
 
     # b: the NMOS row's drops and the bottom PMOS's source bus, along to the capacitor's first strip
     bus = bottom_p.source_bus
@@ -538,7 +549,7 @@ def dummy_booster_cell(layout, sizes, parts):
     drops.append(x)
     x_strip = cap_strip.center().x
     via1(cell, x_strip, b_y)
-    track(cell, min(drops + [x_bus]), x_strip, b_y)
+    track(cell, min(drops + [x_bus]), max(drops + [x_strip]), b_y)
 
     # t down to the top plate, lengthened to meet it
     box(cell, "met1", x_t - WIRE, top_plate.bottom, x_t + WIRE, tap_metal.bottom + WIRE)
@@ -754,57 +765,91 @@ def driver_cell(layout, driver, parts):
 # timer
 # ---------------------------------------------------------------------------
 
-# Columns of the timer, NMOS under PMOS, with the nets of their gates and drains. The NOR's PMOS in
-# series meet on a rail above the row, so nor_pa's drain has no wire.
+# Columns of the timer, NMOS under PMOS, with the nets of their gates and drains. A mirrored column has
+# its drains on the left. The NAND's NMOS in series meet on a rail under the row, so nand_nb's drain has
+# no wire. The two long NMOS lie in a row of their own under the others, under the slot of their column.
 TIMER_COLUMNS = [
-    # NMOS,      PMOS,      gate,    NMOS drain, PMOS drain
-    ("delay_n", "delay_p", "phi",   "phidb",    "phidb"),
-    ("phase_n", "phase_p", "phidb", "phid",     "phid"),
-    ("end_n",   "end_p",   "phid",  "ends",     "ends"),
-    ("lift_n",  "lift_p",  "lift",  "liftb",    "liftb"),
-    ("nor_na",  "nor_pa",  "phid",  "lift",     None),
-    ("nor_nb",  "nor_pb",  "ends",  "lift",     "lift"),
+    # NMOS,      PMOS,      gate,    NMOS drain, PMOS drain, mirrored, long
+    ("nand_na", "nand_pa", "phidb", "liftb",    "liftb",    True,     False),
+    ("nand_nb", "nand_pb", "ends",  None,       "liftb",    True,     False),
+    ("lift_n",  "lift_p",  "liftb", "lift",     "lift",     False,    False),
+    ("phase_n", "phase_p", "phidb", "phid",     "phid",     False,    False),
+    ("end_n",   "end_p",   "phidb", "ends",     "ends",     False,    True),
+    ("delay_n", "delay_p", "early", "slow",     "slow",     True,     True),
+    ("lead_n",  "lead_p",  "slow",  "phidb",    "phidb",    False,    False),
+    ("pre_n",   "pre_p",   "phi",   "early",    "early",    False,    False),
 ]
-# met2 level of each net between the rows; phi and ends share one, apart along it
-TIMER_LEVELS = {"phi": 0, "ends": 0, "phidb": 1, "phid": 2, "liftb": 3, "lift": 4}
+# met2 level of each net between the rows; nets that share one lie apart along it
+TIMER_LEVELS = {"phi": 0, "phidb": 1, "phid": 2, "early": 2, "lift": 3, "liftb": 4, "ends": 5, "slow": 5}
 TIMER_PORTS = ("phi", "phidb", "phid", "liftb", "lift")
 
 
 def timer_cell(layout, timer, parts):
-    """Timer of form S: the NMOS row in a p+ ring, the PMOS row above it upside down in a tapped n-well
+    """Timer of form S: the NMOS rows in a p+ ring, the PMOS row above them upside down in a tapped n-well
     in an n+ ring, as in the driver; the gate heads face each other across the wires between the rows.
 
     Each column holds an NMOS under a PMOS on one gate net. Gates and drains cross between the rows on met1
-    and join along met2 levels, which run out to the stubs on the left. Returns the cell with the stubs of
-    phi, phidb, phid, liftb and lift, and the two rings.
+    and join along met2 levels, which run out to the stubs on the left. The long NMOS lie upside down
+    under the others, on their source rail, and reach up through the empty slots of their columns on met2.
+    Returns the cell with the stubs of phi, phidb, phid, liftb and lift, and the two rings.
     """
     cell = layout.create_cell("timer")
     n_parts = [parts.fet(timer[column[0]]) for column in TIMER_COLUMNS]
     p_parts = [parts.fet(timer[column[1]]) for column in TIMER_COLUMNS]
 
-    # NMOS row, tops on y = 0; the two devices of a column right-aligned, so that their drains line up
-    nmos, rights, x = [], [], 0
-    for n_part, p_part in zip(n_parts, p_parts):
-        width = max(n_part.diff.width(), p_part.diff.width())
-        rights.append(x + width)
-        nmos.append(place(cell, n_part, x + width - n_part.diff.width(), 0))
-        x += width + DEVICE_GAP
-    row_implant(cell, nmos)
-    n_rail = rail_level(nmos)
-    for device in nmos:
+    # columns left to right, a long NMOS's drain under that of its PMOS
+    lefts, widths, long_lefts, x, long_x = [], [], [], 0, 0
+    for (*_, mirrored, long), n_part, p_part in zip(TIMER_COLUMNS, n_parts, p_parts):
+        width = p_part.diff.width() if long else max(n_part.diff.width(), p_part.diff.width())
+        left = x
+        if long:
+            left = max(x, long_x) if mirrored else max(x, long_x + n_part.diff.width() - width)
+            long_left = left if mirrored else left + width - n_part.diff.width()
+            long_lefts.append(long_left)
+            long_x = long_left + n_part.diff.width() + DEVICE_GAP
+        lefts.append(left)
+        widths.append(width)
+        x = left + width + DEVICE_GAP
+
+    # upper NMOS row, tops on y = 0
+    upper = {}
+    for index, ((*_, mirrored, long), n_part) in enumerate(zip(TIMER_COLUMNS, n_parts)):
+        if not long:
+            shift = 0 if mirrored else widths[index] - n_part.diff.width()
+            upper[index] = place(cell, n_part, lefts[index] + shift, 0, mirror=mirrored)
+    row = list(upper.values())
+    row_implant(cell, row)
+    n_rail = rail_level(row)
+    nand_na, nand_nb = upper[0], upper[1]
+    for device in row:
         extend_down(cell, device.source, n_rail)
-    vss_rail = rail(cell, nmos[0].source, nmos[-1].source, n_rail)
+    extend_down(cell, nand_nb.drain, n_rail)
+    rail(cell, nand_na.source, nand_nb.drain, n_rail)
+
+    # long NMOS row, upside down, its source buses on the rail of the row above
+    lower = {}
+    longs = [(index, column[5]) for index, column in enumerate(TIMER_COLUMNS) if column[6]]
+    top = n_rail - SOURCE_BUS_GAP
+    for (index, mirrored), left in zip(longs, long_lefts):
+        part = n_parts[index]
+        lower[index] = place_flipped(cell, part, left, top - part.diff.height(), mirror=mirrored)
+    row_implant(cell, list(lower.values()))
+    nmos = [upper.get(index) or lower[index] for index in range(len(TIMER_COLUMNS))]
+    last = max((device.source for device in nmos if device is not nand_na), key=lambda strip: strip.right)
+    vss_rail = rail(cell, nand_nb.source, last, n_rail)
 
     # levels between the rows: the NMOS drains turn to met1 clear of the heads, then the met2 levels
     levels_count = max(TIMER_LEVELS.values()) + 1
-    n_turn = max(device.gate.top for device in nmos) + tech.MET1_SPACE + VIA_PAD // 2
+    n_turn = max(device.gate.top for device in row) + tech.MET1_SPACE + VIA_PAD // 2
     # a level clear of the turns' vias on every net, since a drain may have both at one place
     first = n_turn + VIA_PAD + tech.MET2_SPACE
     levels = [first + index * LEVEL_PITCH for index in range(levels_count)]
     p_turn = levels[-1] + VIA_PAD + tech.MET2_SPACE
     head_bottom = p_turn + VIA_PAD // 2 + tech.MET1_SPACE
+    # the long NMOS gates turn to met1 just above the rail
+    long_turn = n_rail + RAIL_HEIGHT + tech.MET1_SPACE + VIA_PAD // 2
 
-    # the p+ ring round the NMOS row, and how high that puts the PMOS well
+    # the p+ ring round the NMOS rows, and how high that puts the PMOS well
     n_content = db.Box()
     for device in nmos:
         n_content += device.bbox
@@ -814,17 +859,17 @@ def timer_cell(layout, timer, parts):
                    well_bottom + max(tech.NWELL_PDIFF_ENC, RING_WELL))
 
     # PMOS row, upside down, bottoms on p_bottom, sources up to a rail
-    pmos = [place_flipped(cell, part, right - part.diff.width(), p_bottom) for part, right in zip(p_parts, rights)]
+    pmos = []
+    for (*_, mirrored, _), part, left, width in zip(TIMER_COLUMNS, p_parts, lefts, widths):
+        shift = 0 if mirrored else width - part.diff.width()
+        pmos.append(place_flipped(cell, part, left + shift, p_bottom, mirror=mirrored))
     row_implant(cell, pmos)
     p_rail = max(device.source.top for device in pmos)
     for device in pmos:
         extend_up(cell, device.source, p_rail)
-    nor_pa, nor_pb = pmos[4], pmos[5]
-    extend_up(cell, nor_pa.drain, p_rail)
-    vdd_rail = rail(cell, pmos[0].source, nor_pa.source, p_rail - RAIL_HEIGHT)
-    rail(cell, nor_pa.drain, nor_pb.source, p_rail - RAIL_HEIGHT)
+    vdd_rail = rail(cell, pmos[0].source, pmos[-1].source, p_rail - RAIL_HEIGHT)
 
-    # well tap on the right, vdd over the rails to it and on to the n+ ring
+    # well tap on the right, vdd over the rail to it and on to the n+ ring
     highest = max(device.diff.top for device in pmos)
     tap = well_tap(layout, (highest - p_bottom) / 1000, name="timer_well_tap")
     tap_trans = db.Trans(db.Trans.R90, pmos[-1].diff.right + TAP_GAP + tap.tap.height(), p_bottom)
@@ -842,32 +887,51 @@ def timer_cell(layout, timer, parts):
     left = min(n_inner.left, p_inner.left)
     n_inner = db.Box(left, n_inner.bottom, n_inner.right, n_inner.top)
     p_inner = db.Box(left, p_inner.bottom, p_inner.right, p_inner.top)
-    nmos_ring = guard_ring(cell, "p", n_inner, metal_sides=("left", "bottom"))
+    nmos_ring = guard_ring(cell, "p", n_inner, metal_sides=("left", "right", "bottom"))
     pmos_ring = guard_ring(cell, "n", p_inner, metal_sides=("right",))
     join_corner(cell, nmos_ring.metal["left"], nmos_ring.metal["bottom"])
-    box(cell, "met1", vss_rail.left, nmos_ring.metal["bottom"].top - WIRE, vss_rail.right, vss_rail.bottom)
+    join_corner(cell, nmos_ring.metal["right"], nmos_ring.metal["bottom"])
     track(cell, vdd_rail.left, pmos_ring.metal["right"].right, bar_y, "met1")
+
+    # vss: the rail out to the ring's right side, the first long NMOS's source, left of the NAND's rail,
+    # out to its left side
+    box(cell, "met1", vss_rail.right, vss_rail.bottom, nmos_ring.metal["right"].right, vss_rail.top)
+    for device in lower.values():
+        if device.source.right <= nand_na.source.left:
+            box(cell, "met1", nmos_ring.metal["left"].left, n_rail, device.source.right, n_rail + RAIL_HEIGHT)
 
     # gates and drains across, each column's on one met1 wire, and the met2 levels along
     stops = {}
-    for (_, _, gate, n_drain, p_drain), n_dev, p_dev in zip(TIMER_COLUMNS, nmos, pmos):
-        x_gate = max(n_dev.gate.left, p_dev.gate.left) + WIRE // 2
-        riser(cell, x_gate, n_dev.gate.center().y, p_dev.gate.center().y, "met1")
+    for (_, _, gate, n_drain, p_drain, mirrored, long), n_dev, p_dev in zip(TIMER_COLUMNS, nmos, pmos):
+        if mirrored:
+            x_gate = min(n_dev.gate.right, p_dev.gate.right) - WIRE // 2
+        else:
+            x_gate = max(n_dev.gate.left, p_dev.gate.left) + WIRE // 2
+        bottom = n_dev.gate.center().y
+        if long:
+            via1(cell, x_gate, bottom)
+            riser(cell, x_gate, bottom, long_turn, "met2")
+            via1(cell, x_gate, long_turn)
+            bottom = long_turn
+        riser(cell, x_gate, bottom, p_dev.gate.center().y, "met1")
         stops.setdefault(gate, []).append(x_gate)
 
-        x_drain = n_dev.pad.center().x
-        riser(cell, x_drain, n_dev.pad.center().y, n_turn, "met2")
-        via1(cell, x_drain, n_turn)
-        top = levels[TIMER_LEVELS[n_drain]]
+        x_drain = (p_dev if n_drain is None else n_dev).pad.center().x
+        net = n_drain or p_drain
+        if n_drain is not None and p_drain is not None and p_drain != n_drain:
+            raise LayoutError(f"timer: the drains of {n_dev.part.cell.name} and {p_dev.part.cell.name} "
+                              f"are on different nets")
+        bottom = top = levels[TIMER_LEVELS[net]]
+        if n_drain is not None:
+            riser(cell, x_drain, n_dev.pad.center().y, n_turn, "met2")
+            via1(cell, x_drain, n_turn)
+            bottom = n_turn
         if p_drain is not None:
-            if p_drain != n_drain:
-                raise LayoutError(f"timer: the drains of {n_dev.part.cell.name} and {p_dev.part.cell.name} "
-                                  f"are on different nets")
             riser(cell, x_drain, p_dev.pad.center().y, p_turn, "met2")
             via1(cell, x_drain, p_turn)
             top = p_turn
-        riser(cell, x_drain, n_turn, top, "met1")
-        stops.setdefault(n_drain, []).append(x_drain)
+        riser(cell, x_drain, bottom, top, "met1")
+        stops.setdefault(net, []).append(x_drain)
 
     stub_x = nmos_ring.outer.left - STUB
     wires = {}
@@ -884,7 +948,6 @@ def timer_cell(layout, timer, parts):
     label(cell, "met1", "vdd", *centre(pmos_ring.metal["right"]))
     label(cell, "met1", "vss", *centre(nmos_ring.metal["left"]))
     return Block(cell, wires, {"vss": nmos_ring, "vdd": pmos_ring})
-
 
 # ---------------------------------------------------------------------------
 # channel
