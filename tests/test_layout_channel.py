@@ -243,22 +243,20 @@ def test_well_is_tapped_to_vdd(cells, name):
     assert nets.on("tap", next(taps.each())) == nets.at("met1", labels(cell)["vdd"][1])
 
 
-def test_dummy_booster_wells_are_tapped_to_t(cells):
-    # the t-well and the bottom PMOS's own well, both on CB2's top plate and neither on a supply
+def test_dummy_booster_wells_are_tapped_to_t_and_vdd(cells):
+    # the t-well on CB2's top plate, and the bottom PMOS's own well on vdd
     dummy = cells["dummy_booster"]
     nets = Nets(dummy)
     taps = region(dummy, "tap") & region(dummy, "nsdm")
     tapped = [nets.on("tap", next((taps & db.Region(well)).each())) for well in _device_wells(dummy)]
     gates = region(dummy, "poly") & region(dummy, "diff")
     plate = max(gates.each(), key=lambda gate: gate.bbox().width())
-    supplies = {nets.at("met1", labels(dummy)[name][1]) for name in ("vdd", "vss")}
-    assert len(tapped) == 2
-    assert set(tapped) == {nets.on("poly", plate)}
-    assert not supplies & set(tapped)
+    vdd = nets.at("met1", labels(dummy)["vdd"][1])
+    assert sorted(tapped) == sorted([nets.on("poly", plate), vdd])
 
 
-def test_dummy_booster_bottom_pmos_in_a_t_well(cells):
-    # bottom_p's three fingers in a well apart from the t-well row's, both drawn on t
+def test_dummy_booster_bottom_pmos_in_a_well_of_its_own(cells):
+    # bottom_p's three fingers in a well apart from the t-well row's three devices
     dummy = cells["dummy_booster"]
     gates = region(dummy, "poly") & region(dummy, "diff") & region(dummy, "psdm")
     wells = _device_wells(dummy)

@@ -423,7 +423,7 @@ def booster_cell(layout, booster, parts):
 def dummy_booster_cell(layout, sizes, parts):
     """Form S dummy booster, drawn as the booster: NMOS row, t-well PMOS row and CB2, each group in its ring.
 
-    The bottom PMOS sits beside CB2 in the capacitor's ring, in an n-well of its own tapped to t. Returns
+    The bottom PMOS sits beside CB2 in the capacitor's ring, in an n-well of its own tapped to vdd. Returns
     the cell with the stubs of in, phid, lift, phidb and liftb on the left, the d stub out of the right, and
     the three rings.
     """
@@ -532,9 +532,13 @@ def dummy_booster_cell(layout, sizes, parts):
     left = nmos_ring.metal["left"]
     box(cell, "met1", left.left, cap_ring.metal["left"].top - WIRE, left.right, left.bottom + WIRE)
 
-    # t from the top plate over to the bottom PMOS's tap
-    box(cell, "met1", bottom_tap_metal.right - WIRE, bottom_tap_metal.bottom, bottom_tap_metal.right, top_plate.top)
-    box(cell, "met1", bottom_tap_metal.right - WIRE, top_plate.bottom, top_plate.left, top_plate.top)
+    # vdd to the bottom PMOS's tap from the left side of the n+ ring, on met2 over the top plate
+    vdd_y = bottom_tap_metal.top - WIRE // 2
+    ring_y = pmos_ring.metal["left"].bottom + VIA_PAD
+    riser(cell, ring_x, vdd_y, ring_y, "met2")
+    via1(cell, ring_x, ring_y)
+    via1(cell, ring_x, vdd_y)
+    track(cell, bottom_tap_metal.left, ring_x + VIA_PAD // 2, vdd_y, "met1")
 
     # b: the NMOS row's drops and the bottom PMOS's source bus, along to the capacitor's first strip
     bus = bottom_p.source_bus
