@@ -54,6 +54,9 @@ DEVICES = (
     SweptDevice("nfet_01v8",     "n", 1.0),    # the booster's pull-down
     SweptDevice("pfet_01v8",     "p", 1.0),    # the booster's gate hold
     SweptDevice("nfet_01v8",     "n", 4.0),    # the booster's MOS capacitor
+    SweptDevice("nfet_01v8",     "n", 8.0),    # the timer's delay
+    SweptDevice("nfet_01v8",     "n", 10.0),   # the timer's end
+    SweptDevice("pfet_01v8_lvt", "p", 0.6),    # the dummy booster's bottom PMOS
 )
 FINGER_WIDTHS = tuple(round(0.5 + 0.25 * step, 2) for step in range(15))   # 0.5 to 4 um
 

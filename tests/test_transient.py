@@ -113,7 +113,7 @@ def test_rows_name_inner_nets_as_extraction_does(sizing):
     assert rows["xbst.cascode"] == ("g", "vdd", "xbst_c", "vss")
     assert rows["xdb.join"] == ("d", "xdb_y", "xdb_t", "xdb_t")
     assert rows["xsw.DN1"] == ("out", "d", "out", "vss")
-    assert rows["xtim.nor_pb"] == ("lift", "xtim_ends", "xtim_nor", "vdd")
+    assert rows["xtim.nand_nb"] == ("xtim_nand", "xtim_ends", "vss", "vss")
 
 
 def test_channel_without_dummies_has_no_dummy_booster(sizing):

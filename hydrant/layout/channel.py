@@ -532,13 +532,20 @@ def dummy_booster_cell(layout, sizes, parts):
     left = nmos_ring.metal["left"]
     box(cell, "met1", left.left, cap_ring.metal["left"].top - WIRE, left.right, left.bottom + WIRE)
 
-    # vdd to the bottom PMOS's tap from the left side of the n+ ring, on met2 over the top plate
-    vdd_y = bottom_tap_metal.top - WIRE // 2
+    # vdd to the bottom PMOS's tap from the left side of the n+ ring: met1 up from the tap, left of CB2's
+    # strips, and across above the top plate, under the NMOS ring's met1, to a met2 riser at the ring
+    corridor_bottom = top_plate.top + tech.MET1_SPACE
+    corridor_top = nmos_ring.metal["bottom"].bottom - tech.MET1_SPACE
+    vdd_y = tech.snap((corridor_bottom + corridor_top) / 2)
+    assert corridor_top - corridor_bottom >= VIA_PAD, "no room for vdd between CB2's top plate and the NMOS ring"
+    assert bottom_tap_metal.left + WIRE <= top_plate.left - tech.MET1_SPACE, "no room for vdd left of CB2"
+    x_tap = bottom_tap_metal.left + WIRE // 2
+    riser(cell, x_tap, bottom_tap_metal.bottom, vdd_y + WIRE // 2, "met1")
+    track(cell, x_tap - WIRE // 2, ring_x + VIA_PAD // 2, vdd_y, "met1")
     ring_y = pmos_ring.metal["left"].bottom + VIA_PAD
     riser(cell, ring_x, vdd_y, ring_y, "met2")
     via1(cell, ring_x, ring_y)
     via1(cell, ring_x, vdd_y)
-    track(cell, bottom_tap_metal.left, ring_x + VIA_PAD // 2, vdd_y, "met1")
 
     # b: the NMOS row's drops and the bottom PMOS's source bus, along to the capacitor's first strip
     bus = bottom_p.source_bus
@@ -554,6 +561,12 @@ def dummy_booster_cell(layout, sizes, parts):
     x_strip = cap_strip.center().x
     via1(cell, x_strip, b_y)
     track(cell, min(drops + [x_bus]), max(drops + [x_strip]), b_y)
+    # fill the notch between the bus's via pad and a drop that passes too near it
+    for x in drops:
+        gap = abs(x - x_bus) - VIA_PAD // 2 - WIRE // 2
+        if 0 < gap < tech.MET2_SPACE:
+            box(cell, "met2", min(x, x_bus) - WIRE // 2, b_y - VIA_PAD // 2, max(x, x_bus) + WIRE // 2,
+                b_y + VIA_PAD // 2)
 
     # t down to the top plate, lengthened to meet it
     box(cell, "met1", x_t - WIRE, top_plate.bottom, x_t + WIRE, tap_metal.bottom + WIRE)
@@ -1138,6 +1151,14 @@ def channel_cell(layout, booster, driver, switch, dummy=None, timer=None):
         if side.right < x_vdd:
             track(cell, side.left, x_vdd, y, "met1")
         jogs.append(y)
+    if dummy:
+        # the driver's jog passes under the timer, whose p+ ring is wider than its n+ ring: vdd climbs
+        # over that ring on met2, from the driver's jog to the timer's
+        driver_y, timer_y = jogs[-1], jogs[-2]
+        via1(cell, x_vdd, driver_y)
+        riser(cell, x_vdd, driver_y, timer_y, "met2")
+        via1(cell, x_vdd, timer_y)
+        jogs = jogs[:-1]
     vdd_wire = riser(cell, x_vdd, min(jogs), ports["vdd"].center().y, "met1")
     ring_right = switch_vdd.right - tech.TAP_WIDTH // 2
     track(cell, ring_right, x_vdd, ports["vdd"].center().y, "met1")
