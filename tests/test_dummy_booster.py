@@ -46,14 +46,9 @@ def tt():
 # against a transient of the channel
 # ---------------------------------------------------------------------------
 # Two ngspice runs, one thread each, on the channel with 2 pF on out and ideal
-# sources. The extracted channel waits for the layout of the dummy booster and
-# timer, which extraction cannot match to the schematic yet.
+# sources, for the schematic and for the extracted channel.
 
-NETLISTS = [
-    pytest.param("schematic"),
-    pytest.param("extracted", marks=pytest.mark.xfail(
-        reason="the layout of the dummy booster and timer is not drawn yet, so the channel does not extract")),
-]
+NETLISTS = ["schematic", "extracted"]
 
 
 @pytest.fixture(scope="module", params=NETLISTS)
@@ -102,20 +97,20 @@ def test_a_boost_off_by_a_factor_of_two_is_caught(held):
 # ---------------------------------------------------------------------------
 # charge conservation
 # ---------------------------------------------------------------------------
-# At a 0 V input CB2 (Cox times its gate area, 16 um2 at 8.325 fF/um2) shares
+# At a 0 V input CB2 (Cox times its gate area, 9 by 4 um at 8.325 fF/um2) shares
 # its charge with the devices that d raises from 0 V. DN, the gate keep and the
 # join take their oxide charge above their threshold (0.45, 0.6 and 0.45 V),
 # the top charge switch gives back half its channel (1.2 V less 0.8 V) as it
 # turns off, and the overlaps and the cascode's drain take about 4.8 fF:
-#   (1.2 * 133.2 + 0.45 * 5.62 + 0.6 * 1.25 + 0.45 * 2.91 - 0.5 * 2.91 * 0.4)
-#   / (133.2 + 5.62 + 1.25 + 2.91 + 4.8) = 1.109 V
+#   (1.2 * 299.7 + 0.45 * 5.62 + 0.6 * 1.25 + 0.45 * 2.91 - 0.5 * 2.91 * 0.4)
+#   / (299.7 + 5.62 + 1.25 + 2.91 + 4.8) = 1.157 V
 
-HAND_LIFT_V = ((1.2 * 133.2 + 0.45 * 5.62 + 0.6 * 1.25 + 0.45 * 2.91 - 0.5 * 2.91 * 0.4)
-               / (133.2 + 5.62 + 1.25 + 2.91 + 4.8))
+HAND_LIFT_V = ((1.2 * 299.7 + 0.45 * 5.62 + 0.6 * 1.25 + 0.45 * 2.91 - 0.5 * 2.91 * 0.4)
+               / (299.7 + 5.62 + 1.25 + 2.91 + 4.8))
 
 
 def test_hand_calculation_is_as_written():
-    assert HAND_LIFT_V == pytest.approx(1.109, abs=0.001)
+    assert HAND_LIFT_V == pytest.approx(1.157, abs=0.001)
 
 
 def test_lift_level_at_zero_input_matches_hand_calculation(tt, sizing):
@@ -127,15 +122,16 @@ def test_lift_level_at_zero_input_matches_hand_calculation(tt, sizing):
 def test_lost_charge_lowers_d_by_its_share_of_t(tt, sizing):
     lost = 5e-15
     drop = lift_level(tt, sizing, 0.6, VDD) - lift_level(tt, sizing, 0.6, VDD, lost=lost)
-    # T holds CB2 and about 15 fF more
-    assert lost / 160e-15 < drop < lost / 130e-15
+    # T holds CB2, 0.85 to 1 of its 299.7 fF of oxide in inversion, and about 15 fF more
+    assert lost / 320e-15 < drop < lost / 270e-15
 
 
 def test_larger_cb2_raises_d(tt, sizing):
     dummy = dict(sizing.dummy_booster)
     dummy["cb"] = dataclasses.replace(dummy["cb"], w=12.0, fingers=3)
     bigger = dataclasses.replace(sizing, dummy_booster=dummy)
-    assert lift_level(tt, bigger, 0.6, VDD) > lift_level(tt, sizing, 0.6, VDD) + 0.02
+    # by hand 1.2 V times the rise of CB2's share of T, 300 / 315 to 400 / 415, is 14 mV
+    assert lift_level(tt, bigger, 0.6, VDD) > lift_level(tt, sizing, 0.6, VDD) + 0.007
 
 
 def test_an_on_pmos_gate_holds_negative_charge(tt, sizing):
