@@ -20,7 +20,11 @@ every corner, the Ron and pedestal predictions with the booster's Vgs, the
 first part of the candidate study (``doc/study.rst``), the sign-off benches
 ``ron``, ``ron_model``, ``pedestal`` and ``ped_model`` on the extracted
 ``mux4``, the planted faults pmos_cut, no_dummies_mid and no_dummies_spread,
-and the safe-operating-area check.
+and the safe-operating-area check. On branch form-s2 the boosted dummy of form
+S (cells ``dummy_booster`` and ``timer``, and the booster's gate set) is drawn
+and passes DRC, LVS and extraction, and its study, pedestal model and tests
+are built; it is not merged, because its extracted netlist is too slow to sign
+off in CI (``runs/ci-budget.md``, section 6).
 Every other test or run named below is not built yet and stands as an open
 row in ``signoff/pending``.
 
@@ -338,3 +342,150 @@ that the gate hold takes at turn-on). Both are weighed again when the booster
 is rebuilt for form S, and the case stands as the open row
 hydrant:case:booster_turn_on until the pedestal bench tracks at every corner.
 
+
+8 Review of the boosted dummy
+=============================
+
+A review of the plan's section on the boosted dummy (architecture, section
+1.2) worked concrete cases at the worst corners and found four faults in the
+boosted forms as first written. Each is listed below with the failing case of
+the review's probes, the fix that the block now carries and the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 7 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - A booster whose bottom plate sits on out makes out supply both DN's
+       channel and DN's gate, so DN cancels nothing. At tt with MN of three
+       3/0.15 LVT fingers, DN of two 2.25/0.15 halves and 2 pF, the probe
+       gave -2.76, -3.52 and -4.23 mV at 0.1, 0.6 and 1.1 V with CB2's
+       bottom plate on out, against -0.01, -0.09 and -0.13 mV with it on
+       the input, and -2.45 to -3.45 mV with DN's gate held at 0 V.
+     - high
+     - Form S: CB2's bottom plate is lifted onto the input, never onto out,
+       and DN turns on after MN's channel has closed. The dummy booster
+       (``xschem/dummy_booster.sch``) and its timer
+       (``xschem/timer.sch``) are drawn in every channel.
+     - The study's pedestal table of the plain phase and form S, with and
+       without the PMOS pair (``doc/study.rst``, section 10.1,
+       ``runs/dummy-study.txt``); the pedestal bench at every corner after
+       extraction (``runs/signoff-table.md``); the boosted level of d
+       against a transient of the extracted channel at 0.1 and 1.1 V
+       (``tests/test_dummy_booster.py``).
+   * - R2
+     - Form H after DN is on: CB is recharged while d floats at about the
+       input plus 1 V, and the pfet_01v8 that isolates d has its well and
+       off-state gate on t, so its d-side junction is forward biased and its
+       Vsg is 0.9 V. The probe's held output moved by -0.50 and -1.59 mV at
+       0.6 and 1.1 V at tt and by -2.00 mV at 1.1 V at ff and 85 C.
+     - high
+     - Form S keeps CB2 joined to d through the hold and releases only its
+       bottom plate from the input. CB2 and d float together until the
+       next turn-on, where both are reset while MN is on. No switch on d
+       has its well or off-state gate below d. Form H was not built.
+     - The held-sample drift over 1 us at 0.1, 0.6 and 1.1 V at the hot and
+       the cold corners (``doc/study.rst``, section 10.2), and the drift of
+       the extracted ``mux4`` at 1.1 V at ff_hot held to the study's bound
+       with a case just past it (``tests/test_hold.py``).
+   * - R3
+     - Form H built by re-timing the classic booster: with the bottom plate
+       kept on the input, the top-plate-to-gate PMOS keeps a Vsg of the
+       input less 0.14 V and the gate pull-down drains CB through it. At
+       1.1 V, t before the hand-over was 1.84 V at tt and 1.60 V at ff and
+       85 C, and the spread was 1.09 and 1.78 mV.
+     - high
+     - Form S is built. MN's booster keeps its classic sequence, and CB2,
+       its switches and its timer are a cell of their own.
+     - The study's table of section 10.1 comes from transients of the drawn
+       schematic of ``mux4``, not of ideal sequencing.
+   * - R4
+     - d and CB2's top plate reach the input plus VDD, about 2.3 V at a
+       1.2 V input, and a single pull-down from d to vss would hold 2.1 to
+       2.3 V drain-source through the hold.
+     - medium
+     - d is pulled down through a series pair, a cascode with its gate on
+       vdd and the long pull-down on phid, so that their middle node stays
+       under vdd less a threshold, as for g in MN's booster. t reaches vss
+       only through the join and that pair.
+     - The safe-operating-area check over the dummy booster's devices in the
+       one-channel and the two-channel sequences (``tests/test_soa_mux4.py``,
+       on the extracted ``mux4``). Its listed misses, open as
+       hydrant:check:soa, are DN's gate over out (finding S1 below) and the
+       first charge of CB2 (finding S4), not the pull-down pair.
+
+9 Review of form S as drawn
+===========================
+
+A second reviewer was given the specification and the plan's section on form
+S as built in the schematics (commit 7d53663) and worked cases at the worst
+corners. Its seven findings are listed below. The reviewer's own report was
+kept only in the working notes of the session that made it, which were lost
+when the machine was shut down, so each failing case below is stated from the
+figures that were carried over and from the runs named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 10 46
+
+   * - Finding
+     - Failing case
+     - Status
+     - Fix, and the test or run that covers it
+   * - S1
+     - DN of a channel that last passed 1.2 V keeps its gate near 2.3 V
+       until that channel turns on again. When another channel drives out to
+       0 V, DN's gate-source and gate-drain voltages pass 1.95 V, up to
+       2.175 V at ff_hot on the schematic of form S.
+     - open
+     - No fix is built. The safe-operating-area check lists the items as
+       misses with their figures (``tests/test_soa_mux4.py``), and the row
+       hydrant:check:soa stays open.
+   * - S2
+     - The pass gate's PMOS, pfet_01v8_lvt at 0.35 um, leaked 3.5 uA from
+       the input into b, held at vss while the channel tracks, at fs_hot.
+       This took the ron bench's ron_method figure to 2.5 % and coupled the
+       input onto out through b, d and DN at -55 dB in the hold.
+     - fixed
+     - The PMOS is 7.5/0.6 in three fingers on a vdd well
+       (``design/mux4.sizing.toml``). The ron bench's ron_method figure at
+       every corner after extraction (``runs/signoff-table.md``).
+   * - S3
+     - The dummy gate set at 0.15 um leaked from vdd into the floating y and
+       b and drifted a held 0.1 V sample by 0.87 mV in a microsecond at
+       fs_hot.
+     - fixed
+     - The gate set is 1 um long. The study's drift table
+       (``doc/study.rst``, section 10.2).
+   * - S4
+     - At a channel's first turn-on CB2 has never been charged, and the fall
+       of its bottom plate takes t under vdd, forward biasing the vdd
+       junctions of the top charge and the gate set by up to 0.759 V at
+       sf_hot on the schematic.
+     - open
+     - No fix is built; the items are listed misses of the junction rules
+       in ``tests/test_soa_mux4.py``, under hydrant:check:soa.
+   * - S5
+     - The timer's long inverters are kicked past the rails by the 0.2 ns
+       edges of the check's sequence.
+     - measured
+     - The drain-junction items of the timer, 0.33 to 0.40 V on the
+       schematic, are listed with their figures in
+       ``tests/test_soa_mux4.py``.
+   * - S6
+     - The margin between MN's channel closing and DN turning on is smallest
+       at the fast hot corner.
+     - measured
+     - ``tests/test_hold.py`` measures the delay on the extracted ``mux4``
+       at ff_hot and ss_cold at every turn-off of the switching sequence,
+       and a case with the order swapped fails.
+   * - S7
+     - Rated harmless by the reviewer. Its case was not carried over.
+     - not kept
+     - None.

@@ -605,14 +605,19 @@ is on. The following table lists the parts that this adds to each channel.
      - Devices
      - Role
    * - Dummy booster
-     - CB2 (nfet_01v8 4/4), top charge, join (pfet_01v8_lvt), gate set,
-       gate release and gate keep, bottom charge, pass gate (nfet_01v8_lvt
-       and pfet_01v8_lvt), cascode and pull-down
+     - CB2 (nfet_01v8 9/4 in three fingers), top charge, join
+       (pfet_01v8_lvt 1/0.35), gate set (pfet_01v8 0.42/1), gate release
+       and gate keep, bottom charge, pass gate (nfet_01v8_lvt 3/0.15 and
+       pfet_01v8_lvt 7.5/0.6 in three fingers on a vdd well), cascode and
+       pull-down (nfet_01v8 0.42/1)
      - charges CB2, joins t to d after MN has closed, lifts b onto the input
        for the pulse, and resets b and d at turn-on
    * - Timer
-     - two inverters to phid, a long end inverter, a NOR and an inverter
-     - delays phi to phid, and makes the lift pulse from phid's fall
+     - an inverter, a delay inverter whose NMOS is nfet_01v8 0.42/8, two
+       inverters to phidb and phid, an end inverter whose NMOS is
+       nfet_01v8 0.42/10, a NAND and an inverter
+     - delays phi to phidb and phid, and makes the lift pulse, high from
+       phidb's rise until the end inverter's output has fallen
    * - Booster gate set
      - pfet_01v8 0.42/0.15 in the t well, top switch widened to 2 um
      - holds the top switch off through the off time
@@ -622,15 +627,21 @@ boosters. The join conducts only while t and d are joined, and d is held at
 vss by its reset whenever they are apart. The pass gate joins b, which never
 leaves the supply range, to the input. With a pfet_01v8 join, d was still
 rising 20 ns after turn-off at sf_cold, and a standard-threshold pass gate did
-not bring b to a mid-rail input at the cold corners.
+not bring b to a mid-rail input at the cold corners. The reasons for the
+other sizes (CB2 of 9/4, the pass gate's PMOS of 0.6 um, the gate set of
+1 um and the NMOS delays of the timer) are kept as comments in
+``design/mux4.sizing.toml``. The first timer, whose slow edges were long
+PMOS devices, put phid 21 ns after phi at sf_cold, after the pedestal's
+reading; the slow edges are now long NMOS devices, so that the delay follows
+the booster's NMOS pull-down of g over the skew corners.
 
 10.1 Pedestal of the two forms
 ------------------------------
 
 The study runs (``python3 -m hydrant.dummy_study``, written to
 ``runs/dummy-study.txt``) use the pedestal bench on the schematic netlist of
-``mux4`` at commit 7d53663, with DN on the plain phase or on form S, each with
-and without MP and DP. The following table gives the pedestal in mV 20 ns after
+``mux4`` at commit 1b54e83 (the second form S, as drawn), run on 2026-12-26,
+with DN on the plain phase or on form S, each with and without MP and DP. The following table gives the pedestal in mV 20 ns after
 the enable falls, and the spread over the five levels.
 
 .. csv-table::
@@ -640,55 +651,61 @@ the enable falls, and the spread over the five levels.
    Corner, Form, MP and DP, 0.1 V, 0.35 V, 0.6 V, 0.85 V, 1.1 V, Spread
    tt, plain, yes, -1.899, -2.101, -2.385, -2.668, -2.919, 1.020
    tt, plain, no, -1.917, -2.122, -2.401, -2.675, -2.891, 0.974
-   tt, S, yes, +0.199, +0.078, +0.053, +0.086, -0.032, 0.231
-   tt, S, no, +0.185, +0.034, +0.016, +0.111, +0.112, 0.169
+   tt, S, yes, +0.528, +0.434, +0.326, +0.342, +0.239, 0.289
+   tt, S, no, +0.525, +0.427, +0.317, +0.357, +0.340, 0.208
    tt_cold, plain, yes, -1.779, -2.025, -2.360, -2.639, -2.840, 1.061
    tt_cold, plain, no, -1.843, -2.087, -2.402, -2.677, -2.880, 1.037
-   tt_cold, S, yes, +0.016, -0.108, -0.160, -0.070, -0.129, 0.176
-   tt_cold, S, no, -0.007, -0.142, -0.194, -0.107, -0.108, 0.186
+   tt_cold, S, yes, +0.478, +0.372, +0.166, +0.291, +0.245, 0.312
+   tt_cold, S, no, +0.455, +0.344, +0.130, +0.255, +0.256, 0.326
    tt_hot, plain, yes, -1.971, -2.146, -2.400, -2.693, -2.971, 1.000
    tt_hot, plain, no, -1.979, -2.154, -2.407, -2.688, -2.919, 0.940
-   tt_hot, S, yes, +0.284, +0.163, +0.155, +0.171, -0.004, 0.288
-   tt_hot, S, no, +0.283, +0.155, +0.170, +0.248, +0.199, 0.128
+   tt_hot, S, yes, +0.581, +0.507, +0.426, +0.395, +0.276, 0.305
+   tt_hot, S, no, +0.583, +0.509, +0.434, +0.450, +0.419, 0.164
    ss_cold, plain, yes, -1.683, -1.928, -2.263, -2.513, -2.687, 1.004
    ss_cold, plain, no, -1.764, -1.999, -2.308, -2.548, -2.727, 0.963
-   ss_cold, S, yes, -0.078, -0.195, -0.367, -0.196, -0.229, 0.289
-   ss_cold, S, no, -0.102, -0.228, -0.409, -0.237, -0.224, 0.307
+   ss_cold, S, yes, +0.423, +0.322, +0.044, +0.020, +0.191, 0.403
+   ss_cold, S, no, +0.397, +0.288, -0.001, -0.027, +0.188, 0.424
    ss_hot, plain, yes, -1.904, -2.056, -2.301, -2.574, -2.821, 0.917
    ss_hot, plain, no, -1.913, -2.062, -2.305, -2.565, -2.769, 0.856
-   ss_hot, S, yes, +0.220, +0.116, +0.056, +0.038, -0.094, 0.314
-   ss_hot, S, no, +0.219, +0.106, +0.025, +0.097, +0.102, 0.193
+   ss_hot, S, yes, +0.542, +0.460, +0.329, +0.302, +0.191, 0.351
+   ss_hot, S, no, +0.544, +0.461, +0.333, +0.349, +0.326, 0.218
    ff_cold, plain, yes, -1.869, -2.122, -2.456, -2.767, -2.999, 1.130
    ff_cold, plain, no, -1.922, -2.178, -2.502, -2.804, -3.040, 1.118
-   ff_cold, S, yes, +0.106, -0.023, -0.018, +0.054, -0.024, 0.130
-   ff_cold, S, no, +0.087, -0.047, -0.048, +0.034, +0.019, 0.136
+   ff_cold, S, yes, +0.536, +0.429, +0.306, +0.380, +0.315, 0.230
+   ff_cold, S, no, +0.518, +0.406, +0.278, +0.354, +0.340, 0.241
    ff_hot, plain, yes, -2.038, -2.248, -2.510, -2.820, -3.129, 1.091
    ff_hot, plain, no, -2.045, -2.256, -2.520, -2.819, -3.081, 1.036
-   ff_hot, S, yes, +0.347, +0.279, +0.338, +0.330, +0.001, 0.346
-   ff_hot, S, no, +0.350, +0.284, +0.355, +0.411, +0.202, 0.209
+   ff_hot, S, yes, +0.625, +0.556, +0.497, +0.498, +0.371, 0.254
+   ff_hot, S, no, +0.629, +0.559, +0.508, +0.559, +0.524, 0.121
    sf_cold, plain, yes, -1.611, -1.875, -2.273, -2.627, -2.848, 1.237
    sf_cold, plain, no, -1.776, -2.030, -2.397, -2.741, -2.986, 1.210
-   sf_cold, S, yes, +0.235, +0.132, -0.069, -0.123, -0.084, 0.358
-   sf_cold, S, no, +0.180, +0.065, -0.148, -0.207, -0.163, 0.387
+   sf_cold, S, yes, +0.611, +0.507, +0.418, -0.038, +0.393, 0.649
+   sf_cold, S, no, +0.550, +0.442, +0.346, -0.123, +0.325, 0.673
    sf_hot, plain, yes, -1.954, -2.150, -2.418, -2.730, -3.023, 1.069
    sf_hot, plain, no, -1.974, -2.174, -2.443, -2.755, -3.024, 1.050
-   sf_hot, S, yes, +0.428, +0.269, +0.205, +0.249, +0.176, 0.252
-   sf_hot, S, no, +0.425, +0.263, +0.199, +0.279, +0.296, 0.227
+   sf_hot, S, yes, +0.699, +0.607, +0.501, +0.464, +0.380, 0.319
+   sf_hot, S, no, +0.698, +0.602, +0.494, +0.483, +0.462, 0.236
    fs_cold, plain, yes, -1.813, -2.049, -2.346, -2.576, -2.782, 0.969
    fs_cold, plain, no, -1.831, -2.061, -2.345, -2.564, -2.722, 0.891
-   fs_cold, S, yes, -0.055, -0.169, -0.135, -0.089, -0.261, 0.206
-   fs_cold, S, no, -0.058, -0.174, -0.141, -0.075, -0.084, 0.116
+   fs_cold, S, yes, +0.365, +0.265, -0.019, +0.216, +0.090, 0.384
+   fs_cold, S, no, +0.359, +0.258, -0.031, +0.220, +0.214, 0.391
    fs_hot, plain, yes, -1.960, -2.142, -2.388, -2.662, -2.944, 0.984
    fs_hot, plain, no, -1.961, -2.138, -2.378, -2.613, -2.800, 0.839
-   fs_hot, S, yes, +0.098, +0.064, +0.116, +0.067, -0.395, 0.511
-   fs_hot, S, no, +0.104, +0.075, +0.150, +0.203, -0.078, 0.281
+   fs_hot, S, yes, +0.404, +0.335, +0.327, +0.281, +0.107, 0.297
+   fs_hot, S, no, +0.409, +0.343, +0.352, +0.385, +0.350, 0.067
 
 Form S brings the mid-rail pedestal from 2.26 to 2.52 mV down to at most
-0.37 mV (ss_cold) with the PMOS pair and 0.41 mV without it, and the spread from 0.84 to 1.24 mV down to 0.13 to 0.51 mV
-(fs_hot) with the PMOS pair and 0.12 to 0.39 mV (sf_cold) without it. Form H
-was not built, because form S meets both rows with more than half of each
-limit to spare and form H needs the three rebuilt switches of findings R2 and
-R3 (``doc/design_review.rst``).
+0.50 mV (sf_hot) with the PMOS pair and 0.51 mV (ff_hot) without it, and the
+spread from 0.84 to 1.24 mV down to 0.23 to 0.65 mV (sf_cold) with the PMOS
+pair and 0.07 to 0.67 mV (sf_cold) without it. The pedestal of form S is now
+positive at most levels, because CB2 of 9/4 lifts d further than the first
+CB2 of 4/4 did (runs of commit 7d53663, with a worst spread of 0.51 mV at
+fs_hot). The spread at sf_cold comes from the 0.85 V level, which lies 0.43 to
+0.65 mV under the other levels there; its cause was not traced in this
+study. Form H was not built, because
+form S meets both rows and form H needs the three rebuilt switches of
+findings R2 and R3 (``doc/design_review.rst``). After extraction form S meets
+both rows at every corner (section 10.6).
 
 10.2 Held-sample drift
 ----------------------
@@ -706,48 +723,55 @@ whose inputs sit 0.5 V away at the 0.1 and 1.1 V levels.
 
    Corner, Form, 0.1 V, 0.6 V, 1.1 V
    tt_cold, plain, +0.010, +0.000, -0.010
-   tt_cold, S, +0.012, -0.008, -0.019
+   tt_cold, S, +0.009, -0.003, -0.013
    tt_hot, plain, +0.052, +0.000, -0.010
-   tt_hot, S, +0.260, -0.026, -0.250
+   tt_hot, S, +0.045, -0.005, -0.024
    ss_cold, plain, +0.010, -0.000, -0.009
-   ss_cold, S, +0.011, -0.007, -0.019
+   ss_cold, S, +0.009, -0.002, -0.013
    ss_hot, plain, +0.020, +0.000, -0.010
-   ss_hot, S, +0.122, -0.128, -0.228
+   ss_hot, S, +0.017, -0.005, -0.016
    ff_cold, plain, +0.010, +0.000, -0.010
-   ff_cold, S, +0.014, -0.007, -0.026
+   ff_cold, S, +0.009, -0.003, -0.014
    ff_hot, plain, +0.239, +0.000, -0.009
-   ff_hot, S, +0.349, -0.030, -0.177
+   ff_hot, S, +0.219, -0.006, -0.077
    sf_cold, plain, +0.010, -0.000, -0.010
-   sf_cold, S, -0.031, +0.040, +0.112
+   sf_cold, S, +0.009, -0.004, -0.014
    sf_hot, plain, +0.143, +0.000, -0.010
-   sf_hot, S, +0.236, -0.045, -0.088
+   sf_hot, S, +0.130, -0.006, -0.017
    fs_cold, plain, +0.010, +0.000, -0.010
-   fs_cold, S, +0.012, -0.007, -0.072
+   fs_cold, S, +0.008, -0.003, -0.014
    fs_hot, plain, +0.023, +0.000, -0.009
-   fs_hot, S, +0.272, +0.011, -0.098
+   fs_hot, S, +0.019, -0.005, -0.132
 
 At 0.6 V, where the other channels' leakage cancels, form S drifts by at most
-0.13 mV (ss_hot), which is CB2, d and b settling after b's release. The pass
-gate's channel charge kicked b by 0.08 V when it opened at 1.1 V at ff_hot in a
-scratch probe, and at
-the hot corners b then leaks back to the input through the low-threshold pass
-gate, taking d with it. This adds up to 0.24 mV at 1.1 V at tt_hot over the
-microsecond. The study bounds the drift at 1.1 V by 0.3 mV, the part of the
-specification's ped_spread row (1 mV) above the plan's design target for the
-spread (0.7 mV). ``tests/test_hold.py`` holds the extracted ``mux4`` to that
-bound at ff_hot.
+0.006 mV, against 0.13 mV (ss_hot) for the first form S of commit 7d53663,
+whose gate set of 0.15 um leaked into the floating y and b (finding S3). At
+0.1 V form S drifts a little less than the plain phase, and at 1.1 V it
+drifts by up to -0.132 mV (fs_hot) and -0.077 mV (ff_hot), against -0.010 mV
+for the plain phase: b leaks back towards the input through the pass gate
+after its release and takes d with it through CB2. The study bounds the
+drift at 1.1 V by 0.3 mV, the part of the specification's ped_spread row
+(1 mV) above the plan's design target for the spread (0.7 mV), and every
+corner of this run lies within it. ``tests/test_hold.py`` holds the
+extracted ``mux4`` to that bound at ff_hot, but it was not run on the drawn
+form S, whose extracted netlist is too slow for the test suite
+(``runs/ci-budget.md``, section 6).
 
 10.3 PMOS pair
 --------------
 
 The PMOS pair stays in this block. Both forms meet the pedestal rows with and
-without it, and it costs 0.23 mV of spread at fs_hot (0.51 against 0.28 mV),
-where MP's gate swing after cut-off falls as the input rises. Without MP, the
-Ron bench on the study's variant of the schematic netlist (scratch runs of
-``run_ron_mux4`` at commit 7d53663, not kept) gave 249 ohm at ss_hot and a ratio of 1.32
-at ss_cold, against 237 ohm and 1.29 with it, so MP buys about 5 % of Ron. The
-choice between an LVT PMOS, a standard PMOS and none belongs to ``hydrant
-solve``, which weighs it from the tables for every row.
+without it on the schematic. With form S as drawn it lowers the worst spread
+a little (0.649 against 0.673 mV, both at sf_cold) and the worst mid-rail
+pedestal (0.501 mV at sf_hot against 0.508 mV at ff_hot), although at single
+corners it costs spread where MP's gate swing after cut-off falls as the
+input rises (fs_hot, 0.297 against 0.067 mV). Without MP, the Ron bench on
+the study's variant of the schematic netlist of the first form S (scratch
+runs of ``run_ron_mux4`` at commit 7d53663, not kept) gave 249 ohm at ss_hot
+and a ratio of 1.32 at ss_cold, against 237 ohm and 1.29 with it, so MP buys
+about 5 % of Ron; this was not run again on the second form S. The choice
+between an LVT PMOS, a standard PMOS and none belongs to ``hydrant solve``,
+which weighs it from the tables for every row.
 
 10.4 Order of the edges
 -----------------------
@@ -759,9 +783,12 @@ threshold and the timer is fastest. In scratch runs of the switching sequence
 of the safe-operating-area check on the schematic netlist at ff_hot, d
 crossed out plus DN's threshold 0.63 ns after g had crossed the input plus
 MN's threshold with that inverter 1 um long, and 2.2 ns after with it 1.5 um
-long, at a 0 V input. ``tests/test_hold.py`` measures the same delay on the
-extracted ``mux4`` at ff_hot and ss_cold at every turn-off of the switching
-sequence.
+long, at a 0 V input. Those figures are of the first timer. The second timer
+delays the edge with a long NMOS (nfet_01v8 0.42/8), and its margin was not
+measured again: ``tests/test_hold.py`` measures the delay on the extracted
+``mux4`` at ff_hot and ss_cold at every turn-off of the switching sequence,
+but it was not run on the drawn form S, whose extracted netlist is too slow
+for the test suite (``runs/ci-budget.md``, section 6).
 
 10.5 Booster turn-on at the slow-PMOS cold corners
 --------------------------------------------------
@@ -777,10 +804,38 @@ The gate set pulls x to vdd as soon as phi falls, and the top switch is now
 2 um wide. With both, the same probe tracked every level at sf_cold, ss_cold,
 fs_hot and ff_hot, and a low-threshold top switch without the gate set left g
 at 0.29 V through the hold at ff_hot, which is why the top switch stays a
-pfet_01v8.
+pfet_01v8. After extraction of the drawn form S the pedestal bench tracks
+at sf_cold, with a mid-rail pedestal of 0.710 mV (``runs/form-s-signoff.md``),
+so the row hydrant:case:booster_turn_on is closed on this branch.
 
 The first pedestal bench also held en0 wrongly. Each enable fall was
 joined straight to the next rise, so en0 ramped from 0 to VDD over the whole
 50 ns off time and stood near 0.5 V at the 20 ns measurement. The bench now
 holds en0 low until each rise, and ``tests/test_pedestal.py`` checks it. The
 pedestal figures of section 9 were taken with the ramp.
+
+10.6 After extraction
+---------------------
+
+The drawn ``mux4`` of form S (commit 1b54e83) passes DRC, LVS and extraction
+under ``signoff run``, with an area of 6591.8 um2 against the specification's
+stretch area row of at most 2000 um2, and 1626.6 um2 a channel, of which the
+dummy booster is 259.5 um2 and the timer 294.8 um2. In the sign-off's spec
+group on the netlist with wiring resistance (``runs/form-s-signoff.md``,
+section 1) it meets ped_mid at every corner, worst 0.710 mV at sf_cold, and
+ped_spread at every corner, worst 0.685 mV at fs_hot, with the Ron rows met at
+every corner (worst 369.7 ohm at ss_hot and a ratio of 1.381 at ss_cold).
+ped_model misses at ss_cold by 0.022 mV and ran out of the 600 s limit of one
+ngspice run at five corners, as did ron_model, whose worst measured error is
+8.02 % at fs_cold.
+
+The extracted ``mux4`` of form S costs about five times as much a Newton
+iteration as that of the plain phase, because the vss net of the extracted
+netlist holds 340 device-terminal nodes joined through the substrate against
+151, and the whole sign-off would take several times CI's hour on two cores
+(``runs/ci-budget.md``, section 6). Form S therefore stays on its branch until
+its layout or its simulation is made cheaper, and the pedestal rows stay open
+on main. Three attempts at the cost were made and measured in that section:
+n-well strips between the channels (13.6 against 18.0 ms an iteration), the
+ngspice options of the pivot search and the KLU solver, and a sign-off without
+wiring resistance, which moved Ron by a fifth and is not taken.

@@ -204,7 +204,7 @@ def test_wiring_names_the_channel_nets(tmp_path):
     wiring = extracted_wiring(netlist, "xch0_", {"in0": "in"})
     expected = [("d", "vss", 2e-15), ("t", "phid", 1e-15), ("b", "in", 0.5e-15), ("d", None, 0.3e-15)]
     assert [(a, b) for a, b, _ in wiring.capacitors] == [(a, b) for a, b, _ in expected]
-    assert [farad for *_, farad in wiring.capacitors] == pytest.approx([farad for *_, farad in expected])
+    assert [farad for *_, farad in wiring.capacitors] == pytest.approx([farad for *_, farad in expected], rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -228,5 +228,5 @@ def test_wiring_to_a_moving_net_counts_its_swing(tt, sizing):
     before, after = off_state(0.6, VDD), off_state(0.6, VDD)
     after["phid"] = 0.0
     change = node_charge(tt, sizing, after, ("t", "d"), coupled) - node_charge(tt, sizing, before, ("t", "d"), coupled)
-    assert change == pytest.approx(1e-15 * VDD)
+    assert change == pytest.approx(1e-15 * VDD, rel=1e-6, abs=0)
     assert node_charge(tt, sizing, after, ("t", "d"), NO_WIRING) == node_charge(tt, sizing, before, ("t", "d"))

@@ -191,8 +191,8 @@ def test_couplings_of_out_by_role(tmp_path):
                        "C5 en0 out 5f\n"
                        "C6 xch0_g vss 9f\n")
     couplings = out_couplings(netlist)
-    assert couplings.moving == pytest.approx({"phib": 1e-16, "g": 2e-15, "en": 5e-15})
-    assert couplings.still == pytest.approx(7e-15)
+    assert couplings.moving == pytest.approx({"phib": 1e-16, "g": 2e-15, "en": 5e-15}, rel=1e-6, abs=0)
+    assert couplings.still == pytest.approx(7e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -211,7 +211,7 @@ def test_channel_wiring_sums_every_neighbour(tmp_path):
     netlist.write_text("C1 xch0_phib__a_1 vss 2f\nC2 out xch0_phib 1e-16\nC3 xch0_phib__a xch0_phib__b 5f\n"
                        "C4 xch1_phib vss 7f\nC5 xch0_d xch0_xdb_t 3f\n")
     wiring = channel_wiring(netlist, "xch0_")
-    assert wiring == pytest.approx({"phib": 2.1e-15, "d": 3e-15, "xdb_t": 3e-15})
+    assert wiring == pytest.approx({"phib": 2.1e-15, "d": 3e-15, "xdb_t": 3e-15}, rel=1e-6, abs=0)
 
 
 def test_couplings_of_a_missing_netlist_fail(tmp_path):
@@ -302,7 +302,7 @@ def test_prediction_with_wiring_of_form_s(tmp_path):
     wiring = next(part for part in prediction.parts if part.device == "wiring")
     gate = prediction.dummy
     # after MN has closed, d rises from 0 and CB2's top plate from vdd to d's level, and the lift returns to 0
-    assert wiring.overlap_c == pytest.approx(0.2e-15 * gate.held_v + 0.1e-15 * gate.held_v - 0.1e-15 * VDD, rel=0.1)
+    assert wiring.overlap_c == pytest.approx(0.2e-15 * gate.held_v + 0.1e-15 * gate.held_v - 0.1e-15 * VDD, rel=0.1, abs=0)
 
 
 def test_unknown_moving_net_fails():

@@ -18,8 +18,10 @@ RULES   = tuple(soa.RULES)
 
 # Listed misses, also open in signoff/pending (hydrant:check:soa), each with the
 # worst figure of its corner and rule. The figures are those of the schematic
-# mux4 of form S in the run of runs/soa-report-schematic.txt, since the layout
-# of form S is not drawn yet.
+# mux4 of form S in the run of runs/soa-report-schematic.txt. The layout of
+# form S is drawn, but the sequence was not run on its extracted netlist, whose
+# cost a run is several times that of the plain phase (runs/ci-budget.md,
+# section 6), so these items are not confirmed after extraction.
 #
 # DN of a channel that last passed 1.2 V keeps its gate near 2.3 V until that
 # channel turns on again, so another channel driving out to 0 V puts more than
