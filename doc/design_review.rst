@@ -376,7 +376,7 @@ that covers it.
      - The study's pedestal table of the plain phase and form S, with and
        without the PMOS pair (``doc/study.rst``, section 10.1,
        ``runs/dummy-study.txt``); the pedestal bench at every corner after
-       extraction (``runs/signoff-table.md``); the boosted level of d
+       extraction (``runs/form-s-signoff.md``); the boosted level of d
        against a transient of the extracted channel at 0.1 and 1.1 V
        (``tests/test_dummy_booster.py``).
    * - R2
@@ -455,7 +455,7 @@ figures that were carried over and from the runs named beside it.
      - fixed
      - The PMOS is 7.5/0.6 in three fingers on a vdd well
        (``design/mux4.sizing.toml``). The ron bench's ron_method figure at
-       every corner after extraction (``runs/signoff-table.md``).
+       every corner after extraction (``runs/form-s-signoff.md``).
    * - S3
      - The dummy gate set at 0.15 um leaked from vdd into the floating y and
        b and drifted a held 0.1 V sample by 0.87 mV in a microsecond at

@@ -3,7 +3,7 @@
 Hand-written record of two runs of `signoff run signoff/mux4.toml --only drc,lvs,pex,spec`
 on commit 1b54e83 of branch form-s2, made on 2026-12-26 on the shared host with eight
 ngspice runs at a time. Neither is a CI run: form S is not on main, because its sign-off
-does not fit CI's budget (`runs/ci-budget.md`, section 4).
+does not fit CI's budget (`runs/ci-budget.md`, section 6).
 
 ## 1 With wiring resistance (parasitics = "rc" on mux4, as configured)
 
