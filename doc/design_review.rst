@@ -489,3 +489,98 @@ figures that were carried over and from the runs named beside it.
      - Rated harmless by the reviewer. Its case was not carried over.
      - not kept
      - None.
+
+10 Review of the second form S
+==============================
+
+A fresh reviewer was given the specification, the plan's channel section and
+the schematic netlists and sizing of the second form S (commit c640993) after
+it had been built, and worked cases at the worst corners in 27 ngspice runs of
+the schematic, without wiring parasitics. Its decks were scratch copies and are
+not kept. It found the eight faults below, none of which is fixed yet. It also
+found the order of MN's turn-off and DN's turn-on held at every corner (1.06 ns
+at fs_hot and 0 V, the smallest gap), the pedestal rows met on the schematic
+(0.509 mV mid-rail at sf_hot, a spread of 0.396 mV at fs_cold), the cascode and
+pull-down of d under 1.95 V (1.893 and 1.833 V), and the first use after a
+power-up with every enable low equal to the second within 10 uV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 38 8 22 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Suggested fix
+     - Covering test or run
+   * - V1
+     - Channel 0 holds 1.2 V, then channel 1 drives out to 0 V. d of
+       channel 0 floats at 2.20 to 2.23 V, so DN's gate oxide sees 2.216 V
+       at tt and 2.228 V at ss_hot for the whole time channel 1 is on.
+     - high
+     - Reset d and b of every other channel of the group when a channel is
+       enabled.
+     - The same case as S1, a listed miss of ``tests/test_soa_mux4.py``
+       (hydrant:check:soa).
+   * - V2
+     - A channel holds 0 V and its input then rises to 1.2 V. b leaks up
+       towards the input through the low-threshold pass gate and d follows:
+       at fs_hot d rises from 1.14 to 2.14 V and the held output drifts by
+       3.39 mV in 1 us, 4.55 mV at ff_hot. DN's oxide reaches 2.13 V.
+     - high
+     - Cut the pass gate's leakage in the hold (standard-threshold devices,
+       or a standard-threshold device in series), and lengthen the lift at
+       the cold corners to compensate.
+     - None yet. The study's drift runs and ``tests/test_hold.py`` hold the
+       input constant, so neither sees it.
+   * - V3
+     - The timer's long NMOS devices (0.42/8 and 0.42/10) kick their output
+       nodes past both rails at every edge. At sf_hot ends swings from
+       -0.765 to 1.813 V, the drain junctions are forward biased by 0.43 to
+       0.77 V at every corner, and end_p sees 1.965 V drain-source.
+     - medium
+     - Rebuild the delay so that the long device's channel charge stays off
+       the output, for example a current-starved inverter with an explicit
+       MOS capacitor, and time it again. A series switch with a long tail
+       removed the overshoot but made phidb rise before MN was off.
+     - The timer's drain-junction items of ``tests/test_soa_mux4.py``, listed
+       with the schematic figures of the first form S.
+   * - V4
+     - At turn-on the gate keep holds y at b against the weak gate set, so
+       the join stays on while the pull-down drags d and t down together. t
+       falls to 0.86 to 0.97 V at an ordinary turn-on, and to 0.45 V at the
+       first turn-on at ff_hot, forward biasing the vdd p+ in the t well by
+       up to 0.754 V.
+     - medium
+     - Turn the join off before d is pulled down, and tie the t well to the
+       higher of t and vdd.
+     - The same case as S4, a listed miss of ``tests/test_soa_mux4.py``.
+   * - V5
+     - An enable that is already high while the supply rises gives MN's
+       booster no edge, so g stays at 0.44 to 0.73 V and the channel does
+       not track (out 498 mV short at 0.6 V at tt), while form S still
+       boosts d at turn-off (a first pedestal of 2.9 mV at 1.1 V).
+     - medium
+     - A power-on reset that holds every enable low until vdd is valid.
+     - None yet. Every bench starts with the enables low.
+   * - V6
+     - CB2 recharges slowly after its reset, so the pedestal depends on the
+       on-time: at ss_cold the 0.6 V pedestal is -0.054 mV after 20 ns on
+       against 0.042 mV after 200 ns.
+     - low
+     - State a shortest on-time of 50 ns in the datasheet.
+     - None yet. The benches use 100 ns on.
+   * - V7
+     - At turn-on d is reset before MN conducts at the slow cold corners
+       (at sf_cold d is under 0.1 V at 6.59 ns, and g passes the input plus
+       0.3 V only at 9.56 to 15.03 ns), against the plan's order.
+     - low
+     - Start the reset of d from the rise of g, or delay phid at turn-on.
+     - None yet.
+   * - V8
+     - At 0.6 V at the cold corners b stops about 89 mV short of the input
+       (0.511 V at ss_cold), and the 0.6 V pedestal dips to 0.047 mV.
+     - low
+     - Widen the pass gate's NMOS or lengthen the lift at the cold corners.
+     - The pedestal bench after extraction (``runs/form-s-signoff.md``),
+       where the spread still passes at every corner.
