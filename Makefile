@@ -11,9 +11,9 @@ SOURCES     := $(wildcard hydrant/*.py hydrant/layout/*.py)
 BLOCKS      := switch booster dummy_booster timer driver channel mux4
 CELLS       := $(BLOCKS) prim_nfet_01v8_lvt prim_nfet_01v8 prim_pfet_01v8_lvt prim_pfet_01v8
 
-.PHONY: all lut study views gds test signoff characterise soa commit-views clean
+.PHONY: all lut study views gds pex test signoff characterise soa commit-views clean
 
-all: lut study views gds
+all: lut study views gds pex
 
 # ---------------------------------------------------------------------------
 # Python, the caller's when it has every package, else a venv under build/
@@ -80,6 +80,18 @@ gds: $(CELLS:%=build/gds/%.gds)
 
 $(CELLS:%=build/gds/%.gds) &: $(SIZING) $(SOURCES) | $(PYTHON_ENV)
 	$(HYDRANT) layout --sizing $(SIZING) --out build/gds
+
+# ---------------------------------------------------------------------------
+# sign-off netlist of mux4
+# ---------------------------------------------------------------------------
+
+# Magic's netlist with wiring resistance, then vss joined into one node. The
+# empty pex keeps signoff extract on Magic rather than on the netlist it feeds.
+pex: build/pex/mux4.spice
+
+build/pex/mux4.spice: $(CELLS:%=build/gds/%.gds) netlist/mux4.spice hydrant/pex.py signoff/mux4.toml | $(PYTHON_ENV)
+	signoff extract signoff/mux4.toml -D pex= --out build/pex/log --to build/pex/magic mux4
+	$(PYTHON) -m hydrant.pex --netlist build/pex/magic/mux4.spice --out $@
 
 # ---------------------------------------------------------------------------
 # tests and sign-off
