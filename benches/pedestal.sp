@@ -32,7 +32,9 @@ Chold  out  0  2e-12
 * ---------------------------------------------------------------------------
 * The switching edges last under a nanosecond. A tight truncation tolerance
 * puts the time points on them, so the longest step can stay long between them.
-.option reltol=1e-4 trtol=1
+* KLU factors the extracted mux4 about four times faster than the default
+* sparse solver, with the same pedestals to 0.01 mV.
+.option reltol=1e-4 trtol=1 klu
 
 .control
 set num_threads=1

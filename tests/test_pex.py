@@ -10,6 +10,7 @@ from hydrant import HydrantError
 from hydrant.pex import join_nets, main
 
 CASES = Path(__file__).parent / "cases" / "pex"
+BOTH  = ("vss", "vdd")
 
 
 def elements(text):
@@ -18,7 +19,7 @@ def elements(text):
 
 
 def test_supply_pieces_become_one_node():
-    joined = join_nets((CASES / "two_channels.spice").read_text())
+    joined = join_nets((CASES / "two_channels.spice").read_text(), BOTH)
     found = elements(joined.text)
 
     assert joined.pieces == {"vss": 3, "vdd": 2}
@@ -79,11 +80,11 @@ def test_unknown_element_fails():
 def test_netlist_without_a_supply_element_fails():
     text = "* case\n.subckt pair a b vdd vss\nRw0 a vss 5\n.ends pair\n"
     with pytest.raises(HydrantError, match="no element connects to vdd"):
-        join_nets(text)
+        join_nets(text, BOTH)
 
 
 def test_only_the_named_nets_are_joined():
-    joined = join_nets((CASES / "two_channels.spice").read_text(), ("vss",))
+    joined = join_nets((CASES / "two_channels.spice").read_text())
     found = elements(joined.text)
     assert found["Rw7"] == ["vdd", "vdd__w1", "950"]
     assert found["X2"][3] == "vdd__w1"
@@ -103,7 +104,7 @@ def test_missing_netlist_fails(tmp_path, capsys):
 
 def test_command_writes_the_netlist(tmp_path, capsys):
     out = tmp_path / "pex" / "pair.spice"
-    assert main(["--netlist", str(CASES / "two_channels.spice"), "--out", str(out)]) == 0
+    assert main(["--netlist", str(CASES / "two_channels.spice"), "--out", str(out), "--net", "vss", "--net", "vdd"]) == 0
     printed = capsys.readouterr().out
     assert "3 pieces of vss joined" in printed and "2 pieces of vdd joined" in printed
     assert ".ends pair" in out.read_text()
