@@ -90,8 +90,8 @@ def test_larger_capacitor_raises_vgs(tt, sizing):
 def test_parasitics_are_summed_per_net():
     found = extracted_parasitics(CASES / "parasitics.spice", prefix="xch0_")
     # t: 2.5 + 1.5 fF; g: 4 fF; the 7 fF between g and t joins them and is left out
-    assert found.top == pytest.approx(4.0e-15)
-    assert found.gate == pytest.approx(4.0e-15)
+    assert found.top == pytest.approx(4.0e-15, rel=1e-6, abs=0)
+    assert found.gate == pytest.approx(4.0e-15, rel=1e-6, abs=0)
 
 
 def test_parasitics_of_another_channel():

@@ -161,8 +161,8 @@ def test_couplings_of_out_by_role(tmp_path):
                        "C5 en0 out 5f\n"
                        "C6 xch0_g vss 9f\n")
     couplings = out_couplings(netlist)
-    assert couplings.moving == pytest.approx({"phib": 1e-16, "g": 2e-15, "en": 5e-15})
-    assert couplings.still == pytest.approx(7e-15)
+    assert couplings.moving == pytest.approx({"phib": 1e-16, "g": 2e-15, "en": 5e-15}, rel=1e-6, abs=0)
+    assert couplings.still == pytest.approx(7e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -180,7 +180,7 @@ def test_net_capacitance_sums_every_neighbour(tmp_path):
     netlist = tmp_path / "mux4.spice"
     netlist.write_text("C1 xch0_phib__a_1 vss 2f\nC2 out xch0_phib 1e-16\nC3 xch0_phib__a xch0_phib__b 5f\n"
                        "C4 xch1_phib vss 7f\n")
-    assert net_capacitance(netlist, "xch0_phib") == pytest.approx(2.1e-15)
+    assert net_capacitance(netlist, "xch0_phib") == pytest.approx(2.1e-15, rel=1e-6, abs=0)
     with pytest.raises(PedestalError, match="no capacitor on xch2_phib"):
         net_capacitance(netlist, "xch2_phib")
 

@@ -1,6 +1,6 @@
 # hydrant-mux
 
-hydrant sizes the CMOS switches of a sensor front end's analog multiplexer on SKY130 (1.2 V supply, 2 pF hold capacitor) from the kit's models. It builds lookup tables of the kit's devices at every corner of the specification with ngspice, predicts the switch's Ron from them, writes the xschem schematics, LVS netlists and sign-off benches from a sizing file, and draws the layout with klayout.db from its own primitives. The sizing is hand-written until the solver exists. The first block is `mux4`, a 4:1 channel group of bootstrapped switches, which is taken through DRC, LVS and RC extraction. Today `mux4` and its cells (`channel`, `booster`, `driver`, `switch`) pass DRC and LVS, and its Ron rows are met after extraction at every corner. Its pedestal rows are measured after extraction and missed, because the dummy DN is still driven from the plain phase, and at the slow-PMOS cold corners the booster does not let the channel settle in a 100 ns track. What is not built or not met yet is listed in `signoff/pending`.
+hydrant sizes the CMOS switches of a sensor front end's analog multiplexer on SKY130 (1.2 V supply, 2 pF hold capacitor) from the kit's models. It builds lookup tables of the kit's devices at every corner of the specification with ngspice, predicts the switch's Ron from them, writes the xschem schematics, LVS netlists and sign-off benches from a sizing file, and draws the layout with klayout.db from its own primitives. The sizing is hand-written until the solver exists. The first block is `mux4`, a 4:1 channel group of bootstrapped switches, which is taken through DRC, LVS and RC extraction. Today `mux4` and its cells (`channel`, `booster`, `driver`, `switch`) pass DRC and LVS, and its Ron rows are met after extraction at every corner. Its pedestal rows are measured after extraction and missed, because the dummy DN is still driven from the plain phase, and at the slow-PMOS cold corners the booster does not let the channel settle in a 100 ns track. Form S, the boosted dummy of the plan's section 1.2, is drawn on branch form-s2 and meets both pedestal rows after extraction, but the extracted netlist of that `mux4` is too slow to sign off within CI's hour (`runs/ci-budget.md`, section 6), so it is not merged yet. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Use
 

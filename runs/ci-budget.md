@@ -109,3 +109,22 @@ The options below were tried and dropped.
 | Ron bench at 0.5 us with default tolerances | 20.6 s at ss_cold against 33.5 s, within 0.05 % of the run before, but it keeps that run's numerical error of the Vgs |
 | KLU sparse solver | 377 s for the Ron bench at ss_cold, and a wrong ron_method figure |
 | ron_model reading the transient of the ron bench | depends on the order in which `signoff` runs its benches and on its run folders, which the project does not control |
+
+## 6 Form S after extraction: why it is not on main
+
+Form S (the boosted dummy, its timer and the booster's gate set, on branch form-s2) is drawn and passes DRC, LVS and extraction, and after extraction with wiring resistance it meets ped_mid and ped_spread at every corner (`runs/form-s-signoff.md` on that branch). Its sign-off does not fit this budget, so it is not merged into main. The measurements below were made on 2026-12-26 on branch form-s2 at commit 1b54e83 and on main at commit f2f1169, on the 8-core host.
+
+The whole spec group of `signoff run` on the rc netlist of form S's `mux4` took 20570 CPU-s, 343 CPU-minutes, against the 100 CPU-minutes that the whole of CI may take, and ron_model and ped_model ran out of the project's 600 s limit on one ngspice run at five corners each. The faults and the safe-operating-area sequence, not run, would add runs of the same kind. One pedestal run at tt, made while five other ngspice runs shared the host, took 15805 Newton iterations over 4612 time points in 559 s of wall time, of which 379 s were the matrix factorisation, 24 ms an iteration. Without wiring resistance the same group took 933 CPU-s, but the wiring resistance is a fifth of Ron (`runs/form-s-signoff.md`, section 2), so the Ron rows need it.
+
+The cost lies in the vss net of the extracted netlist. `signoff` keeps a node for every device terminal on vss, and the substrate's resistance joins them: main's `mux4` has 151 vss nodes joined by 2949 resistors, form S's 340 joined by 6314, because form S adds about 27 devices a channel, most of them NMOS devices whose bulk is a terminal on vss. The table gives the factorisation time of ngspice (`.option acct`) on the first 150 ns of the Ron deck with one copy of `mux4`. The rows but one ran side by side in one batch; the decks and netlists were scratch copies and are not kept.
+
+| Netlist of mux4 | Iterations | Factor time (s) | Per iteration (ms) |
+|---|---|---|---|
+| main, rc | 235 | 0.78 | 3.3 |
+| form S, rc | 473 | 8.53 | 18.0 |
+| form S, rc, with an n-well strip between neighbouring channels (layout probe, not drawn) | 473 | 6.43 | 13.6 |
+| form S, rc, vss's resistors cut to a spanning tree (netlist probe, in an earlier batch where form S, rc took 6.77 s) | 467 | 4.50 | 9.6 |
+| form S, rc, vss as one node (netlist probe) | 481 | 1.33 | 2.8 |
+| form S, c only, four extracted channels joined on out | 488 | 0.02 | 0.04 |
+
+The factorisation cost rises with about the square of the number of vss nodes. The two netlist probes only locate the cost; they are not netlists that sign-off could use. Options that did not help, each against the same deck of two copies of `mux4` side by side: ngspice's pivot tolerances (pivrel 1e-5 and pivtol 1e-20, 42.6 to 46.6 s against 41.3 s), the resistors above 1 Gohm removed (45.6 s), separate supplies for the two copies (33.1 against 34.3 s), and KLU, whose operating point failed in gmin and source stepping and whose transient operating point had not ended after several minutes. With the n-well strips and one copy of `mux4` in the Ron bench the estimate is still several times the budget. Form S waits for a layout whose extracted vss net is several times cheaper to solve (fewer NMOS terminals on the substrate of each channel, or a smaller dummy booster and timer), or for a faster way to solve it, and issue 10 stays open.
