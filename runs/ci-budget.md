@@ -14,7 +14,7 @@ Every run below is `.ci/run` on a clean clone in /work with an empty HOME, start
 | `make signoff` (`signoff run signoff/mux4.toml`) | 386.9 | 771.1 | 380.7 | 755.3 | 1043.4 | 1987.2 |
 | Whole run | 1051.1 | 1866.9 | 609.8 | 1146.0 | 1296.3 | 2413.3 |
 
-The whole run took 31.1 CPU-minutes and 17.5 minutes of wall time before issue 8, and 19.1 CPU-minutes and 10.2 minutes after it. With the pedestal bench, ped_model and the three faults it takes 40.2 CPU-minutes and 21.6 minutes. Every run ended with SIGNOFF OPEN, every open item on `signoff/pending`. The 7e66c6e run passed 445 tests with 5 expected failures, and its sign-off table is `runs/signoff-table.md`. An earlier two-core run of 51f5b9e, made while other work ran on the remaining six cores, took 974 s of wall time and 1732 CPU-s. A later run of commit 7ea5bc6, whose simulations are those of 7e66c6e, took 1663 s of wall time and 3078 CPU-s (51.3 CPU-minutes) with nothing else of the project running, so the same work moves by up to 30 % with the load of the shared host. The budget's headroom must cover that. The run of commit d2c65e1 on 2026-12-26, whose simulations are again those of 7e66c6e, took 2071.6 s of wall time (34.5 minutes) and 3790 CPU-s (63.2 CPU-minutes): `make` 91.3 s, `make test` 310.0 s and `make signoff` 1670.3 s of wall time, with the dummy study of branch form-s2 running on three of the other six cores. It passed 445 tests with 5 expected failures and ended with SIGNOFF OPEN.
+The whole run took 31.1 CPU-minutes and 17.5 minutes of wall time before issue 8, and 19.1 CPU-minutes and 10.2 minutes after it. With the pedestal bench, ped_model and the three faults it takes 40.2 CPU-minutes and 21.6 minutes. Every run ended with SIGNOFF OPEN, every open item on `signoff/pending`. The 7e66c6e run passed 445 tests with 5 expected failures. An earlier two-core run of 51f5b9e, made while other work ran on the remaining six cores, took 974 s of wall time and 1732 CPU-s. A later run of commit 7ea5bc6, whose simulations are those of 7e66c6e, took 1663 s of wall time and 3078 CPU-s (51.3 CPU-minutes) with nothing else of the project running, so the same work moves by up to 30 % with the load of the shared host. The budget's headroom must cover that. The run of commit d2c65e1 on 2026-12-26, whose simulations are again those of 7e66c6e, took 2071.6 s of wall time (34.5 minutes) and 3790 CPU-s (63.2 CPU-minutes): `make` 91.3 s, `make test` 310.0 s and `make signoff` 1670.3 s of wall time, with the dummy study of branch form-s2 running on three of the other six cores. It passed 445 tests with 5 expected failures and ended with SIGNOFF OPEN. Its sign-off table is `runs/signoff-table.md`. The run of commit b6fde95, which changes only this record and the table, took 1473.1 s of wall time (24.6 minutes) and 2779 CPU-s (46.3 CPU-minutes), while schematic ngspice runs of a design review of branch form-s2 used up to three of the other six cores for part of it, and gave the same table.
 
 ## 2 Stages, benches and tests
 
