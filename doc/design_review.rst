@@ -584,3 +584,95 @@ power-up with every enable low equal to the second within 10 uV.
      - Widen the pass gate's NMOS or lengthen the lift at the cold corners.
      - The pedestal bench after extraction (``runs/form-s-signoff.md``),
        where the spread still passes at every corner.
+
+11 Review of the sign-off netlist
+=================================
+
+Sign-off simulates Magic's netlist of ``mux4`` with wiring resistance, in which
+``hydrant pex`` joins every piece of vss into one node (``README.md``, section
+Sign-off). A fresh reviewer was given the specification and that change of the
+plan before it was merged, and worked cases on both netlists at the worst
+corners: the pedestal bench at sf_cold, fs_hot, ss_cold and ff_cold, the Ron
+bench at ss_hot and fs_cold, an isolation deck at 10 MHz at four corners, the
+hold leakage at ff_hot and the project's SOA check at sf_cold. Its decks were
+scratch copies and are not kept. It found Ron unchanged within 0.25 ohm
+(369.70 against 369.57 ohm at ss_hot, ron_model 8.07 against 7.98 % at
+fs_cold), the isolation, the leakage (1.524 nA at ff_hot) and the SOA figures
+equal on both netlists, and the timer's edges within 0.1 ns. The seven
+findings are below. N1 to N3 concern the change, and N4 to N7 the design or
+its benches on both netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 38 8 22 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - N1
+     - The joined netlist gives a lower spread than the full network at
+       every corner that was run, by 0.013 mV at fs_hot, 0.022 mV at
+       ss_cold and 0.059 mV at sf_cold (0.6253 against 0.5665 mV), and
+       nothing in CI bounded the difference.
+     - medium
+     - Done: one pedestal run on each netlist at sf_cold in ``make test``,
+       which fails when joining vss moves ped_mid by more than 0.05 mV or
+       ped_spread by more than 0.1 mV. The sign-off figures keep that
+       margin (worst 0.720 mV against 2 mV, 0.672 mV against 1 mV).
+     - ``tests/test_pex.py``, the sf_cold comparison and the cases just
+       past each bound. All 11 corners: ``runs/form-s-signoff.md``,
+       section 3.
+   * - N2
+     - The plan took every NMOS bulk to sit at vss through the guard ring.
+       In Magic's netlist the 124 bulk nodes lie 91 to 456 ohm from the
+       port, and at ff_cold CB2's bulk bounces by 30.5 mV and MN's by
+       7.4 mV at the edges.
+     - low
+     - Done: the README quotes these figures instead of the guard ring.
+     - The effect on the pedestal is held by N1's test. The bounce itself
+       has no test.
+   * - N3
+     - ``python3 -m hydrant.pex`` with its defaults read
+       ``build/extracted/mux4.spice``, which under the sign-off's
+       configuration is the joined netlist itself, and wrote it again as if
+       it came from Magic.
+     - low
+     - Done: the default input is Magic's netlist in ``build/pex/magic``,
+       and a net that is in one piece already fails.
+     - ``tests/test_pex.py``, the case of a netlist joined already.
+   * - N4
+     - Isolation at 10 MHz into 2 pF is 55.25 to 55.29 dB for one off
+       channel at sf_cold, ff_hot, fs_hot and ss_cold, and 45.7 dB for the
+       three off channels together, against the specification's isolation
+       row (at least 60 dB). Each input couples 3.56 fF of wiring onto out.
+     - high
+     - Route the inputs away from out, or shield out, and build the
+       isolation bench.
+     - None yet. The row is on ``signoff/pending`` (mux4:spec:isolation).
+   * - N5
+     - The project's SOA check fails at sf_cold on both netlists: DN's
+       gate-source 2.139 V, a PMOS gate-bulk 2.154 V, source and drain
+       junctions forward biased by 0.674 and 0.653 V, and the timer's node
+       ends at -0.651 V.
+     - high
+     - The fixes of V1, V3 and V4 (section 10).
+     - The listed misses of ``tests/test_soa_mux4.py`` (hydrant:check:soa).
+   * - N6
+     - ped_model misses at sf_cold, 0.560 mV at 1.1 V, where the bench's
+       sample has not settled when the enable falls.
+     - medium
+     - A faster booster turn-on at the slow-PMOS cold corners, or a model of
+       the settling that goes on while MN closes.
+     - The sign-off's ped_model row, on ``signoff/pending``
+       (``runs/form-s-signoff.md``, section 3).
+   * - N7
+     - The pedestal bench reads out 20 ns after the enable falls, while the
+       dummy's lift is still on: at sf_cold out still rises by about
+       12 uV/ns there (0.7214 mV at 20 ns, 0.7668 mV at 24 ns, 0.6 V), and
+       the lift ends at 24.9 ns, when in0 starts for the next level.
+     - low
+     - Move in0's step later in the off time and read out after the lift
+       has ended.
+     - None yet (hydrant:case:ped_read_time on ``signoff/pending``).

@@ -102,19 +102,61 @@ def join_nets(text, nets=("vss",)):
     unused = [net for net in nets if not pieces[net]]
     if unused:
         raise HydrantError(f"no element connects to {', '.join(unused)}")
+
+    # A netlist that was joined already has one piece a net, and joining it
+    # again would pass off a stale netlist as a fresh one.
+    whole = [net for net in nets if len(pieces[net]) < 2]
+    if whole:
+        raise HydrantError(f"{', '.join(whole)} is in one piece already: not a netlist with wiring resistance")
     return Joined("\n".join(out) + "\n", {net: len(found) for net, found in pieces.items()}, dropped_r, dropped_c)
+
+
+# ---------------------------------------------------------------------------
+# pedestal on the joined netlist against the full network
+# ---------------------------------------------------------------------------
+
+# What joining vss may move the pedestal rows by at sf_cold, where the full
+# network's comparison found the largest change (0.055 mV of spread).
+MID_ERROR_MV    = 0.05
+SPREAD_ERROR_MV = 0.1
+
+
+def pedestal_rows(pedestals, mid):
+    """ped_mid and ped_spread in mV from each level's pedestal."""
+    if mid not in pedestals:
+        raise HydrantError(f"no pedestal at the mid-rail level {mid:g} V")
+    return abs(pedestals[mid]), max(pedestals.values()) - min(pedestals.values())
+
+
+def netlist_error(full, joined, mid):
+    """Changes of ped_mid and ped_spread from the full network to the joined netlist."""
+    if set(full) != set(joined):
+        raise HydrantError(f"levels {sorted(full)} of the full network and {sorted(joined)} "
+                           f"of the joined netlist differ")
+    full_mid, full_spread = pedestal_rows(full, mid)
+    joined_mid, joined_spread = pedestal_rows(joined, mid)
+    return joined_mid - full_mid, joined_spread - full_spread
+
+
+def check_netlist_error(full, joined, mid, mid_bound=MID_ERROR_MV, spread_bound=SPREAD_ERROR_MV):
+    mid_change, spread_change = netlist_error(full, joined, mid)
+    if abs(mid_change) > mid_bound:
+        raise HydrantError(f"joining vss moves ped_mid by {mid_change:+.4f} mV (at most {mid_bound} allowed)")
+    if abs(spread_change) > spread_bound:
+        raise HydrantError(f"joining vss moves ped_spread by {spread_change:+.4f} mV (at most {spread_bound} allowed)")
+    return mid_change, spread_change
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hydrant.pex", description="join the supply nets of an extracted netlist into single nodes")
-    parser.add_argument("--netlist", default="build/extracted/mux4.spice")
+    parser.add_argument("--netlist", default="build/pex/magic/mux4.spice")
     parser.add_argument("--out", default="build/pex/mux4.spice")
     parser.add_argument("--net", action="append", help="a port net to join (repeatable, default vss)")
     args = parser.parse_args(argv)
     try:
         source = Path(args.netlist)
         if not source.is_file():
-            raise HydrantError(f"{source}: no such netlist (run signoff extract first)")
+            raise HydrantError(f"{source}: no such netlist (make pex extracts it)")
         joined = join_nets(source.read_text(), tuple(args.net or ("vss",)))
     except HydrantError as error:
         print(f"hydrant pex: error: {error}", file=sys.stderr)

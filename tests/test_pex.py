@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from hydrant import HydrantError
-from hydrant.pex import join_nets, main
+from hydrant.pex import check_netlist_error, join_nets, main, netlist_error
 
 CASES = Path(__file__).parent / "cases" / "pex"
 BOTH  = ("vss", "vdd")
@@ -78,7 +78,7 @@ def test_unknown_element_fails():
 
 
 def test_netlist_without_a_supply_element_fails():
-    text = "* case\n.subckt pair a b vdd vss\nRw0 a vss 5\n.ends pair\n"
+    text = "* case\n.subckt pair a b vdd vss\nRw0 a vss 5\nRw1 b vss__s1 7\n.ends pair\n"
     with pytest.raises(HydrantError, match="no element connects to vdd"):
         join_nets(text, BOTH)
 
@@ -108,3 +108,117 @@ def test_command_writes_the_netlist(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "3 pieces of vss joined" in printed and "2 pieces of vdd joined" in printed
     assert ".ends pair" in out.read_text()
+
+
+# ---------------------------------------------------------------------------
+# the sign-off netlist that make built
+# ---------------------------------------------------------------------------
+
+REPO = Path(__file__).resolve().parents[1]
+
+
+def census(text):
+    devices = capacitance = 0
+    resistors = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "XRC":
+            continue
+        if fields[0][0] == "X":
+            devices += 1
+        elif fields[0][0] == "C":
+            capacitance += float(fields[3])
+        elif not all(node == "vss" or node.startswith("vss__") for node in fields[1:3]):
+            resistors.append(fields[0])
+    return devices, capacitance, resistors
+
+
+def test_built_netlist_keeps_every_device_capacitor_and_other_resistor():
+    magic = (REPO / "build" / "pex" / "magic" / "mux4.spice").read_text()
+    joined = (REPO / "build" / "pex" / "mux4.spice").read_text()
+    assert magic.splitlines()[0] == "* mux4, extracted by Magic"
+
+    devices, capacitance, resistors = census(magic)
+    assert census(joined) == (devices, pytest.approx(capacitance, rel=1e-9, abs=0), resistors)
+    assert not [line for line in joined.splitlines() if "vss__" in line]
+
+
+def test_netlist_joined_already_fails():
+    joined = join_nets((CASES / "two_channels.spice").read_text())
+    with pytest.raises(HydrantError, match="vss is in one piece already"):
+        join_nets(joined.text)
+
+
+def test_two_pieces_are_enough():
+    text = "* case\n.subckt pair a b vss\nRw0 a vss 5\nRw1 b vss__s1 7\nRw2 vss vss__s1 40\n.ends pair\n"
+    joined = join_nets(text)
+    assert joined.pieces == {"vss": 2} and joined.resistors == {"vss": 1}
+
+
+# ---------------------------------------------------------------------------
+# pedestal change from the full network
+# ---------------------------------------------------------------------------
+
+FULL = {0.1: 0.60, 0.6: 0.72, 1.1: 1.32}
+
+
+def shifted(levels, **moves):
+    return {level: value + moves.get(f"at_{level:g}".replace(".", "v"), 0.0) for level, value in levels.items()}
+
+
+def test_small_changes_pass():
+    joined = shifted(FULL, at_0v6=0.01, at_1v1=-0.05)
+    mid, spread = check_netlist_error(FULL, joined, 0.6)
+    assert (mid, spread) == (pytest.approx(0.01, abs=1e-12), pytest.approx(-0.05, abs=1e-12))
+
+
+@pytest.mark.parametrize("move, message", [
+    ({"at_0v6": 0.0501}, "moves ped_mid by \\+0.0501"),
+    ({"at_0v6": -0.0501}, "moves ped_mid by -0.0501"),
+    ({"at_1v1": -0.1001}, "moves ped_spread by -0.1001"),
+    ({"at_0v1": -0.1001}, "moves ped_spread by \\+0.1001"),
+])
+def test_a_change_just_past_a_bound_fails(move, message):
+    with pytest.raises(HydrantError, match=message):
+        check_netlist_error(FULL, shifted(FULL, **move), 0.6)
+
+
+@pytest.mark.parametrize("order", [(0.1, 0.6, 1.1), (1.1, 0.6, 0.1)])
+def test_spread_takes_the_greatest_and_least_in_either_order(order):
+    full = {level: FULL[level] for level in order}
+    joined = {level: FULL[level] for level in reversed(order)}
+    joined[0.1] -= 0.08
+    assert netlist_error(full, joined, 0.6) == (0.0, pytest.approx(0.08, abs=1e-12))
+
+
+def test_levels_that_differ_fail():
+    with pytest.raises(HydrantError, match="differ"):
+        netlist_error(FULL, {0.1: 0.9, 0.6: 0.72}, 0.6)
+
+
+def test_missing_mid_level_fails():
+    with pytest.raises(HydrantError, match="no pedestal at the mid-rail level 0.6 V"):
+        netlist_error({0.1: 0.9}, {0.1: 0.9}, 0.6)
+
+
+# ---------------------------------------------------------------------------
+# the joined netlist against the full network at sf_cold
+# ---------------------------------------------------------------------------
+
+def test_joined_netlist_holds_the_full_networks_pedestal_at_sf_cold(tmp_path):
+    from hydrant.benches import PED_MID, run_pedestal_mux4
+    from hydrant.corners import find_corner, load_corners
+    from hydrant.dummy_study import header_text
+    from hydrant.kit import load_kit
+
+    corner = find_corner(load_corners(REPO / "signoff" / "mux4.limits.toml"), "sf_cold")
+    header = tmp_path / "header.spice"
+    header.write_text(header_text(corner, load_kit("sky130").spice_lib))
+    pex = REPO / "build" / "pex"
+
+    full = run_pedestal_mux4(corner, header, pex / "magic" / "mux4.spice", tmp_path / "full")
+    joined = run_pedestal_mux4(corner, header, pex / "mux4.spice", tmp_path / "joined")
+    for level in sorted(full):
+        print(f"sf_cold {level:.2f} V: full network {full[level]:+.4f} mV, vss joined {joined[level]:+.4f} mV")
+    mid, spread = check_netlist_error(full, joined, PED_MID)
+    print(f"sf_cold: joining vss moves ped_mid by {mid:+.4f} mV and ped_spread by {spread:+.4f} mV")
