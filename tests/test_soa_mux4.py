@@ -17,59 +17,43 @@ CORNERS = load_corners(REPO / "signoff" / "mux4.limits.toml")
 RULES   = tuple(soa.RULES)
 
 # Listed misses, also open in signoff/pending (hydrant:check:soa), each with the
-# worst figure of its corner and rule. The figures are those of the schematic
-# mux4 of form S in the run of runs/soa-report-schematic.txt. The layout of
-# form S is drawn, but the sequence was not run on its extracted netlist, whose
-# cost a run is several times that of the plain phase (runs/ci-budget.md,
-# section 6), so these items are not confirmed after extraction.
+# worst figure of its corner and rule, from the run of the extracted mux4 of
+# form S in runs/soa-report.txt. Every rule but drain-source fails at every
+# corner. The worst device of each is channel 1's, named by its function.
 #
-# DN of a channel that last passed 1.2 V keeps its gate near 2.3 V until that
+# DN of a channel that last passed 1.2 V keeps its gate near 2.2 V until that
 # channel turns on again, so another channel driving out to 0 V puts more than
 # 1.95 V between DN's gate and out. When a channel first turns on, CB2 has never
 # been charged, and the fall of its bottom plate takes the top plate t well
-# under vdd, forward biasing the vdd junctions of the top charge and the gate
-# set in that well. Smaller drain-junction items come from the join of the
-# never-used channel 3, whose gate floats up with out, and from the timer's
-# long inverters, whose outputs the 0.2 ns edges kick past the rails. The
-# gate-bulk items are devices counted off at their threshold crossing with a
-# boosted gate or well (MN, DN, the booster's gate set as phi falls, and the
-# dummy booster's gate keep once out falls), as in design review section 6.
-GATE_BULK = {
-    "tt":      "booster gate set 1.970 V",
-    "tt_cold": "booster gate set 2.084 V, DN 1.955 V, MN 1.954 V",
-    "ss_cold": "booster gate set 2.166 V, dummy gate keep 2.146 V, DN 2.008 V, MN 2.005 V",
-    "ss_hot":  "booster gate set 1.958 V",
-    "ff_cold": "booster gate set 1.994 V",
-    "sf_cold": "booster gate set 2.235 V",
-    "sf_hot":  "booster gate set 2.015 V",
-    "fs_cold": "dummy gate keep 2.132 V, DN 2.018 V, MN 2.015 V",
-}
-
-#            DN oxide  top plate  join   timer
+# under vdd, forward biasing the vdd junction of the top charge in that well.
+# The dummy gate set, a PMOS in the t well, is counted off at its threshold
+# with its well boosted, and so are the booster's gate set and its switch on g
+# at the cold slow corners (design review, section 6). The timer's long NMOS
+# delay kicks its output past the rails at every edge.
+#            DN oxide  gate-bulk off                     top plate  drain junction
 FIGURES = {
-    "tt":      (2.052, 0.684, 0.413, 0.354),
-    "tt_cold": (1.997, 0.584, None,  0.338),
-    "tt_hot":  (2.171, 0.740, 0.467, 0.365),
-    "ss_cold": (1.978, 0.438, None,  0.331),
-    "ss_hot":  (2.086, 0.729, 0.492, 0.362),
-    "ff_cold": (2.008, 0.593, None,  0.344),
-    "ff_hot":  (2.175, 0.753, 0.437, 0.363),
-    "sf_cold": (1.982, 0.382, None,  0.337),
-    "sf_hot":  (2.066, 0.759, 0.453, 0.369),
-    "fs_cold": (2.027, 0.574, None,  0.344),
-    "fs_hot":  (2.163, 0.707, 0.349, 0.397),
+    "tt":      (2.154,    "dummy gate set 2.047 V",          0.709,     "timer end 0.589 V"),
+    "tt_cold": (2.144,    "dummy gate set 2.090 V",          0.667,     "timer end 0.625 V"),
+    "tt_hot":  (2.163,    "dummy gate set 1.967 V",          0.686,     "dummy gate set 0.553 V"),
+    "ss_cold": (2.142,    "booster switch on g 2.141 V",     0.639,     "timer end 0.637 V"),
+    "ss_hot":  (2.161,    "dummy gate set 1.996 V",          0.676,     "timer end 0.569 V"),
+    "ff_cold": (2.145,    "dummy gate set 2.078 V",          0.704,     "timer end 0.607 V"),
+    "ff_hot":  (2.183,    "dummy gate set 1.951 V",          0.695,     "dummy gate set 0.563 V"),
+    "sf_cold": (2.139,    "booster gate set 2.154 V",        0.674,     "timer end 0.653 V"),
+    "sf_hot":  (2.158,    "dummy gate set 2.023 V",          0.705,     "timer end 0.607 V"),
+    "fs_cold": (2.149,    "dummy gate set 2.071 V",          0.680,     "timer end 0.562 V"),
+    "fs_hot":  (2.191,    "dummy gate set 1.951 V",          0.659,     "dummy gate set 0.555 V"),
 }
 
 
 def listed_misses():
-    misses = {(corner, "gate-bulk off"): f"counted off at the threshold with a boosted gate or well: {text}"
-              for corner, text in GATE_BULK.items()}
-    for corner, (oxide, top_plate, join, timer) in FIGURES.items():
+    misses = {}
+    for corner, (oxide, gate_bulk, top_plate, drain) in FIGURES.items():
         for rule in ("gate-source", "gate-drain"):
             misses[corner, rule] = f"DN's gate held boosted while out is driven to 0 V: {oxide:.3f} V"
-        misses[corner, "source junction"] = f"dummy gate set as CB2 first charges: {top_plate:.3f} V"
-        others = (f", join of the unused channel {join:.3f} V" if join else "") + f", timer {timer:.3f} V"
-        misses[corner, "drain junction"] = f"dummy top charge as CB2 first charges: {top_plate:.3f} V{others}"
+        misses[corner, "gate-bulk off"] = f"counted off at the threshold with a boosted gate or well: {gate_bulk}"
+        misses[corner, "source junction"] = f"dummy top charge as CB2 first charges: {top_plate:.3f} V"
+        misses[corner, "drain junction"] = f"kicked past a rail: {drain}"
     return misses
 
 
