@@ -89,7 +89,7 @@ $(CELLS:%=build/gds/%.gds) &: $(SIZING) $(SOURCES) | $(PYTHON_ENV)
 # empty pex keeps signoff extract on Magic rather than on the netlist it feeds.
 pex: build/pex/mux4.spice
 
-build/pex/mux4.spice: $(CELLS:%=build/gds/%.gds) netlist/mux4.spice hydrant/pex.py signoff/mux4.toml | $(PYTHON_ENV)
+build/pex/mux4.spice: $(CELLS:%=build/gds/%.gds) build/netlist/mux4.spice hydrant/pex.py signoff/mux4.toml | $(PYTHON_ENV)
 	signoff extract signoff/mux4.toml -D pex= --out build/pex/log --to build/pex/magic mux4
 	$(PYTHON) -m hydrant.pex --netlist build/pex/magic/mux4.spice --out $@
 
