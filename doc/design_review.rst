@@ -20,11 +20,11 @@ every corner, the Ron and pedestal predictions with the booster's Vgs, the
 first part of the candidate study (``doc/study.rst``), the sign-off benches
 ``ron``, ``ron_model``, ``pedestal`` and ``ped_model`` on the extracted
 ``mux4``, the planted faults pmos_cut, no_dummies_mid and no_dummies_spread,
-and the safe-operating-area check. On branch form-s2 the boosted dummy of form
-S (cells ``dummy_booster`` and ``timer``, and the booster's gate set) is drawn
-and passes DRC, LVS and extraction, and its study, pedestal model and tests
-are built; it is not merged, because its extracted netlist is too slow to sign
-off in CI (``runs/ci-budget.md``, section 6).
+and the safe-operating-area check. The boosted dummy of form S (cells
+``dummy_booster`` and ``timer``, and the booster's gate set) is drawn and
+passes DRC, LVS and extraction, with its study, pedestal model and tests, and
+``mux4`` is signed off on Magic's netlist with vss joined into one node
+(section 11).
 Every other test or run named below is not built yet and stands as an open
 row in ``signoff/pending``.
 

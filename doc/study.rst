@@ -830,12 +830,19 @@ ngspice run at five corners, as did ron_model, whose worst measured error is
 8.02 % at fs_cold.
 
 The extracted ``mux4`` of form S costs about five times as much a Newton
-iteration as that of the plain phase, because the vss net of the extracted
-netlist holds 340 device-terminal nodes joined through the substrate against
-151, and the whole sign-off would take several times CI's hour on two cores
-(``runs/ci-budget.md``, section 6). Form S therefore stays on its branch until
-its layout or its simulation is made cheaper, and the pedestal rows stay open
-on main. Three attempts at the cost were made and measured in that section:
-n-well strips between the channels (13.6 against 18.0 ms an iteration), the
-ngspice options of the pivot search and the KLU solver, and a sign-off without
-wiring resistance, which moved Ron by a fifth and is not taken.
+iteration as that of the plain phase, because the vss net of Magic's netlist
+holds 340 device-terminal nodes joined through the substrate against 151
+(``runs/ci-budget.md``, section 6). Three attempts at the cost were measured
+there and did not suffice: n-well strips between the channels (13.6 against
+18.0 ms an iteration), the ngspice options of the pivot search and the KLU
+solver, and a sign-off without wiring resistance, which moved Ron by a fifth.
+The fourth is taken: sign-off simulates Magic's netlist with vss joined into
+one node, which keeps every device, every other net's resistance and every
+capacitance. Against the full network it moves Ron by at most 0.2 ohm, the
+pedestal at 0.6 V by 4 to 16 uV and the spread by 7 to 55 uV downwards
+(``runs/form-s-signoff.md``, section 3, commit f44c9fb). On that netlist
+ped_mid is met at every corner, worst 0.720 mV at sf_cold, ped_spread at every
+corner, worst 0.672 mV at fs_hot, and the Ron rows at every corner (369.6 ohm
+at ss_hot, a ratio of 1.380 at ss_cold, ron_model 8.07 % at fs_cold).
+ped_model misses at ss_cold (0.312 mV) and sf_cold (0.563 mV), where the
+bench's 1.1 V sample has not settled when the enable falls.

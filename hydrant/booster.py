@@ -145,8 +145,17 @@ def booster_vgs(table, sizing, vin, vdd, parasitics):
 
     # the node's charge rises with its voltage, so bisection finds the one root
     low, high = 0.2, vdd
+    return rising_root(excess, low, high, lambda: BoosterError(
+        f"no boosted gate voltage between {low:g} and {high:g} V at input {vin:g} V"))
+
+
+def rising_root(excess, low, high, failure):
+    """The root of a function that rises with its argument, by bisection.
+
+    failure() gives the error to raise when the root is not between low and high.
+    """
     if excess(low) > 0 or excess(high) < 0:
-        raise BoosterError(f"no boosted gate voltage between {low:g} and {high:g} V at input {vin:g} V")
+        raise failure()
     for _ in range(SOLVE_STEPS):
         middle = (low + high) / 2
         if excess(middle) > 0:

@@ -8,13 +8,12 @@ import numpy as np
 
 from hydrant import HydrantError
 from hydrant.booster import (CASCODE_SOURCE, Parasitics, booster_vgs, channel_charge, gate_charge,
-                             junction_charge, overlap)
+                             junction_charge, overlap, rising_root)
 from hydrant.extracted import ExtractedError, capacitors
 from hydrant.injection import left_on_node, per_finger
 from hydrant.schematic import dummy_booster_devices, switch_devices
 from hydrant.transient import channel_turn_off
 
-SOLVE_STEPS       = 60
 STEP_S            = 2e-12      # the time step of d's waveform
 ALPHA             = 0.5        # the bottom switch's share of its released channel charge that goes to b
 RELAX_STEPS       = 400
@@ -216,16 +215,8 @@ def top_level(table, sizing, vin, vdd, held, bottom, lift=False, wiring=NO_WIRIN
 
 
 def _bisect(excess, low, high, what):
-    """The root of a function that rises with its argument, by bisection."""
-    if excess(low) > 0 or excess(high) < 0:
-        raise DummyBoosterError(f"no level of {what} between {low:g} and {high:g} V")
-    for _ in range(SOLVE_STEPS):
-        middle = (low + high) / 2
-        if excess(middle) > 0:
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2
+    return rising_root(excess, low, high,
+                       lambda: DummyBoosterError(f"no level of {what} between {low:g} and {high:g} V"))
 
 
 def bottom_capacitance(table, sizing, vin, vdd, held, wiring=NO_WIRING, cascode=None, others=None, step=0.01):

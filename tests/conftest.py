@@ -12,6 +12,8 @@ import pytest
 
 import hydrant.soa as soa
 from hydrant.corners import load_corners
+from hydrant.lut import Table
+from hydrant.sizing import load_sizing
 from tests.extraction import extracted_copy
 
 REPO    = Path(__file__).resolve().parents[1]
@@ -43,3 +45,18 @@ def mux4_sequence(tmp_path_factory):
     assert not errors, errors
     assert sorted(runs) == sorted(corner.name for corner in CORNERS)
     return SequenceRuns(netlist, folder / "runs", found)
+
+
+# ---------------------------------------------------------------------------
+# the sizing and the tt table, for the model tests
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def sizing():
+    return load_sizing(REPO / "design" / "mux4.sizing.toml")
+
+
+@pytest.fixture(scope="module")
+def tt():
+    # built by make before the tests; a missing table fails here
+    return Table(REPO / "build" / "lut" / "tt.npz")

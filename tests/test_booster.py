@@ -8,24 +8,10 @@ from pathlib import Path
 import pytest
 
 from hydrant.booster import BoosterError, Parasitics, booster_vgs, extracted_parasitics
-from hydrant.lut import Table
-from hydrant.sizing import load_sizing
 
 REPO  = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "booster"
-LUT   = REPO / "build" / "lut"
 VDD   = 1.2
-
-
-@pytest.fixture(scope="module")
-def sizing():
-    return load_sizing(REPO / "design" / "mux4.sizing.toml")
-
-
-@pytest.fixture(scope="module")
-def tt():
-    # built by make before the tests; a missing table fails here
-    return Table(LUT / "tt.npz")
 
 
 def with_booster(sizing, role, **changes):

@@ -32,16 +32,6 @@ LEVELS = (0.1, 1.1)
 STEP_TOLERANCE_V = 0.02
 
 
-@pytest.fixture(scope="module")
-def sizing():
-    return load_sizing(REPO / "design" / "mux4.sizing.toml")
-
-
-@pytest.fixture(scope="module")
-def tt():
-    return Table(LUT / "tt.npz")
-
-
 # ---------------------------------------------------------------------------
 # against a transient of the channel
 # ---------------------------------------------------------------------------

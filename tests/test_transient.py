@@ -14,7 +14,7 @@ from hydrant.booster import CASCODE_SOURCE, Parasitics, booster_vgs
 from hydrant.devices import lookup
 from hydrant.kit import load_kit
 from hydrant.lut import Table
-from hydrant.sizing import Transistor, load_sizing
+from hydrant.sizing import Transistor
 from hydrant.spice import read_values, run_ngspice
 from hydrant.transient import (Currents, PULLDOWN, TransientError, channel_rows, channel_turn_off, meyer,
                                simulate)
@@ -22,16 +22,6 @@ from hydrant.transient import (Currents, PULLDOWN, TransientError, channel_rows,
 REPO  = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
 VDD   = 1.2
-
-
-@pytest.fixture(scope="module")
-def tt():
-    return Table(REPO / "build" / "lut" / "tt.npz")
-
-
-@pytest.fixture(scope="module")
-def sizing():
-    return load_sizing(REPO / "design" / "mux4.sizing.toml")
 
 
 # ---------------------------------------------------------------------------
