@@ -412,7 +412,7 @@ def test_deck_is_filled_for_the_corner(deck):
     assert ".lib kit.lib ss\n" in deck and ".option temp=-40\n" in deck and ".include mux4.spice\n" in deck
     assert "set num_threads=1\n" in deck
     assert "tran 1e-09 1.45e-06 0 1e-09\n" in deck and "write soa.raw\n" in deck
-    assert ".option reltol=1e-4 trtol=1\n" in deck
+    assert ".option reltol=1e-4 trtol=1 klu\n" in deck
     assert re.search(r"^Xdut\s+" + r"\s+".join(PORTS) + r"\s+mux4$", deck, re.MULTILINE)
     assert re.search(r"^Chold\s+out\s+vss\s+2e-12$", deck, re.MULTILINE)
 

@@ -45,7 +45,9 @@ Chold  out vss {chold}
 * The cascode's drain-source peak at each turn-off lasts well under a
 * nanosecond. A tight truncation tolerance (trtol) puts the time points on it
 * wherever it falls, so the maximum step can stay long between the edges.
-.option reltol=1e-4 trtol=1
+* KLU runs the extracted mux4 about three times faster than the default
+* solver, with every rule's worst figure the same to 0.1 mV.
+.option reltol=1e-4 trtol=1 klu
 
 .control
 set num_threads=1

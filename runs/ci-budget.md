@@ -119,21 +119,29 @@ The options below were tried and dropped.
 | KLU sparse solver | 377 s for the Ron bench at ss_cold, and a wrong ron_method figure |
 | ron_model reading the transient of the ron bench | depends on the order in which `signoff` runs its benches and on its run folders, which the project does not control |
 
-## 6 Form S after extraction: why it is not on main
+## 6 Form S and the sign-off netlist
 
-Form S (the boosted dummy, its timer and the booster's gate set, on branch form-s2) is drawn and passes DRC, LVS and extraction, and after extraction with wiring resistance it meets ped_mid and ped_spread at every corner (`runs/form-s-signoff.md` on that branch). Its sign-off does not fit this budget, so it is not merged into main. The measurements below were made on 2026-12-26 on branch form-s2 at commit 1b54e83 and on main at commit f2f1169, on the 8-core host.
-
-The whole spec group of `signoff run` on the rc netlist of form S's `mux4` took 20570 CPU-s, 343 CPU-minutes, against the 100 CPU-minutes that the whole of CI may take, and ron_model and ped_model ran out of the project's 600 s limit on one ngspice run at five corners each. The faults and the safe-operating-area sequence, not run, would add runs of the same kind. One pedestal run at tt, made while five other ngspice runs shared the host, took 15805 Newton iterations over 4612 time points in 559 s of wall time, of which 379 s were the matrix factorisation, 24 ms an iteration. Without wiring resistance the same group took 933 CPU-s, but the wiring resistance is a fifth of Ron (`runs/form-s-signoff.md`, section 2), so the Ron rows need it.
-
-The cost lies in the vss net of the extracted netlist. `signoff` keeps a node for every device terminal on vss, and the substrate's resistance joins them: main's `mux4` has 151 vss nodes joined by 2949 resistors, form S's 340 joined by 6314, because form S adds about 27 devices a channel, most of them NMOS devices whose bulk is a terminal on vss. The table gives the factorisation time of ngspice (`.option acct`) on the first 150 ns of the Ron deck with one copy of `mux4`. The rows but one ran side by side in one batch; the decks and netlists were scratch copies and are not kept.
+Form S (the boosted dummy, its timer and the booster's gate set) adds about 27 devices to every channel, most of them NMOS devices whose bulk is a node of its own on vss. On Magic's netlist as `signoff` extracts it, `mux4` of form S has 340 vss nodes joined through the substrate by 6314 resistors, against 151 nodes and 2949 resistors for the plain phase, and the whole spec group took 20570 CPU-s (343 CPU-minutes) in a run on commit 1b54e83 of 2026-12-26, with ron_model and ped_model out of the project's 600 s limit on one ngspice run at five corners each. The table gives ngspice's factorisation time (`.option acct`) on the first 150 ns of a Ron deck with one copy of `mux4`, in scratch runs on 2026-12-26 whose decks and netlists are not kept. The first six rows ran side by side in one batch on commit 1b54e83 and on main at f2f1169, the last three in a later batch on main at b800abf and branch form-s2 at 9839ae7, one run a core, with a 0.1 ns step.
 
 | Netlist of mux4 | Iterations | Factor time (s) | Per iteration (ms) |
 |---|---|---|---|
-| main, rc | 235 | 0.78 | 3.3 |
+| plain phase, rc | 235 | 0.78 | 3.3 |
 | form S, rc | 473 | 8.53 | 18.0 |
 | form S, rc, with an n-well strip between neighbouring channels (layout probe, not drawn) | 473 | 6.43 | 13.6 |
 | form S, rc, vss's resistors cut to a spanning tree (netlist probe, in an earlier batch where form S, rc took 6.77 s) | 467 | 4.50 | 9.6 |
 | form S, rc, vss as one node (netlist probe) | 481 | 1.33 | 2.8 |
 | form S, c only, four extracted channels joined on out | 488 | 0.02 | 0.04 |
+| plain phase, rc, 0.1 ns step | 3617 | 8.56 | 2.4 |
+| form S, rc, 0.1 ns step | 3767 | 41.18 | 10.9 |
+| form S, rc, vss joined as `hydrant pex` joins it, 0.1 ns step | 3806 | 6.40 | 1.7 |
 
-The factorisation cost rises with about the square of the number of vss nodes. The two netlist probes only locate the cost; they are not netlists that sign-off could use. Options that did not help, each against the same deck of two copies of `mux4` side by side: ngspice's pivot tolerances (pivrel 1e-5 and pivtol 1e-20, 42.6 to 46.6 s against 41.3 s), the resistors above 1 Gohm removed (45.6 s), separate supplies for the two copies (33.1 against 34.3 s), and KLU, whose operating point failed in gmin and source stepping and whose transient operating point had not ended after several minutes. With the n-well strips and one copy of `mux4` in the Ron bench the estimate is still several times the budget. Form S waits for a layout whose extracted vss net is several times cheaper to solve (fewer NMOS terminals on the substrate of each channel, or a smaller dummy booster and timer), or for a faster way to solve it, and issue 10 stays open.
+A deep n-well under the timer and the driver of each channel (a layout probe, not drawn or checked) left the cost as it was (48.4 s against 41.2 s in the same batch), because the isolated p-wells are still joined to vss through their taps. Options of ngspice that did not help on Magic's netlist, each against the same deck of two copies of `mux4` side by side: pivot tolerances (pivrel 1e-5 and pivtol 1e-20, 42.6 to 46.6 s against 41.3 s), the resistors above 1 Gohm removed (45.6 s), separate supplies for the two copies (33.1 against 34.3 s), and KLU, whose operating point failed on that deck.
+
+Sign-off now simulates the netlist of `make pex`, Magic's netlist with vss joined into one node (README, section Sign-off netlist). Its figures against the full network are in `runs/form-s-signoff.md`, section 3, and a test holds the difference at sf_cold. The pedestal decks (the pedestal bench and ped_model's transient) are factored with KLU, which took a pedestal run from 61.5 s to 15.7 s at tt with the same figures to 0.01 mV, and across the 11 corners moved the pedestal by at most 2.5 uV and the spread by at most 4 uV. The Ron decks keep the default solver, because under KLU ngspice takes steps of 20 to 70 ns on the input ramp (section 5). In the spec group of commit f44c9fb, six runs at a time on the shared host, a run of each bench took the time below.
+
+| Bench | Wall time a run (s) |
+|---|---|
+| ron | 98 to 118 |
+| ron_model | 99 to 134 |
+| pedestal | 17 to 26 |
+| ped_model | 38 to 43 |
