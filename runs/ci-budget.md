@@ -16,6 +16,8 @@ Every run below is `.ci/run` on a clean clone in /work with an empty HOME, start
 
 The whole run took 31.1 CPU-minutes and 17.5 minutes of wall time before issue 8, and 19.1 CPU-minutes and 10.2 minutes after it. With the pedestal bench, ped_model and the three faults it takes 40.2 CPU-minutes and 21.6 minutes. Every run ended with SIGNOFF OPEN, every open item on `signoff/pending`. The 7e66c6e run passed 445 tests with 5 expected failures. An earlier two-core run of 51f5b9e, made while other work ran on the remaining six cores, took 974 s of wall time and 1732 CPU-s. A later run of commit 7ea5bc6, whose simulations are those of 7e66c6e, took 1663 s of wall time and 3078 CPU-s (51.3 CPU-minutes) with nothing else of the project running, so the same work moves by up to 30 % with the load of the shared host. The budget's headroom must cover that. The run of commit d2c65e1 on 2026-12-26, whose simulations are again those of 7e66c6e, took 2071.6 s of wall time (34.5 minutes) and 3790 CPU-s (63.2 CPU-minutes): `make` 91.3 s, `make test` 310.0 s and `make signoff` 1670.3 s of wall time, with the dummy study of branch form-s2 running on three of the other six cores. It passed 445 tests with 5 expected failures and ended with SIGNOFF OPEN. Its sign-off table is `runs/signoff-table.md`. The run of commit b6fde95, which changes only this record and the table, took 1473.1 s of wall time (24.6 minutes) and 2779 CPU-s (46.3 CPU-minutes), while schematic ngspice runs of a design review of branch form-s2 used up to three of the other six cores for part of it, and gave the same table.
 
+The run of commit 7bd4b15 on 2026-12-26, the first with form S and the sign-off netlist of `make pex`, took 3327.4 s of wall time (55.5 minutes) and 5366.7 CPU-s (89.4 CPU-minutes): `make` 124.4 s, `make test` 725.2 s and `make signoff` 2477.8 s, while a sign-off of the faults alone of the same commit ran on six of the other cores for its first 33 minutes. It passed 524 tests with 59 expected failures and ended with SIGNOFF FAIL only because `signoff/pending` still held the row of no_dummies_mid, which the run caught (the row is removed in e609167). The Ron decks took 4159 of its CPU-s: 11 runs of ron (109 s a run), 11 of ron_model (128 s) and the 11 of pmos_cut (141 s). The pedestal decks took 20 s a run, ped_model 40 s, and the SOA sequence of `make test` 493 s of wall time for its 11 runs on the two cores. After it, the SOA sequence is factored with KLU (commit 22a4dab), which took an SOA run from 56 to 19 s at tt and from 60 to 23 s at ss_cold with every rule's worst figure the same to 0.1 mV.
+
 ## 2 Stages, benches and tests
 
 The table gives every item of the 7e66c6e run that takes more than a few seconds. CPU-s a run is the item's CPU time divided by its runs. Every run is one ngspice thread, two at a time. The sign-off benches are timed by the time stamps of their run folders, the lookup tables by their own log lines in the eefd33e run, and the SOA runs by `make soa` on the eefd33e clone under `taskset -c 0,1` (`runs/soa-report.txt`). The faults are the rest of the sign-off's CPU time. A ron run took 21.7 s here and 32.1 s in the eefd33e run, so a single bench's figure moves by up to a third with the mix of runs that share the cores, while the totals hold.
@@ -105,7 +107,7 @@ The estimates below come from hand-written probe decks in `runs/budget-probes/`,
 | Faults long_route, no_guard_ring and no_well_tap, build and drawn checks | 3 | 60 | 3.0 |
 | Estimated total to come | | | 33.9 |
 
-With the measured 40.2 CPU-minutes the estimate comes to 74.1 CPU-minutes, 25.9 under the budget, or about 38 minutes of wall time on two cores. The boosted dummy of form S adds devices to every transient of the pedestal, ped_model and fault runs, so those must be measured again when it is built, and this table updated.
+With the measured 40.2 CPU-minutes of the plain phase the estimate came to 74.1 CPU-minutes. Form S with the sign-off netlist took 89.4 CPU-minutes in its first run (section 1), and its pedestal run costs about 20 s against 28.7 s, so the mismatch bench would take about 13 CPU-minutes and the benches to come about 25. Together they pass the budget of 100 CPU-minutes, so the Ron decks, three quarters of today's sign-off, must be made cheaper before those benches are added.
 
 ## 5 Options measured and not taken
 
