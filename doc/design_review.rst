@@ -590,7 +590,7 @@ power-up with every enable low equal to the second within 10 uV.
 
 Sign-off simulates Magic's netlist of ``mux4`` with wiring resistance, in which
 ``hydrant pex`` joins every piece of vss into one node (``README.md``, section
-Sign-off). A fresh reviewer was given the specification and that change of the
+Sign-off netlist). A fresh reviewer was given the specification and that change of the
 plan before it was merged, and worked cases on both netlists at the worst
 corners: the pedestal bench at sf_cold, fs_hot, ss_cold and ff_cold, the Ron
 bench at ss_hot and fs_cold, an isolation deck at 10 MHz at four corners, the

@@ -19,13 +19,13 @@ CI (`.ci/run`) runs `make`, `make test` and `make signoff` on a clean clone and 
 
 The project needs the sign-off command `signoff`, installed on the machine. `make signoff`, which runs `signoff run signoff/mux4.toml` with the PATH above, runs the kit's DRC, Magic and netgen LVS, Magic extraction and the benches at every corner of the specification, `signoff/mux4.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, a row each with its reason.
 
-### Sign-off netlist
-
-`mux4` is signed off on the netlist that `make pex` writes (`build/pex/mux4.spice`). It takes Magic's netlist with wiring resistance from `signoff extract` and joins the pieces of vss into one node with `hydrant pex`. In Magic's netlist vss holds the substrate, a 4.4 kohm/sq sheet under every device, so each NMOS bulk and each ground contact is a node of its own: 340 nodes joined by 6314 resistors in `mux4`, which ngspice factors several times slower than the rest of the circuit. Every device, every other net's resistance and every capacitance stay as Magic extracted them, and `signoff` still checks the netlist against the schematic. What is left out is the resistance of the substrate and of the ground wiring: in Magic's netlist the NMOS bulks lie 91 to 456 ohm from the vss port, and at ff_cold CB2's bulk bounces by up to 30.5 mV and MN's by 7.4 mV at the switching edges (design review, section 11). Joining vss moves Ron by at most 0.2 ohm, the pedestal at 0.6 V by at most 16 uV and the spread by up to 55 uV downwards (`runs/form-s-signoff.md`, section 3). `make test` runs the pedestal bench at sf_cold on both netlists and fails when joining vss moves ped_mid by more than 0.05 mV or ped_spread by more than 0.1 mV. Magic's netlist stays in `build/pex/magic/mux4.spice` for runs outside CI.
-
 The benches are `ron` and `pedestal` (decks in `benches/`, written by `hydrant bench`) and the tool's own `ron_model` and `ped_model`, which hold its Ron and pedestal predictions to the same transients. The planted faults pmos_cut, no_dummies_mid and no_dummies_spread (patches in `tests/faults/`) rebuild a copy from a damaged sizing and must fail their rows. `hydrant pedestal` prints the predicted pedestal of a channel device by device, for example:
 
     python3 -m hydrant.cli pedestal --corner tt --vin 0.6 --netlist build/pex/mux4.spice
+
+## Sign-off netlist
+
+`mux4` is signed off on the netlist that `make pex` writes (`build/pex/mux4.spice`). It takes Magic's netlist with wiring resistance from `signoff extract` and joins the pieces of vss into one node with `hydrant pex`. In Magic's netlist vss holds the substrate, a 4.4 kohm/sq sheet under every device, so each NMOS bulk and each ground contact is a node of its own: 340 nodes joined by 6314 resistors in `mux4`, which ngspice factors several times slower than the rest of the circuit. Every device, every other net's resistance and every capacitance stay as Magic extracted them, and `signoff` still checks the netlist against the schematic. What is left out is the resistance of the substrate and of the ground wiring: in Magic's netlist the NMOS bulks lie 91 to 456 ohm from the vss port, and at ff_cold CB2's bulk bounces by up to 30.5 mV and MN's by 7.4 mV at the switching edges (design review, section 11). Joining vss moves Ron by at most 0.2 ohm, the pedestal at 0.6 V by at most 16 uV and the spread by up to 55 uV downwards (`runs/form-s-signoff.md`, section 3). `make test` runs the pedestal bench at sf_cold on both netlists and fails when joining vss moves ped_mid by more than 0.05 mV or ped_spread by more than 0.1 mV. Magic's netlist stays in `build/pex/magic/mux4.spice` for runs outside CI.
 
 ## Layout
 

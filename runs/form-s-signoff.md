@@ -1,6 +1,6 @@
 # Sign-off of form S after extraction, outside CI
 
-Hand-written record of the sign-off runs of form S's `mux4` on branch form-s2, made on
+Record of the sign-off runs of form S's `mux4` on branch form-s2, made on
 2026-12-26 on the shared host. None is a CI run. Sections 1 and 2 are two runs of
 `signoff run signoff/mux4.toml --only drc,lvs,pex,spec` on commit 1b54e83 with eight ngspice
 runs at a time, on Magic's netlist as `signoff` extracts it. Section 3 compares them with the
