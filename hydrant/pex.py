@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# pex.py : sign-off netlist of mux4 with supplies as single nodes
+# pex.py : sign-off netlist of mux4 with vss as one node
 # ---------------------------------------------------------------------------
 
 import argparse
