@@ -13,7 +13,7 @@ On a new machine, from the project's root:
 
 `make` needs Python 3.11 or later, ngspice, xschem, and the sky130A kit under `$PDK_ROOT`. Where `python3` lacks klayout, numpy or pytest, `make` creates a venv in `build/venv`, installs the project's packages there (`pip install ".[test]"`), and puts it first on the PATH of every command that it runs, the sign-off's command benches included. `make test` also needs `signoff extract` for the extracted cells. `make signoff` runs the sign-off with that PATH.
 
-CI (`.ci/run`) runs `make`, `make test` and `make signoff` on a clean clone and prints the time of each. `runs/ci-budget.md` holds the measured time of every stage against the budget of 60 minutes on two cores. Its first two-core run with form S, of commit 7bd4b15, took 55.5 minutes of wall time and 89.4 CPU-minutes while other work shared the host (section 1 of the budget).
+CI (`.ci/run`) runs `make`, `make test` and `make signoff` on a clean clone and prints the time of each. `runs/ci-budget.md` holds the measured time of every stage against the budget of 60 minutes on two cores. Its last two-core run, of commit c39663d with form S, took 62.6 minutes of wall time and 100.0 CPU-minutes, over the budget (section 1 of the budget and hydrant:ci:budget in `signoff/pending`).
 
 ## Sign-off
 
