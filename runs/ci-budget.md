@@ -18,7 +18,7 @@ The whole run took 31.1 CPU-minutes and 17.5 minutes of wall time before issue 8
 
 The run of commit 7bd4b15 on 2026-12-26, the first with form S and the sign-off netlist of `make pex`, took 3327.4 s of wall time (55.5 minutes) and 5366.7 CPU-s (89.4 CPU-minutes): `make` 124.4 s, `make test` 725.2 s and `make signoff` 2477.8 s, while a sign-off of the faults alone of the same commit ran on six of the other cores for its first 33 minutes. It passed 524 tests with 59 expected failures and ended with SIGNOFF FAIL only because `signoff/pending` still held the row of no_dummies_mid, which the run caught (the row is removed in e609167). The Ron decks took 4159 of its CPU-s: 11 runs of ron (109 s a run), 11 of ron_model (128 s) and the 11 of pmos_cut (141 s). The pedestal decks took 20 s a run, ped_model 40 s, and the SOA sequence of `make test` 493 s of wall time for its 11 runs on the two cores. After it, the SOA sequence is factored with KLU (commit 22a4dab), which took an SOA run from 56 to 19 s at tt and from 60 to 23 s at ss_cold with every rule's worst figure the same to 0.1 mV.
 
-The run of commit c39663d on 2026-12-26, the merge of form S into main, made with nothing else of the project running, took 3753.7 s of wall time (62.6 minutes) and 5999.2 CPU-s (100.0 CPU-minutes): `make` 80.6 s, `make test` 320.0 s (524 passed, 59 expected failures) and `make signoff` 3353.1 s (spec 2045 s, faults 1307 s), and ended with SIGNOFF OPEN, every open item on `signoff/pending`. Its sign-off table is `runs/signoff-table.md`. It is over the 60 minutes of the budget. The host ran slower during it than earlier that day: the Ron deck at tt took 119 to 191 s a run in it, two at a time, and 90.5 s alone on an idle core at its end, against 56.4 s alone at 04:05 the same day (`.option acct` run of section 6). The Ron decks are three quarters of the CPU time (ron, ron_model and pmos_cut, 33 runs), so they must be made cheaper before CI has margin again on this host; the row hydrant:ci:budget of `signoff/pending` holds this.
+The run of commit c39663d on 2026-12-26, the merge of form S into main, made with nothing else of the project running, took 3753.7 s of wall time (62.6 minutes) and 5999.2 CPU-s (100.0 CPU-minutes): `make` 80.6 s, `make test` 320.0 s (524 passed, 59 expected failures) and `make signoff` 3353.1 s (spec 2045 s, faults 1307 s), and ended with SIGNOFF OPEN, every open item on `signoff/pending`. Its sign-off table is `runs/signoff-table.md`. It is over the 60 minutes of the budget. The host ran slower during it than earlier that day: the Ron deck at tt took 119 to 191 s a run in it, two at a time, and 90.5 s alone on an idle core at its end, while the Ron deck of the spec run of commit f44c9fb at tt had taken 56.4 s and 41.8 s on single cores at about 03:55 and 04:05 that day (scratch runs with `.option acct`). The Ron decks are three quarters of the CPU time (ron, ron_model and pmos_cut, 33 runs), so they must be made cheaper before CI has margin again on this host; the row hydrant:ci:budget of `signoff/pending` holds this.
 
 ## 2 Stages, benches and tests
 
