@@ -359,6 +359,13 @@ def pedestal_deck(vdd=None, header="", levels=PED_LEVELS, mid=PED_MID):
         mid=level_figure(mid))
 
 
+def pedestal_rows(pedestals, mid):
+    """ped_mid and ped_spread in mV from each level's pedestal."""
+    if mid not in pedestals:
+        raise BenchError(f"no pedestal at the mid-rail level {mid:g} V")
+    return abs(pedestals[mid]), max(pedestals.values()) - min(pedestals.values())
+
+
 def read_pedestals(output, levels=PED_LEVELS, mid=PED_MID):
     """Each level's pedestal in mV, from the figures that the bench printed; checks the two summaries."""
     names = pedestal_figure_names(levels)
@@ -367,8 +374,7 @@ def read_pedestals(output, levels=PED_LEVELS, mid=PED_MID):
     except SpiceError as error:
         raise BenchError(f"pedestal bench: {error}") from None
     pedestals = {level: values[level_figure(level)] for level in levels}
-    expected = {"ped_mid_mv": abs(pedestals[mid]),
-                "ped_spread_mv": max(pedestals.values()) - min(pedestals.values())}
+    expected = dict(zip(PED_FIGURES, pedestal_rows(pedestals, mid)))
     for name, value in expected.items():
         if abs(values[name] - value) > 1e-6 + 1e-4 * abs(value):
             raise BenchError(f"pedestal bench: {name} = {values[name]:.6g} disagrees with its levels ({value:.6g})")

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hydrant import HydrantError
+from hydrant.benches import pedestal_rows
 
 ELEMENTS = "XRC"
 
@@ -119,13 +120,6 @@ def join_nets(text, nets=("vss",)):
 # network's comparison found the largest change (0.055 mV of spread).
 MID_ERROR_MV    = 0.05
 SPREAD_ERROR_MV = 0.1
-
-
-def pedestal_rows(pedestals, mid):
-    """ped_mid and ped_spread in mV from each level's pedestal."""
-    if mid not in pedestals:
-        raise HydrantError(f"no pedestal at the mid-rail level {mid:g} V")
-    return abs(pedestals[mid]), max(pedestals.values()) - min(pedestals.values())
 
 
 def netlist_error(full, joined, mid):
