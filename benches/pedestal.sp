@@ -12,7 +12,7 @@ Pedestal bench of mux4, channel 0 from its fifth use, written by hydrant bench f
 * supplies and inputs
 * ---------------------------------------------------------------------------
 Vvdd   vdd   0  {vdd}
-Vin0   in0   0  PWL(0 0.1 8.25e-07 0.1 8.3e-07 0.35 9.75e-07 0.35 9.8e-07 0.6 1.125e-06 0.6 1.13e-06 0.85 1.275e-06 0.85 1.28e-06 1.1)
+Vin0   in0   0  PWL(0 0.1 8.42e-07 0.1 8.47e-07 0.35 9.92e-07 0.35 9.97e-07 0.6 1.142e-06 0.6 1.147e-06 0.85 1.292e-06 0.85 1.297e-06 1.1)
 Vin1   in1   0  0.6
 Vin2   in2   0  0.6
 Vin3   in3   0  0.6
@@ -38,19 +38,20 @@ Chold  out  0  2e-12
 
 .control
 set num_threads=1
-tran 1e-09 1.425e-06 0 1e-09
+tran 1e-09 1.442e-06 0 1e-09
 
-* each pedestal is out 20 ns after the enable falls minus out 1 ns before
+* each pedestal is out 40 ns after the enable falls, once the dummy's lift
+* has ended, minus out 1 ns before the fall
 meas tran out_before_0 find v(out) at=7.99e-07
-meas tran out_after_0 find v(out) at=8.2e-07
+meas tran out_after_0 find v(out) at=8.4e-07
 meas tran out_before_1 find v(out) at=9.49e-07
-meas tran out_after_1 find v(out) at=9.7e-07
+meas tran out_after_1 find v(out) at=9.9e-07
 meas tran out_before_2 find v(out) at=1.099e-06
-meas tran out_after_2 find v(out) at=1.12e-06
+meas tran out_after_2 find v(out) at=1.14e-06
 meas tran out_before_3 find v(out) at=1.249e-06
-meas tran out_after_3 find v(out) at=1.27e-06
+meas tran out_after_3 find v(out) at=1.29e-06
 meas tran out_before_4 find v(out) at=1.399e-06
-meas tran out_after_4 find v(out) at=1.42e-06
+meas tran out_after_4 find v(out) at=1.44e-06
 let peds = vector(5)
 let ped_0v1_mv = (out_after_0 - out_before_0) * 1e3
 let peds[0] = ped_0v1_mv

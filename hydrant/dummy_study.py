@@ -12,13 +12,13 @@ from hydrant.benches import (CHOLD_F, EARLY_USES, EDGE_S, OFF_S, PED_LEVELS, PRE
                              run_pedestal_mux4, spice_number)
 from hydrant.corners import LIMITS, load_corners
 from hydrant.kit import load_kit
+from hydrant.hold import DRIFT_FROM_S
 from hydrant.spice import read_values, run_ngspice
 
 NETLIST      = "netlist/mux4.spice"
 KIT          = "sky130"
 FORMS        = ("plain", "S")
 DRIFT_LEVELS = (0.1, 0.6, 1.1)
-DRIFT_FROM_S = 20e-9
 DRIFT_HOLD_S = 1e-6
 MAX_STEP_S   = 1e-9
 

@@ -5,13 +5,14 @@
 import numpy as np
 
 from hydrant import HydrantError
+from hydrant.benches import PED_AFTER_S
 
 # The specification's ped_spread row is 1 mV, and the plan's design target
-# for the spread at 20 ns after turn-off is 0.7 mV. The rest, 0.3 mV, is
-# what the held sample may move over the next microsecond, the longest hold
-# that the datasheet will allow before the sample is read.
+# for the spread at the pedestal bench's reading is 0.7 mV. The rest, 0.3 mV,
+# is what the held sample may move over the next microsecond, the longest
+# hold that the datasheet will allow before the sample is read.
 DRIFT_BOUND_MV = 0.3
-DRIFT_FROM_S   = 20e-9
+DRIFT_FROM_S   = PED_AFTER_S
 DRIFT_SPAN_S   = 1e-6
 
 
@@ -75,3 +76,26 @@ def enable_falls(times, enable, vdd):
     edges = np.nonzero(high[:-1] & ~high[1:])[0]
     return [float(times[index] + (vdd / 2 - enable[index]) / (enable[index + 1] - enable[index])
                   * (times[index + 1] - times[index])) for index in edges]
+
+
+# ---------------------------------------------------------------------------
+# end of the dummy's lift against the pedestal reading
+# ---------------------------------------------------------------------------
+
+LIFT_LOW = 0.05        # the lift has ended once it is under this share of vdd again
+
+
+def lift_end(times, lift, fall, vdd, low=LIFT_LOW):
+    """Time after the enable's fall at which the dummy's lift pulse has risen and fallen under low x vdd."""
+    risen = crossing(times, lift, vdd / 2, fall, rising=True)
+    return crossing(times, lift, low * vdd, risen, rising=False) - fall
+
+
+def check_reading(ended, reading=PED_AFTER_S):
+    """The pedestal is read only after the lift has ended."""
+    if not np.isfinite(ended):
+        raise HoldError(f"the end of the lift is undecided ({ended})")
+    if ended >= reading:
+        raise HoldError(f"the lift ends {ended * 1e9:.2f} ns after the enable falls, "
+                        f"not before the pedestal is read at {reading * 1e9:g} ns")
+    return ended

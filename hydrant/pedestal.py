@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from hydrant import HydrantError
-from hydrant.benches import EDGE_S
+from hydrant.benches import EDGE_S, PED_AFTER_S
 from hydrant.booster import CASCODE_SOURCE, Parasitics, booster_vgs, extracted_parasitics, overlap
 from hydrant.dummy_booster import NO_WIRING, dummy_gate, extracted_wiring
 from hydrant.extracted import ExtractedError, capacitors
@@ -23,7 +23,7 @@ ALPHA   = 0.5          # MN's and MP's share of their channel charge that leaves
 # Turn-off from the enable's fall to the bench's reading of out. The step
 # and the window are counts, so the integration is the same at every corner.
 STEP_S   = 2e-12
-WINDOW_S = 20e-9
+WINDOW_S = PED_AFTER_S
 
 DEVICES = ("MN", "MP", "DN", "DP", "wiring")
 HALVES  = 2            # each dummy is drawn as two halves, one on each side of its main device

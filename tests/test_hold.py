@@ -13,8 +13,9 @@ import pytest
 
 from hydrant.corners import find_corner, load_corners
 from hydrant.dummy_study import drift_deck, header_text, read_drifts
-from hydrant.hold import (DRIFT_BOUND_MV, HoldError, check_drift, check_order, crossing, drift_mv, edge_delay,
-                          enable_falls)
+from hydrant.benches import PED_AFTER_S
+from hydrant.hold import (DRIFT_BOUND_MV, DRIFT_FROM_S, HoldError, check_drift, check_order, check_reading,
+                          crossing, drift_mv, edge_delay, enable_falls, lift_end)
 from hydrant.kit import load_kit
 from hydrant.lut import Table
 from hydrant.sizing import load_sizing
@@ -105,6 +106,29 @@ def test_enable_falls_are_found_in_order():
     assert falls == pytest.approx([10.1e-9, 30.1e-9], abs=2e-11)
 
 
+def test_lift_end_of_a_made_up_pulse():
+    lift = ramp(12e-9, 12.5e-9, 0.0, 1.2) - ramp(22e-9, 23e-9, 0.0, 1.2)
+    # under 5 % of 1.2 V at 22 ns plus 0.95 of the 1 ns fall, 12.95 ns after a fall at 10 ns
+    assert lift_end(TIMES, lift, 10e-9, 1.2) == pytest.approx(12.95e-9, abs=2e-11)
+
+
+def test_lift_ending_just_past_the_reading_fails():
+    assert check_reading(PED_AFTER_S - 0.01e-9) == PED_AFTER_S - 0.01e-9
+    with pytest.raises(HoldError, match="not before the pedestal is read"):
+        check_reading(PED_AFTER_S + 0.01e-9)
+    with pytest.raises(HoldError, match="undecided"):
+        check_reading(float("nan"))
+
+
+def test_a_lift_that_never_ends_fails():
+    with pytest.raises(HoldError, match="fall below"):
+        lift_end(TIMES, ramp(12e-9, 12.5e-9, 0.0, 1.2), 10e-9, 1.2)
+    with pytest.raises(HoldError, match="rise above"):
+        lift_end(TIMES, np.zeros_like(TIMES), 10e-9, 1.2)
+    with pytest.raises(HoldError, match="differ in length"):
+        lift_end(TIMES[:-1], ramp(12e-9, 12.5e-9, 0.0, 1.2), 10e-9, 1.2)
+
+
 # ---------------------------------------------------------------------------
 # order in the extracted mux4, fastest and slowest corner
 # ---------------------------------------------------------------------------
@@ -145,5 +169,21 @@ def test_held_sample_drift_at_ff_hot(mux4_sequence):
     header = header_text(corner, load_kit("sky130").spice_lib)
     output = run_ngspice(drift_deck(corner.vdd, header, mux4_sequence.netlist, levels=(1.1,)), folder, "drift")
     drift = read_drifts(output, levels=(1.1,))[1.1]
-    print(f"ff_hot, channel 0 held at 1.1 V: {drift:+.4f} mV from 20 ns to 1.02 us")
+    print(f"ff_hot, channel 0 held at 1.1 V: {drift:+.4f} mV over 1 us from {DRIFT_FROM_S * 1e9:g} ns")
     check_drift(drift)
+
+
+# ---------------------------------------------------------------------------
+# the pedestal bench reads out after the dummy's lift, at every corner
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", [corner.name for corner in CORNERS])
+def test_lift_ends_before_the_pedestal_reading(mux4_sequence, corner):
+    waves = read_waveforms(mux4_sequence.raw(corner))
+    volts, times = waves.voltages, waves.time
+    falls = enable_falls(times, volts["en0"], 1.2)
+    assert falls, "channel 0 never turns off in the sequence"
+    for fall in falls:
+        ended = lift_end(times, volts["xdut.xch0_lift"], fall, 1.2)
+        print(f"{corner}, fall at {fall * 1e9:.1f} ns: lift ended {ended * 1e9:.2f} ns after it")
+        check_reading(ended)

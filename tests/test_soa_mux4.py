@@ -32,17 +32,17 @@ RULES   = tuple(soa.RULES)
 # delay kicks its output past the rails at every edge.
 #            DN oxide  gate-bulk off                     top plate  drain junction
 FIGURES = {
-    "tt":      (2.154,    "dummy gate set 2.047 V",          0.709,     "timer end 0.589 V"),
-    "tt_cold": (2.144,    "dummy gate set 2.090 V",          0.667,     "timer end 0.625 V"),
-    "tt_hot":  (2.163,    "dummy gate set 1.967 V",          0.686,     "dummy gate set 0.553 V"),
-    "ss_cold": (2.142,    "booster switch on g 2.141 V",     0.639,     "timer end 0.637 V"),
-    "ss_hot":  (2.161,    "dummy gate set 1.996 V",          0.676,     "timer end 0.569 V"),
-    "ff_cold": (2.145,    "dummy gate set 2.078 V",          0.704,     "timer end 0.607 V"),
-    "ff_hot":  (2.183,    "dummy gate set 1.951 V",          0.695,     "dummy gate set 0.563 V"),
-    "sf_cold": (2.139,    "booster gate set 2.154 V",        0.674,     "timer end 0.653 V"),
-    "sf_hot":  (2.158,    "dummy gate set 2.023 V",          0.705,     "timer end 0.607 V"),
-    "fs_cold": (2.149,    "dummy gate set 2.071 V",          0.680,     "timer end 0.562 V"),
-    "fs_hot":  (2.191,    "dummy gate set 1.951 V",          0.659,     "dummy gate set 0.555 V"),
+    "tt":      (2.153,    "dummy gate set 2.078 V",          0.714,     "dummy gate set 0.596 V"),
+    "tt_cold": (2.143,    "dummy gate set 2.092 V",          0.667,     "timer end 0.624 V"),
+    "tt_hot":  (2.163,    "dummy gate set 2.015 V",          0.681,     "timer end 0.552 V"),
+    "ss_cold": (2.141,    "booster switch on g 2.127 V",     0.639,     "timer end 0.637 V"),
+    "ss_hot":  (2.160,    "dummy gate set 2.053 V",          0.671,     "timer end 0.569 V"),
+    "ff_cold": (2.144,    "dummy gate set 2.079 V",          0.705,     "timer end 0.607 V"),
+    "ff_hot":  (2.182,    "dummy gate set 1.990 V",          0.691,     "dummy gate set 0.542 V"),
+    "sf_cold": (2.138,    "booster gate set 2.137 V",        0.674,     "timer end 0.653 V"),
+    "sf_hot":  (2.157,    "dummy gate set 2.080 V",          0.702,     "timer end 0.607 V"),
+    "fs_cold": (2.148,    "dummy gate set 2.081 V",          0.683,     "dummy gate set 0.563 V"),
+    "fs_hot":  (2.190,    "dummy gate set 1.977 V",          0.652,     "dummy gate set 0.546 V"),
 }
 
 

@@ -40,7 +40,8 @@ Chold  out  0  {chold}
 set num_threads=1
 tran {max_step} {stop} 0 {max_step}
 
-* each pedestal is out 20 ns after the enable falls minus out 1 ns before
+* each pedestal is out 40 ns after the enable falls, once the dummy's lift
+* has ended, minus out 1 ns before the fall
 {measures}
 let peds = vector({count})
 {collect}
