@@ -663,16 +663,20 @@ its benches on both netlists.
      - ped_model misses at sf_cold, 0.560 mV at 1.1 V, where the bench's
        sample has not settled when the enable falls.
      - medium
-     - A faster booster turn-on at the slow-PMOS cold corners, or a model of
-       the settling that goes on while MN closes.
-     - The sign-off's ped_model row, on ``signoff/pending``
-       (``runs/form-s-signoff.md``, section 3).
+     - Done: the booster's top switch is 6/0.35 in three fingers, which
+       settles the 1.1 V sample at sf_cold within the 100 ns on-time
+       (``doc/study.rst``, section 10.7). ped_model is 0.100 mV at sf_cold
+       on commit c0d315b.
+     - The sign-off's ped_model row at every corner, no longer on
+       ``signoff/pending``.
    * - N7
      - The pedestal bench reads out 20 ns after the enable falls, while the
        dummy's lift is still on: at sf_cold out still rises by about
        12 uV/ns there (0.7214 mV at 20 ns, 0.7668 mV at 24 ns, 0.6 V), and
        the lift ends at 24.9 ns, when in0 starts for the next level.
      - low
-     - Move in0's step later in the off time and read out after the lift
-       has ended.
-     - None yet (hydrant:case:ped_read_time on ``signoff/pending``).
+     - Done: the bench and the model read out 40 ns after the enable falls,
+       and in0 moves at 42 ns. The lift ends 29.6 ns after the fall at the
+       latest (ss_cold).
+     - ``tests/test_hold.py``, the lift's end before the reading at every
+       corner of the switching sequence, with cases just past the reading.

@@ -846,3 +846,103 @@ corner, worst 0.672 mV at fs_hot, and the Ron rows at every corner (369.6 ohm
 at ss_hot, a ratio of 1.380 at ss_cold, ron_model 8.07 % at fs_cold).
 ped_model misses at ss_cold (0.312 mV) and sf_cold (0.563 mV), where the
 bench's 1.1 V sample has not settled when the enable falls.
+10.7 Pedestal prediction after extraction
+-----------------------------------------
+
+ped_model missed at two corners on the sign-off netlist of section 10.6. Each
+miss was traced in a transient of the ped_model deck and closed by a change to
+the block or to its bench, which the plan asks for, and not by a change to the
+model. The runs below are ``signoff sim signoff/mux4.toml ped_model`` (and
+``ron`` or ``ron_model``) on scratch builds of each variant, one ngspice run a
+core, on 2026-12-26.
+
+At sf_cold the 1.1 V sample had not settled when the enable fell. Channel 0
+finds out at the previous level, 0.85 V, and MN conducts only once g exceeds out
+by its threshold. The booster's top switch, a pfet_01v8 2/0.35 with about 1.1 V
+between t and x, was barely above threshold there and charged g at a few
+microamperes, so g took 40 ns to reach 1.3 V, and out was 0.32 mV short of the
+input 1 ns before the fall and still rising by 0.13 mV/ns. The prediction
+starts from a settled output and was 0.56 mV under the bench. The top switch
+was widened. The following table gives the 1.1 V pedestal and the model's
+error at sf_cold, and the Ron figures that the wider switch costs, since its
+gate charge and overlaps on x lower the boost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 16 16 16
+
+   * - Top switch
+     - Bench at 1.1 V, sf_cold (mV)
+     - Model error at 1.1 V (mV)
+     - ron_max at ss_hot (ohm)
+     - ron_model at fs_cold (%)
+     - Reading
+   * - 2/0.35 (commit 124a699)
+     - +1.279
+     - -0.561
+     - 369.6
+     - 8.07
+     - 20 ns
+   * - 4/0.35, one finger
+     - +0.974
+     - -0.242
+     - not run
+     - not run
+     - 20 ns
+   * - 6/0.35, three fingers
+     - +0.758
+     - -0.045
+     - 386.4
+     - 8.95
+     - 40 ns
+   * - 9/0.35, three fingers
+     - +0.751
+     - +0.009
+     - 398.3
+     - 9.81
+     - 20 ns
+
+The 6 um switch is taken. It settles the sample, and the 9 um switch takes
+ron_model within 0.2 % of its row at fs_cold. The Ron figures of the first row
+come from ``runs/form-s-signoff.md``, section 3.
+
+At ss_cold the model lay 0.31 mV above the bench at 0.6 and 0.85 V. The timer
+is slowest there, and the dummy's lift rose 15.5 ns after the enable fell, so
+at the bench's reading, 20 ns after the fall, b was at 0.487 V for a 0.6 V
+input and still rising, and d was about 0.1 V under the level that CB2's charge
+gives once b has reached the input, which is what the model takes. The plan's
+pedestal bench reads out after the dummy's lift has ended (design review,
+finding N7). The bench now reads out 40 ns after the enable falls and moves in0
+at 42 ns, and the model integrates the same 40 ns. In the switching sequence of
+``tests/test_hold.py`` the lift ends between 14.7 ns (ff_hot) and 29.6 ns
+(ss_cold) after the fall, and the test fails a lift that ends after the
+reading. With the reading moved, the 6 um top switch gave ped_model 0.172 mV at
+ss_cold, where it had given 0.318 mV.
+
+The following table gives the pedestal bench and the model at every corner
+with both changes, from ``signoff sim signoff/mux4.toml ped_model`` at each
+corner on commit c0d315b. The worst pedestal at 0.6 V is 0.784 mV (sf_hot),
+the worst spread 0.744 mV (fs_hot) and the worst model error 0.189 mV at
+1.1 V (tt_hot), so ped_model is met at every corner.
+
+.. csv-table:: Bench and model pedestal in mV at each level, commit c0d315b
+   :header: "Corner", "0.1 V", "0.35 V", "0.6 V", "0.85 V", "1.1 V", "Worst error"
+
+   tt, +0.783 / +0.774, +0.692 / +0.690, +0.612 / +0.572, +0.582 / +0.463, +0.418 / +0.256, 0.162
+   tt_cold, +0.714 / +0.710, +0.637 / +0.633, +0.494 / +0.582, +0.625 / +0.554, +0.571 / +0.489, 0.088
+   tt_hot, +0.869 / +0.858, +0.798 / +0.809, +0.658 / +0.604, +0.536 / +0.382, +0.294 / +0.105, 0.189
+   ss_cold, +0.663 / +0.663, +0.590 / +0.584, +0.371 / +0.543, +0.573 / +0.525, +0.543 / +0.467, 0.172
+   ss_hot, +0.821 / +0.818, +0.734 / +0.745, +0.578 / +0.519, +0.459 / +0.310, +0.225 / +0.042, 0.183
+   ff_cold, +0.770 / +0.760, +0.689 / +0.684, +0.633 / +0.628, +0.685 / +0.594, +0.609 / +0.535, 0.091
+   ff_hot, +0.917 / +0.888, +0.855 / +0.858, +0.732 / +0.695, +0.627 / +0.476, +0.376 / +0.188, 0.188
+   sf_cold, +0.891 / +0.910, +0.797 / +0.827, +0.755 / +0.767, +0.636 / +0.736, +0.759 / +0.713, 0.100
+   sf_hot, +1.010 / +1.022, +0.933 / +0.958, +0.784 / +0.771, +0.708 / +0.590, +0.564 / +0.405, 0.160
+   fs_cold, +0.583 / +0.550, +0.492 / +0.467, +0.405 / +0.418, +0.469 / +0.366, +0.262 / +0.125, 0.137
+   fs_hot, +0.658 / +0.622, +0.574 / +0.549, +0.507 / +0.390, +0.302 / +0.132, -0.086 / -0.203, 0.170
+
+The largest errors that remain are of two kinds. At the hot corners the model
+lies 0.15 to 0.19 mV under the bench at 0.85 and 1.1 V. At ss_cold and tt_cold
+it lies 0.09 to 0.17 mV over the bench at 0.6 V, where the low-threshold pass
+gate of the lift has under 0.6 V of drive and stops b short of the input
+(design review, finding V8), while the model takes b to the input. The lift
+switch of the plan's section 1.4 (finding H2) addresses the second.

@@ -194,7 +194,7 @@ def main(argv=None):
         print(f"dummy_study: {error}", file=sys.stderr)
         return 2
     text = "\n".join([f"# written by python3 -m hydrant.dummy_study from {args.netlist}",
-                      "", "# pedestal in mV, 20 ns after the enable falls", *pedestals,
+                      "", f"# pedestal in mV, {DRIFT_FROM_S * 1e9:g} ns after the enable falls", *pedestals,
                       "", f"# held-sample drift in mV from {DRIFT_FROM_S * 1e9:g} ns to "
                       f"{(DRIFT_FROM_S + DRIFT_HOLD_S) * 1e9:g} ns after the enable falls", *drifts, ""])
     Path(args.out).write_text(text)

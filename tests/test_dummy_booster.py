@@ -50,7 +50,7 @@ def channel(request, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def held(channel, tmp_path_factory):
-    """The step of d above the input 20 ns after the third enable falls, by input level, at tt."""
+    """The step of d above the input at the pedestal reading after the third enable falls, by input level, at tt."""
     template = (CASES / "channel_hold.cir").read_text()
     steps = {}
     for vin in LEVELS:

@@ -1,6 +1,6 @@
 One channel held after its third use, for tests/test_dummy_booster.py
 * ---------------------------------------------------------------------------
-* channel_hold.cir : DN's gate and the input 20 ns after the enable falls
+* channel_hold.cir : DN's gate and the input 40 ns after the enable falls
 * ---------------------------------------------------------------------------
 * The test fills in {lib}, {corner}, {temp}, {netlist} and {vin}. The channel
 * has 2 pF on out and is used three times, 100 ns on and 50 ns off, as in the
@@ -19,9 +19,9 @@ Chold out  0  2p
 
 .control
 set num_threads=1
-tran 0.05n 521n 0 0.05n
-meas tran d_held find v(xch.d) at=520n
-meas tran in_held find v(in) at=520n
+tran 0.05n 541n 0 0.05n
+meas tran d_held find v(xch.d) at=540n
+meas tran in_held find v(in) at=540n
 let step_v = d_held - in_held
 print step_v
 .endc
