@@ -68,14 +68,14 @@ def spice_number(value):
     return f"{value:.9g}"
 
 
-def ramp_times(rise_start):
+def ramp_times(rise_start, max_step=MAX_STEP_S):
     """Deck times of a ramp up and back down from rise_start, one level a sample, as text."""
     rise_end   = rise_start + (LEVELS - 1) * SAMPLE_S
     fall_start = rise_end + SAMPLE_S
     fall_end   = fall_start + (LEVELS - 1) * SAMPLE_S
     stop       = fall_end + SAMPLE_S
     times = {"rise_start": rise_start, "rise_end": rise_end, "fall_start": fall_start,
-             "fall_end": fall_end, "stop": stop, "step": SAMPLE_S, "max_step": MAX_STEP_S}
+             "fall_end": fall_end, "stop": stop, "step": SAMPLE_S, "max_step": max_step}
     return {name: spice_number(value) for name, value in times.items()}
 
 
@@ -256,6 +256,10 @@ EARLY_USES        = 4
 EDGE_S            = 0.2e-9
 RAMP_DELAY_S      = 1e-6
 
+# The mux4 ramp is sampled every 2 us like the core's, but stepped at up to
+# 1 us. The longer step moved Ron by under 0.01 % at ss_cold.
+MUX4_MAX_STEP_S   = 1e-6
+
 
 def enable_points(vdd_text):
     """en0: all enables low for the precharge, four uses, then on through the ramp."""
@@ -278,7 +282,8 @@ def ron_mux4_deck(vdd=None, header="", data_name=RON_MUX4_DATA):
     rise_start = math.ceil((fifth_use + RAMP_DELAY_S) / SAMPLE_S - 1e-9) * SAMPLE_S
     return RON_MUX4_TEMPLATE.read_text().format(
         header=header, vdd=vdd_text, enable=enable, data=data_name,
-        rload=spice_number(RLOAD_OHM), chold=spice_number(CHOLD_F), **ramp_times(rise_start))
+        rload=spice_number(RLOAD_OHM), chold=spice_number(CHOLD_F),
+        **ramp_times(rise_start, MUX4_MAX_STEP_S))
 
 
 def run_ron_mux4(corner, header, netlist, folder):

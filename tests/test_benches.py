@@ -382,15 +382,30 @@ def test_mux4_deck_leaves_the_supply_to_signoff():
     deck = ron_mux4_deck()
     assert deck.splitlines()[0].startswith("Ron bench of mux4")
     assert "Vvdd   vdd   0  {vdd}" in deck
-    assert deck.count("{") == deck.count("{vdd}")
-    assert deck.count("vdd  0  mux4\n") == 2
+    assert deck.count("{") == deck.count("{vdd}") + deck.count("{$to_vdd}")
+    assert deck.count("vdd  0  mux4\n") == 1
     assert "print ron_max_ohm" in deck and "print ron_method_pct" in deck
 
 
 def test_mux4_deck_with_a_supply_has_no_placeholder():
-    deck = ron_mux4_deck(1.2, ".include header.spice\n")
+    deck = ron_mux4_deck(1.2, ".include header.spice\n").replace("{$to_vdd}", "")
     assert "{" not in deck and "}" not in deck
     assert ".include header.spice\n" in deck
+
+
+def test_mux4_deck_takes_the_vdd_load_then_the_vss_load():
+    lines = ron_mux4_deck(1.2).splitlines()
+    trans = [number for number, line in enumerate(lines) if line.startswith("tran ")]
+    alter = lines.index("alter Vrail dc = 0")
+    assert len(trans) == 2 and trans[0] < alter < trans[1]
+    assert "Vrail   rail  0     1.2" in lines
+    assert lines.index("set to_vdd = $curplot") < alter
+
+
+def test_mux4_ramp_steps_longer_than_the_core_ramp():
+    core = ron_core_deck(TT, "switch.spice", "kit.lib")
+    assert "tran 2e-06 0.000102 0 5e-07\n" in core
+    assert ron_mux4_deck(1.2).count("tran 2e-06 0.000102 0 1e-06\n") == 2
 
 
 def test_fifth_use_and_ramp_on_the_sample_grid():
@@ -400,7 +415,7 @@ def test_fifth_use_and_ramp_on_the_sample_grid():
     assert rises == 5
     assert fifth_use == pytest.approx(100e-9 + 4 * 150e-9)
     deck = ron_mux4_deck(1.2)
-    ramp = next(line for line in deck.splitlines() if line.startswith("Vin_lo"))
+    ramp = next(line for line in deck.splitlines() if line.startswith("Vin "))
     rise_start = float(ramp.split("PWL(")[1].split()[2])
     assert rise_start == pytest.approx(2e-6)
 

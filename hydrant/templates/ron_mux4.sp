@@ -2,11 +2,11 @@ Ron bench of mux4, channel 0 on its fifth use, written by hydrant bench from hyd
 * ---------------------------------------------------------------------------
 * ron_mux4.sp : load-resistor and direct Ron bench of mux4
 * ---------------------------------------------------------------------------
-* Both copies of mux4 follow the same input ramp on in0. One pulls out to vss
-* through RL and the other to vdd. in1 to in3 are held at 0.6 V with their
-* channels off, so that their leakage into out is part of what is measured.
-* Channel 0 is used four times before the ramp, 50 ns off between uses, and
-* the ramp is taken on its fifth use.
+* One copy of mux4 takes the input ramp on in0 twice, in two transients. The
+* first pulls out to vdd through RL and the second to vss. in1 to in3 are held
+* at 0.6 V with their channels off, so that their leakage into out is part of
+* what is measured. Channel 0 is used four times before the ramp, 50 ns off
+* between uses, and the ramp is taken on its fifth use.
 {header}
 * ---------------------------------------------------------------------------
 * supplies and inputs
@@ -21,22 +21,14 @@ Ven2   en2   0  0
 Ven3   en3   0  0
 
 * ---------------------------------------------------------------------------
-* load to vss
+* switch and load
 * ---------------------------------------------------------------------------
-Vin_lo     src_lo  0       PWL(0 0 {rise_start} 0 {rise_end} {vdd} {fall_start} {vdd} {fall_end} 0 {stop} 0)
-Vsense_lo  src_lo  in_lo   0
-Xlo        in_lo   in1  in2  in3  out_lo  en0  en1  en2  en3  vdd  0  mux4
-Chold_lo   out_lo  0       {chold}
-Rload_lo   out_lo  0       {rload}
-
-* ---------------------------------------------------------------------------
-* load to vdd
-* ---------------------------------------------------------------------------
-Vin_hi     src_hi  0       PWL(0 0 {rise_start} 0 {rise_end} {vdd} {fall_start} {vdd} {fall_end} 0 {stop} 0)
-Vsense_hi  src_hi  in_hi   0
-Xhi        in_hi   in1  in2  in3  out_hi  en0  en1  en2  en3  vdd  0  mux4
-Chold_hi   out_hi  0       {chold}
-Rload_hi   out_hi  vdd     {rload}
+Vin     src   0     PWL(0 0 {rise_start} 0 {rise_end} {vdd} {fall_start} {vdd} {fall_end} 0 {stop} 0)
+Vsense  src   in0   0
+Xdut    in0   in1  in2  in3  out  en0  en1  en2  en3  vdd  0  mux4
+Chold   out   0     {chold}
+Rload   out   rail  {rload}
+Vrail   rail  0     {vdd}
 
 * ---------------------------------------------------------------------------
 * ramp, samples and figures
@@ -45,8 +37,12 @@ Rload_hi   out_hi  vdd     {rload}
 * microamperes at 0.1 us steps, so the bench integrates with Gear's method.
 * Ron follows the charge that the fifth turn-on leaves on the boosted gate. At
 * the default reltol that charge moved with the time step, by up to 5 mV of
-* Vgs and 2 % of Ron at ss_cold, so reltol is tightened to 1e-4.
-.option method=gear reltol=1e-4
+* Vgs and 2 % of Ron at ss_cold, so reltol is tightened to 1e-4. Nearly all
+* of the cost lies in the nine enable edges before the ramp, where the step is
+* set by the truncation error. trtol 70 loosens that error bound alone and
+* takes the time points there from about 940 to 380 a pass, while Newton's
+* iterations still converge to reltol 1e-4 (runs/ci-budget.md, section 7).
+.option method=gear reltol=1e-4 trtol=70
 
 .control
 set num_threads=1
@@ -56,18 +52,25 @@ option numdgt=9
 tran {step} {stop} 0 {max_step}
 
 * linearize resamples onto the tran step, which is where the input levels fall
-linearize v(vdd) v(in_lo) v(out_lo) i(Vsense_lo) v(in_hi) v(out_hi) i(Vsense_hi)
+linearize v(vdd) v(in0) v(out) i(Vsense)
 
-* The vdd copy's current leaves the switch by its input, so its sign is turned
-* to make both sense currents positive. Sweep is 1 on the rising ramp, -1 on
-* the falling one and 0 in the holds.
+* One copy run twice costs less than two copies run once, because the sparse
+* solver's time per iteration grows 2.8-fold from one copy to two.
+set to_vdd = $curplot
+alter Vrail dc = 0
+tran {step} {stop} 0 {max_step}
+linearize v(vdd) v(in0) v(out) i(Vsense)
+
+* The current of the pass to vdd leaves the switch by its input, so its sign is
+* turned to make both sense currents positive. Sweep is 1 on the rising ramp,
+* -1 on the falling one and 0 in the holds.
 let sweep    = (time gt {rise_start} - {step}/2) * (time lt {rise_end} + {step}/2) - (time gt {fall_start} - {step}/2) * (time lt {fall_end} + {step}/2)
-let vin      = v(in_lo)
-let vout_lo  = v(out_lo)
-let sense_lo = i(Vsense_lo)
-let vin_hi   = v(in_hi)
-let vout_hi  = v(out_hi)
-let sense_hi = -i(Vsense_hi)
+let vin      = v(in0)
+let vout_lo  = v(out)
+let sense_lo = i(Vsense)
+let vin_hi   = {{$to_vdd}}.v(in0)
+let vout_hi  = {{$to_vdd}}.v(out)
+let sense_hi = -1 * {{$to_vdd}}.i(Vsense)
 wrdata {data} sweep vin vout_lo sense_lo vin_hi vout_hi sense_hi
 
 * each level from the pass whose output is farther from its load's rail
