@@ -37,12 +37,8 @@ Vrail   rail  0     {vdd}
 * microamperes at 0.1 us steps, so the bench integrates with Gear's method.
 * Ron follows the charge that the fifth turn-on leaves on the boosted gate. At
 * the default reltol that charge moved with the time step, by up to 5 mV of
-* Vgs and 2 % of Ron at ss_cold, so reltol is tightened to 1e-4. Nearly all
-* of the cost lies in the nine enable edges before the ramp, where the step is
-* set by the truncation error. trtol 70 loosens that error bound alone and
-* takes the time points there from about 940 to 380 a pass, while Newton's
-* iterations still converge to reltol 1e-4 (runs/ci-budget.md, section 7).
-.option method=gear reltol=1e-4 trtol=70
+* Vgs and 2 % of Ron at ss_cold, so reltol is tightened to 1e-4.
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
