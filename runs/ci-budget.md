@@ -117,6 +117,11 @@ The options below were tried and dropped.
 
 | Option | Result |
 |---|---|
+| KLU sparse solver, measured again on the sign-off netlist (section 7) | one copy of `mux4` took more than 146 CPU-s for the first 2 us against 38 s with the default solver, and two copies needed ngspice's transient operating point |
+| trtol 70, 30 or 20 on the Ron deck of section 7 | trtol 70 (commit c012836, `signoff sim signoff/mux4.toml ron` and `ron_model` at the 11 corners) took a ron run from 106 to 142 CPU-s down to 40 to 52 s, but moved ron_max at fs_cold by 0.25 % and ron_model by 0.27 percentage points against the reference. trtol 20 moved ron_max there by 0.13 %, and trtol 30 at ss_cold by 0.10 % |
+| Gear's method of order 3 or 4 on the Ron deck of section 7 | the same figures at fs_cold to 0.002 %, and 78.5 and 81.0 CPU-s against 88.5 s at order 2, within the spread of single runs |
+| itl4 40, or bypass 0, on the Ron deck | the same iterations, time points and figures, so the rejected time points do not come from Newton's iteration limit |
+| A looser reltol before the ramp and a tighter one on it, set with `stop`, `option` and `resume` | ngspice keeps the tolerances with which the transient started |
 | One `mux4` in the Ron bench, its load reference switched at mid-rail | Ron 1.2 to 1.45 % high above mid-rail at tt, because out is pulled to vdd while the channel is off, which lowers the next Vgs by 6 mV |
 | Ron bench sampled every 1 us | ron_method 0.184 %, and ron_max jumps by 2 % at ss_cold as the step changes |
 | Ron bench at 0.5 us with default tolerances | 20.6 s at ss_cold against 33.5 s, within 0.05 % of the run before, but it keeps that run's numerical error of the Vgs |
@@ -149,3 +154,62 @@ Sign-off now simulates the netlist of `make pex`, Magic's netlist with vss joine
 | ron_model | 99 to 134 |
 | pedestal | 17 to 26 |
 | ped_model | 38 to 43 |
+
+## 7 Ron deck of form S
+
+A Ron run of form S costs about 100 to 140 CPU-s on the sign-off netlist, and nearly all of it goes before the ramp starts. The table gives ngspice's count (`.option acct`) for the deck that `signoff sim signoff/mux4.toml ron --corner C` wrote at commit 124a699, run again alone on one core with `ngspice -b` in a scratch folder, once to the end and once stopped at 0.71 us, just after the fifth turn-on. The decks are not kept.
+
+| Corner | Part of the run | Accepted time points | Rejected time points | Newton iterations |
+|---|---|---|---|---|
+| ss_cold | whole run, 102 us | 1292 | 421 | 6104 |
+| ss_cold | first 0.71 us (four uses and the fifth turn-on) | 1026 | 406 | 5457 |
+| tt | whole run, 102 us | 1220 | 354 | 5596 |
+| tt | first 0.71 us | 975 | 348 | 5054 |
+
+The first 0.71 us takes 89 to 90 % of the iterations, and the 100 us ramp about 225 time points, almost every one at the longest step. In a run of one copy of `mux4` at ss_cold, each of the nine enable edges took 97 to 107 time points within 50 ns of it, set by the truncation error at reltol 1e-4, and the plateaus between them only a few. At ss_cold an iteration cost 18.8 ms: 5.1 ms to load the devices, 10.7 ms to factor the matrix of 4713 equations and 2.3 ms to solve it. With one copy of `mux4` (2365 equations) the first 0.71 us took 936 time points and 5035 iterations at 6.5 ms each, 3.8 ms of them in the factorisation. The sparse solver's time per iteration thus grows 2.8-fold from one copy to two.
+
+### 7.1 Change
+
+The deck now holds one copy of `mux4` and runs the transient twice (commit 4de1073). The first pass pulls out to vdd through RL, and `alter` then moves RL's far end to vss for the second. Each pass sees its own load from the start, through the four early uses, as each copy did before, so the channel is still measured on its fifth use in both ramp directions with both loads. This is not the single copy of section 5, whose load was switched at mid-rail within one transient. The ramp's longest step is also raised from 0.5 to 1 us. Its levels are still sampled every 2 us, and the longer step moved Ron by under 0.01 % at ss_cold. ron_model runs the same deck through `hydrant.benches.run_ron_mux4`, so it changes with it, and so does the fault pmos_cut, which reruns `ron`. In a scratch run of the new deck at ss_cold with `.option acct` (87 CPU-s), the two passes took 1159 and 1087 time points and 5720 and 5469 iterations, 7.8 ms an iteration against 18.8 ms with two copies.
+
+### 7.2 Reference
+
+The reference is the deck of commit 124a699 at reltol 1e-5, run alone with `ngspice -b`. At reltol 1e-5 ngspice finds no operating point at ss_cold or tt by Newton's method, gmin stepping or source stepping, and falls back to a transient operating point. That leaves the dummy gates of the idle channels 1 to 3 (node d) at 1.17 to 1.20 V instead of 0.80 V at ss_cold and raises ron_max there to 336.26 ohm, 3.7 % above the bench. At fs_cold gmin stepping failed as well, and that run was stopped. The references at ss_cold, tt and fs_cold therefore start from the bench's own operating point at reltol 1e-4, given as `.ic` on all 2300 nodes. At fs_hot gmin stepping converges at reltol 1e-5 to the same point within 30 uV. The table gives each figure with its difference from the reference. The before runs are of commit 124a699, in a copy of its tree with the build of this branch, and the after runs of commit 4de1073, both `signoff sim signoff/mux4.toml ron --corner C` and `signoff sim signoff/mux4.toml ron_model --corner C`.
+
+| Corner | Run | ron_max (ohm) | ron_ratio | ron_method (%) | ron_model (%) |
+|---|---|---|---|---|---|
+| ss_cold | reference | 324.16 | 1.3804 | 0.09238 | 6.70 |
+| ss_cold | before | 324.21 (+0.016 %) | 1.3804 (-0.004 %) | 0.09238 (-0.00000) | 6.68 (-0.017) |
+| ss_cold | after | 324.23 (+0.021 %) | 1.3804 (-0.005 %) | 0.09236 (-0.00002) | 6.68 (-0.023) |
+| tt | reference | 290.77 | 1.1838 | 0.09259 | 4.73 |
+| tt | before | 290.86 (+0.032 %) | 1.1839 (+0.004 %) | 0.09259 (-0.00000) | 4.69 (-0.034) |
+| tt | after | 290.85 (+0.028 %) | 1.1838 (+0.000 %) | 0.09257 (-0.00002) | 4.68 (-0.045) |
+| fs_hot | reference | 352.30 | 1.1735 | 0.23896 | 5.13 |
+| fs_hot | before | 352.43 (+0.036 %) | 1.1733 (-0.016 %) | 0.23897 (+0.00000) | 5.09 (-0.041) |
+| fs_hot | after | 352.39 (+0.027 %) | 1.1731 (-0.035 %) | 0.23897 (+0.00000) | 5.11 (-0.018) |
+| fs_cold | reference | 315.09 | 1.3505 | 0.09239 | 8.12 |
+| fs_cold | before | 315.27 (+0.058 %) | 1.3506 (+0.012 %) | 0.09239 (-0.00000) | 8.06 (-0.063) |
+| fs_cold | after | 315.28 (+0.063 %) | 1.3505 (-0.002 %) | 0.09237 (-0.00002) | 8.05 (-0.068) |
+
+The new deck holds every figure within 0.07 % of the reference, ron_method within 0.00002 percentage points and the ron_model error within 0.07 percentage points, as close as the deck it replaces.
+
+### 7.3 Figures and CPU time at every corner
+
+The table gives each corner's figures and the CPU time of a run (user plus sys, `signoff` included), before (commit 124a699) and after (commit 4de1073), as before / after. The before runs were made two at a time on two cores and the after runs three at a time on three, on 2026-12-26 with other work of the project on the remaining cores of the host. The before figures equal those of `runs/signoff-table.md` and `runs/form-s-signoff.md`, section 3, to within 0.1 ohm and 0.02 percentage points.
+
+| Corner | ron_max (ohm) | ron_ratio | ron_method (%) | ron_model (%) | ron CPU-s | ron_model CPU-s |
+|---|---|---|---|---|---|---|
+| ff_cold | 226.00 / 225.97 | 1.1610 / 1.1608 | 0.0921 / 0.0921 | 4.77 / 4.78 | 132 / 97 | 149 / 96 |
+| ff_hot | 274.67 / 274.67 | 1.0980 / 1.0980 | 0.1171 / 0.1171 | 3.97 / 3.99 | 112 / 83 | 113 / 81 |
+| fs_cold | 315.27 / 315.28 | 1.3506 / 1.3505 | 0.0924 / 0.0924 | 8.06 / 8.05 | 133 / 82 | 130 / 86 |
+| fs_hot | 352.43 / 352.39 | 1.1733 / 1.1731 | 0.2390 / 0.2390 | 5.09 / 5.11 | 108 / 75 | 121 / 79 |
+| sf_cold | 235.86 / 235.84 | 1.1906 / 1.1905 | 0.0921 / 0.0921 | 4.03 / 4.03 | 135 / 98 | 137 / 98 |
+| sf_hot | 288.42 / 288.41 | 1.1197 / 1.1196 | 0.0934 / 0.0934 | 3.58 / 3.56 | 106 / 85 | 135 / 92 |
+| ss_cold | 324.21 / 324.23 | 1.3804 / 1.3804 | 0.0924 / 0.0924 | 6.68 / 6.68 | 126 / 86 | 138 / 99 |
+| ss_hot | 369.57 / 369.59 | 1.2010 / 1.2010 | 0.0931 / 0.0931 | 4.78 / 4.77 | 133 / 77 | 130 / 96 |
+| tt | 290.86 / 290.85 | 1.1839 / 1.1838 | 0.0926 / 0.0926 | 4.69 / 4.68 | 142 / 84 | 120 / 86 |
+| tt_cold | 265.59 / 265.58 | 1.2499 / 1.2499 | 0.0923 / 0.0923 | 5.54 / 5.52 | 127 / 78 | 133 / 93 |
+| tt_hot | 314.91 / 314.90 | 1.1422 / 1.1423 | 0.0932 / 0.0932 | 4.13 / 4.13 | 136 / 85 | 128 / 87 |
+| all 11 | | | | | 1388 / 929 | 1434 / 993 |
+
+The 22 runs took 2822 CPU-s before and 1922 CPU-s after, 32 % less. A Ron run now costs about 75 to 100 CPU-s against 106 to 149 s, which falls short of the halving that this work aimed at. The options of section 5 that would halve it moved the figures by more than the reference allows. The whole two-core run of `.ci/run` is still to be measured with this deck.
