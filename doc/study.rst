@@ -946,3 +946,13 @@ it lies 0.09 to 0.17 mV over the bench at 0.6 V, where the low-threshold pass
 gate of the lift has under 0.6 V of drive and stops b short of the input
 (design review, finding V8), while the model takes b to the input. The lift
 switch of the plan's section 1.4 (finding H2) addresses the second.
+
+The whole sign-off of commit f38f0cf (``.ci/run`` on a clean clone, 2026-12-26)
+met every row that has a bench: ron_max 386.35 ohm (ss_hot), ron_ratio 1.417
+(ss_cold), ron_method 0.239 % (fs_hot), ron_model 8.95 % (fs_cold), ped_mid
+0.785 mV (sf_hot), ped_spread 0.745 mV (fs_hot) and ped_model 0.189 mV
+(ff_hot). The area of ``mux4`` stays 6591.8 um2, since the wider top switch
+fits in the booster's row. Of the planted faults, no_dummies_mid is caught
+(2.45 to 2.77 mV at 0.6 V), no_dummies_spread is now caught as well, by a
+spread of 1.018 mV at sf_cold, which the later reading shows in full, and
+pmos_cut escapes as before (a worst ratio of 1.390 against 1.417 at ss_cold).
