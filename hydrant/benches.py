@@ -306,6 +306,7 @@ PED_MOVE_S        = 42e-9       # in0 leaves for the next level after the hold i
 PED_SLEW_S        = 5e-9
 PED_MAX_STEP_S    = 1e-9
 PED_FIGURES       = ("ped_mid_mv", "ped_spread_mv")
+TRACK_FIGURES     = ("track_worst_mv",)
 
 
 def level_figure(level):
@@ -317,42 +318,81 @@ def pedestal_figure_names(levels=PED_LEVELS):
     return tuple(level_figure(level) for level in levels) + PED_FIGURES
 
 
-def pedestal_uses(levels=PED_LEVELS):
-    """Enable rise times of every use, and the enable fall of each measured one."""
-    rises = [PRECHARGE_S + use * (USE_S + OFF_S) for use in range(EARLY_USES + len(levels))]
-    falls = [rise + USE_S for rise in rises]
-    return rises, falls[EARLY_USES:]
+def track_figure(level):
+    """The figure name of one use's tracking error: track_0v35_mv at 0.35 V."""
+    return "track_" + f"{level:g}".replace(".", "v") + "_mv"
 
 
-def pedestal_deck(vdd=None, header="", levels=PED_LEVELS, mid=PED_MID):
-    """The mux4 pedestal bench; with vdd None the supply is left as {vdd} for sign-off to fill."""
-    if mid not in levels:
-        raise BenchError(f"the mid-rail level {mid:g} V is not one of the levels")
-    vdd_text = "{vdd}" if vdd is None else spice_number(vdd)
-    rises, measured = pedestal_uses(levels)
+def tracking_figure_names(levels=PED_LEVELS):
+    return tuple(track_figure(level) for level in levels) + TRACK_FIGURES
 
-    enable = [(0.0, "0")]
-    for rise in rises:
-        enable += [(rise, "0"), (rise + EDGE_S, vdd_text), (rise + USE_S, vdd_text), (rise + USE_S + EDGE_S, "0")]
-    source = [(0.0, levels[0])]
-    for fall, (level, following) in zip(measured, zip(levels, levels[1:])):
-        source += [(fall + PED_MOVE_S, level), (fall + PED_MOVE_S + PED_SLEW_S, following)]
 
+def pedestal_uses(levels=PED_LEVELS, on_s=USE_S):
+    """Enable rise times of every use, and the enable fall of each measured one; each measured use lasts on_s."""
+    rises = [PRECHARGE_S + use * (USE_S + OFF_S) for use in range(EARLY_USES)]
+    first = PRECHARGE_S + EARLY_USES * (USE_S + OFF_S)
+    measured = [first + use * (on_s + OFF_S) for use in range(len(levels))]
+    return rises + measured, [rise + on_s for rise in measured]
+
+
+def pwl_text(pairs):
+    return " ".join(f"{spice_number(when)} {value if isinstance(value, str) else spice_number(value)}"
+                    for when, value in pairs)
+
+
+def level_lines(falls, levels, tracking=False):
+    """The meas, let and print lines of each measured use, in three lists.
+
+    Each pedestal is out 40 ns after its enable falls minus out 1 ns before the
+    fall. With tracking, each use's tracking error, out minus in0 1 ns before
+    the fall, is printed too, with the largest magnitude as track_worst_mv.
+    """
     measures, collect, prints = [], [], []
-    for index, (fall, level) in enumerate(zip(measured, levels)):
+    if tracking:
+        collect.append(f"let tracks = vector({len(levels)})")
+    for index, (fall, level) in enumerate(zip(falls, levels)):
         name = level_figure(level)
         measures += [f"meas tran out_before_{index} find v(out) at={spice_number(fall - PED_BEFORE_S)}",
                      f"meas tran out_after_{index} find v(out) at={spice_number(fall + PED_AFTER_S)}"]
         collect += [f"let {name} = (out_after_{index} - out_before_{index}) * 1e3",
                     f"let peds[{index}] = {name}"]
         prints.append(f"print {name}")
+        if tracking:
+            track = track_figure(level)
+            measures.append(f"meas tran in_before_{index} find v(in0) at={spice_number(fall - PED_BEFORE_S)}")
+            collect += [f"let {track} = (out_before_{index} - in_before_{index}) * 1e3",
+                        f"let tracks[{index}] = {track}"]
+            prints.append(f"print {track}")
+    if tracking:
+        collect.append("let track_worst_mv = vecmax(abs(tracks))")
+        prints.append("print track_worst_mv")
+    return measures, collect, prints
 
-    def points(pairs):
-        return " ".join(f"{spice_number(when)} {value if isinstance(value, str) else spice_number(value)}"
-                        for when, value in pairs)
+
+def pedestal_deck(vdd=None, header="", levels=PED_LEVELS, mid=PED_MID, on_s=USE_S, tracking=False):
+    """The mux4 pedestal bench; with vdd None the supply is left as {vdd} for sign-off to fill.
+
+    on_s sets the on-time of the measured uses, and tracking adds each use's
+    tracking error, for the study of the shortest on-time.
+    """
+    if mid not in levels:
+        raise BenchError(f"the mid-rail level {mid:g} V is not one of the levels")
+    if not 2 * EDGE_S < on_s:
+        raise BenchError(f"an on-time of {on_s * 1e9:g} ns is shorter than two enable edges")
+    vdd_text = "{vdd}" if vdd is None else spice_number(vdd)
+    rises, measured = pedestal_uses(levels, on_s)
+
+    enable = [(0.0, "0")]
+    for index, rise in enumerate(rises):
+        on = USE_S if index < EARLY_USES else on_s
+        enable += [(rise, "0"), (rise + EDGE_S, vdd_text), (rise + on, vdd_text), (rise + on + EDGE_S, "0")]
+    source = [(0.0, levels[0])]
+    for fall, (level, following) in zip(measured, zip(levels, levels[1:])):
+        source += [(fall + PED_MOVE_S, level), (fall + PED_MOVE_S + PED_SLEW_S, following)]
+    measures, collect, prints = level_lines(measured, levels, tracking)
 
     return PEDESTAL_TEMPLATE.read_text().format(
-        header=header, vdd=vdd_text, input=points(source), enable=points(enable),
+        header=header, vdd=vdd_text, input=pwl_text(source), enable=pwl_text(enable),
         chold=spice_number(CHOLD_F), max_step=spice_number(PED_MAX_STEP_S),
         stop=spice_number(measured[-1] + PED_MOVE_S), count=len(levels),
         measures="\n".join(measures), collect="\n".join(collect), prints="\n".join(prints),
@@ -366,19 +406,33 @@ def pedestal_rows(pedestals, mid):
     return abs(pedestals[mid]), max(pedestals.values()) - min(pedestals.values())
 
 
-def read_pedestals(output, levels=PED_LEVELS, mid=PED_MID):
+def check_summaries(values, expected, bench):
+    for name, value in expected.items():
+        if abs(values[name] - value) > 1e-6 + 1e-4 * abs(value):
+            raise BenchError(f"{bench}: {name} = {values[name]:.6g} disagrees with its levels ({value:.6g})")
+
+
+def read_pedestals(output, levels=PED_LEVELS, mid=PED_MID, bench="pedestal bench"):
     """Each level's pedestal in mV, from the figures that the bench printed; checks the two summaries."""
     names = pedestal_figure_names(levels)
     try:
         values = read_values(output, names)
     except SpiceError as error:
-        raise BenchError(f"pedestal bench: {error}") from None
+        raise BenchError(f"{bench}: {error}") from None
     pedestals = {level: values[level_figure(level)] for level in levels}
-    expected = dict(zip(PED_FIGURES, pedestal_rows(pedestals, mid)))
-    for name, value in expected.items():
-        if abs(values[name] - value) > 1e-6 + 1e-4 * abs(value):
-            raise BenchError(f"pedestal bench: {name} = {values[name]:.6g} disagrees with its levels ({value:.6g})")
+    check_summaries(values, dict(zip(PED_FIGURES, pedestal_rows(pedestals, mid))), bench)
     return pedestals
+
+
+def read_tracking(output, levels=PED_LEVELS, bench="pedestal bench"):
+    """Each use's tracking error in mV by level; checks track_worst_mv against them."""
+    try:
+        values = read_values(output, tracking_figure_names(levels))
+    except SpiceError as error:
+        raise BenchError(f"{bench}: {error}") from None
+    tracks = {level: values[track_figure(level)] for level in levels}
+    check_summaries(values, {"track_worst_mv": max(abs(value) for value in tracks.values())}, bench)
+    return tracks
 
 
 def run_pedestal_mux4(corner, header, netlist, folder, levels=PED_LEVELS):
@@ -386,3 +440,86 @@ def run_pedestal_mux4(corner, header, netlist, folder, levels=PED_LEVELS):
     includes = f".include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
     output = run_ngspice(pedestal_deck(corner.vdd, includes, levels), folder, "pedestal_mux4")
     return read_pedestals(output, levels)
+
+
+def run_pedestal_on_time(corner, header, netlist, folder, on_s, levels=PED_LEVELS):
+    """The pedestal bench with measured uses of on_s; returns (pedestals, tracking errors) in mV by level."""
+    includes = f".include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
+    output = run_ngspice(pedestal_deck(corner.vdd, includes, levels, on_s=on_s, tracking=True), folder,
+                         "pedestal_mux4")
+    return read_pedestals(output, levels), read_tracking(output, levels)
+
+
+# ---------------------------------------------------------------------------
+# power-up bench of mux4
+# ---------------------------------------------------------------------------
+
+POWER_UP_TEMPLATE = TEMPLATES / "power_up_mux4.sp"
+POWER_LEVELS      = (0.6, 0.1, 0.35, 0.85, 1.1)   # first at mid-rail, the level of finding V5
+POWER_RAMP_S      = 1e-6
+POWER_HELD_S      = USE_S
+POWER_FIGURES     = ("power_up_error_mv",)
+
+
+class PowerUp(NamedTuple):
+    power_up_error_mv: float
+    tracks: dict
+    pedestals: dict
+
+
+def power_up_uses(levels=POWER_LEVELS, recovery_s=OFF_S):
+    """The end of the powered hold, and the enable rise and fall of each measured use."""
+    powered = POWER_RAMP_S + POWER_HELD_S
+    rises = [powered + recovery_s + use * (USE_S + OFF_S) for use in range(len(levels))]
+    return powered, rises, [rise + USE_S for rise in rises]
+
+
+def power_up_deck(vdd, header="", levels=POWER_LEVELS, mid=PED_MID, recovery_s=OFF_S):
+    """The power-up bench, whose first off time after the supply is valid lasts recovery_s (0 for none)."""
+    if mid not in levels:
+        raise BenchError(f"the mid-rail level {mid:g} V is not one of the levels")
+    if recovery_s != 0 and not 2 * EDGE_S < recovery_s:
+        raise BenchError(f"a recovery off time of {recovery_s * 1e9:g} ns is neither 0 nor longer than two edges")
+    if not 0 < min(levels) <= max(levels) < vdd:
+        raise BenchError("every level must lie between 0 V and vdd")
+    powered, rises, falls = power_up_uses(levels, recovery_s)
+
+    # with no recovery off time en0 stays high from the ramp into the first use
+    spans = [(POWER_RAMP_S, powered)] + list(zip(rises, falls))
+    if recovery_s == 0:
+        spans = [(POWER_RAMP_S, falls[0])] + spans[2:]
+    enable = [(0.0, 0.0)]
+    for index, (start, end) in enumerate(spans):
+        enable += [(start, vdd)] if index == 0 else [(start, 0.0), (start + EDGE_S, vdd)]
+        enable += [(end, vdd), (end + EDGE_S, 0.0)]
+
+    source = [(0.0, 0.0), (POWER_RAMP_S, levels[0])]
+    for fall, (level, following) in zip(falls, zip(levels, levels[1:])):
+        source += [(fall + PED_MOVE_S, level), (fall + PED_MOVE_S + PED_SLEW_S, following)]
+    measures, collect, prints = level_lines(falls, levels, tracking=True)
+
+    return POWER_UP_TEMPLATE.read_text().format(
+        header=header, held=f"{POWER_HELD_S * 1e9:g} ns",
+        supply=pwl_text([(0.0, 0.0), (POWER_RAMP_S, vdd)]), input=pwl_text(source),
+        mid_rail=pwl_text([(0.0, 0.0), (POWER_RAMP_S, mid)]), enable=pwl_text(enable),
+        chold=spice_number(CHOLD_F), max_step=spice_number(PED_MAX_STEP_S),
+        stop=spice_number(falls[-1] + PED_MOVE_S), powered=spice_number(powered - PED_BEFORE_S),
+        count=len(levels), measures="\n".join(measures), collect="\n".join(collect),
+        prints="\n".join(prints), mid=level_figure(mid))
+
+
+def read_power_up(output, levels=POWER_LEVELS, mid=PED_MID):
+    """The power-up bench's figures in mV; checks every summary against its levels."""
+    bench = "power-up bench"
+    try:
+        error = read_values(output, POWER_FIGURES)["power_up_error_mv"]
+    except SpiceError as problem:
+        raise BenchError(f"{bench}: {problem}") from None
+    return PowerUp(error, read_tracking(output, levels, bench), read_pedestals(output, levels, mid, bench))
+
+
+def run_power_up_mux4(corner, header, netlist, folder, recovery_s=OFF_S, levels=POWER_LEVELS):
+    """Runs the power-up bench on a netlist in its own folder; returns its PowerUp figures."""
+    includes = f".include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
+    output = run_ngspice(power_up_deck(corner.vdd, includes, levels, recovery_s=recovery_s), folder, "power_up_mux4")
+    return read_power_up(output, levels)
