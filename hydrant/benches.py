@@ -467,30 +467,49 @@ class PowerUp(NamedTuple):
     pedestals: dict
 
 
-def power_up_uses(levels=POWER_LEVELS, recovery_s=OFF_S):
-    """The end of the powered hold, and the enable rise and fall of each measured use."""
-    powered = POWER_RAMP_S + POWER_HELD_S
+def power_up_uses(levels=POWER_LEVELS, recovery_s=OFF_S, enabled=True):
+    """The start of the off time after power-up, and the enable rise and fall of each measured use."""
+    powered = POWER_RAMP_S + (POWER_HELD_S if enabled else 0.0)
     rises = [powered + recovery_s + use * (USE_S + OFF_S) for use in range(len(levels))]
     return powered, rises, [rise + USE_S for rise in rises]
 
 
-def power_up_deck(vdd, header="", levels=POWER_LEVELS, mid=PED_MID, recovery_s=OFF_S):
-    """The power-up bench, whose first off time after the supply is valid lasts recovery_s (0 for none)."""
+def power_up_deck(vdd, header="", levels=POWER_LEVELS, mid=PED_MID, recovery_s=OFF_S, enabled=True):
+    """The power-up bench, whose first off time after the supply is valid lasts recovery_s (0 for none).
+
+    With enabled en0 follows vdd up and stays high for 100 ns, as in finding
+    V5. Without it en0 stays low while vdd rises, as the datasheet asks.
+    """
     if mid not in levels:
         raise BenchError(f"the mid-rail level {mid:g} V is not one of the levels")
-    if recovery_s != 0 and not 2 * EDGE_S < recovery_s:
-        raise BenchError(f"a recovery off time of {recovery_s * 1e9:g} ns is neither 0 nor longer than two edges")
+    if recovery_s != 0 and not 2 * EDGE_S < recovery_s or not enabled and recovery_s == 0:
+        raise BenchError(f"a recovery off time of {recovery_s * 1e9:g} ns is neither 0 with en0 high in the ramp "
+                         "nor longer than two edges")
     if not 0 < min(levels) <= max(levels) < vdd:
         raise BenchError("every level must lie between 0 V and vdd")
-    powered, rises, falls = power_up_uses(levels, recovery_s)
+    powered, rises, falls = power_up_uses(levels, recovery_s, enabled)
 
     # with no recovery off time en0 stays high from the ramp into the first use
-    spans = [(POWER_RAMP_S, powered)] + list(zip(rises, falls))
+    spans = list(zip(rises, falls))
+    if enabled:
+        spans = [(POWER_RAMP_S, powered)] + spans
     if recovery_s == 0:
         spans = [(POWER_RAMP_S, falls[0])] + spans[2:]
+    if recovery_s == 0:
+        sequence = ("vdd rises from 0 V with en0 following it, so MN's booster sees no enable\n"
+                    "* edge, and en0 stays high from the ramp to the end of the first use. The\n"
+                    "* uses that follow each take one level.")
+    elif enabled:
+        sequence = (f"vdd rises from 0 V with en0 following it, so MN's booster sees no enable\n"
+                    f"* edge. en0 stays high until {POWER_HELD_S * 1e9:g} ns after vdd is valid, then falls for\n"
+                    f"* {recovery_s * 1e9:g} ns, and the uses that follow each take one level.")
+    else:
+        sequence = (f"vdd rises from 0 V with every enable low, as the datasheet asks, and\n"
+                    f"* channel 0 is first used {recovery_s * 1e9:g} ns after vdd is valid. The uses each take\n"
+                    f"* one level.")
     enable = [(0.0, 0.0)]
     for index, (start, end) in enumerate(spans):
-        enable += [(start, vdd)] if index == 0 else [(start, 0.0), (start + EDGE_S, vdd)]
+        enable += [(start, vdd)] if index == 0 and enabled else [(start, 0.0), (start + EDGE_S, vdd)]
         enable += [(end, vdd), (end + EDGE_S, 0.0)]
 
     source = [(0.0, 0.0), (POWER_RAMP_S, levels[0])]
@@ -499,7 +518,7 @@ def power_up_deck(vdd, header="", levels=POWER_LEVELS, mid=PED_MID, recovery_s=O
     measures, collect, prints = level_lines(falls, levels, tracking=True)
 
     return POWER_UP_TEMPLATE.read_text().format(
-        header=header, held=f"{POWER_HELD_S * 1e9:g} ns",
+        header=header, sequence=sequence,
         supply=pwl_text([(0.0, 0.0), (POWER_RAMP_S, vdd)]), input=pwl_text(source),
         mid_rail=pwl_text([(0.0, 0.0), (POWER_RAMP_S, mid)]), enable=pwl_text(enable),
         chold=spice_number(CHOLD_F), max_step=spice_number(PED_MAX_STEP_S),
@@ -518,8 +537,9 @@ def read_power_up(output, levels=POWER_LEVELS, mid=PED_MID):
     return PowerUp(error, read_tracking(output, levels, bench), read_pedestals(output, levels, mid, bench))
 
 
-def run_power_up_mux4(corner, header, netlist, folder, recovery_s=OFF_S, levels=POWER_LEVELS):
+def run_power_up_mux4(corner, header, netlist, folder, recovery_s=OFF_S, levels=POWER_LEVELS, enabled=True):
     """Runs the power-up bench on a netlist in its own folder; returns its PowerUp figures."""
     includes = f".include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
-    output = run_ngspice(power_up_deck(corner.vdd, includes, levels, recovery_s=recovery_s), folder, "power_up_mux4")
+    deck = power_up_deck(corner.vdd, includes, levels, recovery_s=recovery_s, enabled=enabled)
+    output = run_ngspice(deck, folder, "power_up_mux4")
     return read_power_up(output, levels)

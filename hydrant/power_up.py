@@ -86,9 +86,10 @@ def run_job(job):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(header_text(corner, lib))
-    if kind == "power_up":
-        return job, run_power_up_mux4(corner, header, netlist, folder / "run", recovery_s=value)
-    return job, run_pedestal_on_time(corner, header, netlist, folder / "run", value)
+    if kind == "on_time":
+        return job, run_pedestal_on_time(corner, header, netlist, folder / "run", value)
+    return job, run_power_up_mux4(corner, header, netlist, folder / "run", recovery_s=value,
+                                  enabled=kind == "power_up")
 
 
 def ns(seconds):
@@ -96,16 +97,18 @@ def ns(seconds):
 
 
 def power_up_lines(results, corners, recoveries, mid_max, spread_max):
-    lines = [f"{'corner':8s} {'off':>6s} {'powered':>9s} {'worst track':>11s} "
+    lines = [f"{'corner':8s} {'en0':4s} {'off':>6s} {'powered':>9s} {'worst track':>11s} "
              + " ".join(f"{level:>7g}" for level in POWER_LEVELS) + f" {'mid':>7s} {'spread':>7s}  unmet"]
+    cases = [("power_up", recovery) for recovery in recoveries] + [("rule", OFF_S)]
     for corner in corners:
-        for recovery in recoveries:
-            run = results["power_up", corner, recovery]
+        for kind, recovery in cases:
+            run = results[kind, corner, recovery]
             values = [run.pedestals[level] for level in POWER_LEVELS]
             mid, spread = pedestal_rows(run.pedestals, PED_MID)
             unmet = misses(run.pedestals, run.tracks, mid_max, spread_max)
             worst = max(run.tracks.values(), key=abs)
-            lines.append(f"{corner:8s} {ns(recovery):>6s} {run.power_up_error_mv:+9.2f} {worst:+11.4f} "
+            lines.append(f"{corner:8s} {'high' if kind == 'power_up' else 'low':4s} {ns(recovery):>6s} "
+                         f"{run.power_up_error_mv:+9.2f} {worst:+11.4f} "
                          + " ".join(f"{value:+7.3f}" for value in values)
                          + f" {mid:7.3f} {spread:7.3f}  {'; '.join(unmet) or 'none'}")
     return lines
@@ -137,6 +140,7 @@ def run_study(netlist, runs, corner_names, on_times, recoveries, limits=LIMITS, 
     runs = Path(runs)
     jobs = [("power_up", corner, recovery, netlist, lib, runs / f"power_up_{corner.name}_{ns(recovery)[:-3]}ns")
             for corner in corners for recovery in recoveries]
+    jobs += [("rule", corner, OFF_S, netlist, lib, runs / f"rule_{corner.name}") for corner in corners]
     jobs += [("on_time", corner, on_s, netlist, lib, runs / f"on_time_{corner.name}_{ns(on_s)[:-3]}ns")
              for corner in corners for on_s in on_times]
     results = {}
@@ -177,8 +181,9 @@ def main(argv=None):
     verdict = "none of the on-times" if shortest is None else ns(shortest)
     text = "\n".join([
         f"# written by python3 -m hydrant.power_up from {args.netlist}",
-        "", "# power-up: en0 high while vdd rises and for 100 ns after, then the off time given;",
-        "# powered is out minus in0 before that off time, track the worst tracking error (mV)",
+        "", "# power-up: en0 high while vdd rises and for 100 ns after, then low for the off time given, or",
+        "# low while vdd rises and for 50 ns after (the datasheet's rule); powered is out minus in0 as that",
+        "# off time begins, track the worst tracking error of the five uses that follow (mV)",
         *power,
         "", "# pedestal bench with measured uses of the on-time given (mV)",
         *on_time,

@@ -14,8 +14,9 @@ from hydrant.benches import (EARLY_USES, EDGE_S, OFF_S, PED_MOVE_S, POWER_LEVELS
 from hydrant.corners import find_corner, load_corners
 from hydrant.dummy_study import header_text
 from hydrant.kit import load_kit
-from hydrant.power_up import (SHORT_RECOVERY_S, TRACK_BOUND_MV, PowerUpError, misses, row_max,
-                              shortest_on_time)
+from hydrant.benches import PED_LEVELS, PowerUp
+from hydrant.power_up import (SHORT_RECOVERY_S, TRACK_BOUND_MV, PowerUpError, misses, on_time_lines,
+                              power_up_lines, row_max, shortest_on_time)
 from hydrant.spice import run_ngspice
 
 REPO   = Path(__file__).resolve().parents[1]
@@ -96,8 +97,20 @@ def test_inputs_stay_under_the_supply_and_move_only_while_off():
     assert np.interp(falls[1] + PED_MOVE_S + 10e-9, times, levels) == pytest.approx(POWER_LEVELS[2])
 
 
+def test_rule_keeps_the_enable_low_through_the_ramp_and_one_off_time():
+    deck = power_up_deck(VDD, enabled=False)
+    times, levels = pwl_points(deck, "Ven0")
+    powered, rises, _ = power_up_uses(enabled=False)
+    assert powered == POWER_RAMP_S and rises[0] == pytest.approx(POWER_RAMP_S + OFF_S)
+    low = np.linspace(0, rises[0], 100)
+    assert np.interp(low, times, levels) == pytest.approx(np.zeros_like(low))
+    assert np.interp(rises[0] + 1e-9, times, levels) == pytest.approx(VDD)
+    assert "every enable low" in deck
+
+
 @pytest.mark.parametrize("options, message", [
-    ({"recovery_s": 0.3e-9}, "neither 0 nor longer"),
+    ({"recovery_s": 0.3e-9}, "neither 0"),
+    ({"recovery_s": 0, "enabled": False}, "neither 0"),
     ({"levels": (0.1, 1.1)}, "mid-rail level"),
     ({"levels": (0.6, 1.2)}, "between 0 V and vdd"),
 ])
@@ -179,6 +192,24 @@ def test_shortest_on_time_needs_every_longer_one_at_every_corner(corners):
 def test_shortest_on_time_of_a_missing_run_fails():
     with pytest.raises(PowerUpError, match="no run of 50 ns"):
         shortest_on_time({("tt", 100e-9): []}, (50e-9, 100e-9), ("tt",))
+
+
+def test_study_tables_name_each_unmet_item():
+    settled = PowerUp(-548.3, TRACKS, PEDESTALS)
+    stuck = PowerUp(-548.3, {**TRACKS, 0.6: -548.0}, {**PEDESTALS, 0.6: 4.2})
+    results = {("power_up", "tt", OFF_S): settled, ("power_up", "tt", SHORT_RECOVERY_S): stuck,
+               ("rule", "tt", OFF_S): settled}
+    lines = power_up_lines(results, ["tt"], [OFF_S, SHORT_RECOVERY_S], MID, SPREAD)
+    assert lines[1].startswith("tt       high  50 ns") and lines[1].endswith("none")
+    assert "ped_mid 4.2000 mV over 2 mV; ped_spread 3.7800 mV over 1 mV; tracking error -548.0000 mV" in lines[2]
+    assert lines[3].startswith("tt       low   50 ns")
+    pedestals = dict(zip(PED_LEVELS, (0.8, 0.7, 0.6, 0.6, 0.4)))
+    tracks = dict.fromkeys(PED_LEVELS, 0.0)
+    results = {("on_time", "tt", 20e-9): (pedestals, {**tracks, 1.1: -0.3}),
+               ("on_time", "tt", 50e-9): (pedestals, tracks)}
+    lines, shortest = on_time_lines(results, ["tt"], [20e-9, 50e-9], MID, SPREAD)
+    assert shortest == 50e-9
+    assert "-0.3000" in lines[1] and lines[2].endswith("none")
 
 
 def test_limits_of_a_missing_row_or_file_fail(tmp_path):

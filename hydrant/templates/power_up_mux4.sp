@@ -1,12 +1,11 @@
-Power-up bench of mux4, channel 0 enabled while the supply rises, written by hydrant.benches
+Power-up bench of mux4, channel 0 from the rise of the supply, written by hydrant.benches
 * ---------------------------------------------------------------------------
 * power_up_mux4.sp : recovery of channel 0 after power-up
 * ---------------------------------------------------------------------------
-* vdd rises from 0 V with en0 following it, so MN's booster sees no enable
-* edge. en0 stays high until {held} after vdd is valid, then falls for the
-* recovery off time, and the uses that follow each take one level. in0 rises
-* with vdd to the first level and in1 to in3 to mid-rail, as sources on the
-* same supply would, so that no input junction is forward biased.
+* {sequence}
+* in0 rises with vdd to the first level and in1 to in3 to mid-rail, as
+* sources on the same supply would, so that no input junction is forward
+* biased.
 {header}
 * ---------------------------------------------------------------------------
 * supplies and inputs
@@ -38,7 +37,7 @@ Chold  out  0  {chold}
 set num_threads=1
 tran {max_step} {stop} 0 {max_step}
 
-* out minus in0 at the end of the powered hold, before en0 first falls
+* out minus in0 as the off time after power-up begins
 meas tran out_powered find v(out) at={powered}
 meas tran in_powered find v(in0) at={powered}
 let power_up_error_mv = (out_powered - in_powered) * 1e3
