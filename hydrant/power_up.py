@@ -154,8 +154,9 @@ def run_study(netlist, runs, corner_names, on_times, recoveries, limits=LIMITS, 
 
 
 def seconds_list(text):
+    """Times in ns, comma-separated, in seconds; an empty text for none."""
     try:
-        return [float(value) * 1e-9 for value in text.split(",")]
+        return [float(value) * 1e-9 for value in text.split(",") if value.strip()]
     except ValueError:
         raise argparse.ArgumentTypeError(f"not a list of times in ns: '{text}'") from None
 
@@ -178,17 +179,17 @@ def main(argv=None):
     except HydrantError as error:
         print(f"power_up: {error}", file=sys.stderr)
         return 2
-    verdict = "none of the on-times" if shortest is None else ns(shortest)
-    text = "\n".join([
-        f"# written by python3 -m hydrant.power_up from {args.netlist}",
-        "", "# power-up: en0 high while vdd rises and for 100 ns after, then low for the off time given, or",
-        "# low while vdd rises and for 50 ns after (the datasheet's rule); powered is out minus in0 as that",
-        "# off time begins, track the worst tracking error of the five uses that follow (mV)",
-        *power,
-        "", "# pedestal bench with measured uses of the on-time given (mV)",
-        *on_time,
-        "", f"# shortest on-time that meets ped_mid, ped_spread and a tracking error of {TRACK_BOUND_MV:g} mV "
-        f"at every corner: {verdict}", ""])
+    lines = [f"# written by python3 -m hydrant.power_up from {args.netlist}",
+             "", "# power-up: en0 high while vdd rises and for 100 ns after, then low for the off time given, or",
+             "# low while vdd rises and for 50 ns after (the datasheet's rule); powered is out minus in0 as that",
+             "# off time begins, track the worst tracking error of the five uses that follow (mV)",
+             *power]
+    if args.on_times:
+        verdict = "none of the on-times" if shortest is None else ns(shortest)
+        lines += ["", "# pedestal bench with measured uses of the on-time given (mV)", *on_time,
+                  "", f"# shortest on-time that meets ped_mid, ped_spread and a tracking error of "
+                  f"{TRACK_BOUND_MV:g} mV at every corner: {verdict}"]
+    text = "\n".join(lines + [""])
     Path(args.out).write_text(text)
     print(text)
     return 0

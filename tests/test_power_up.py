@@ -2,6 +2,7 @@
 # test_power_up.py : recovery of mux4 after power-up
 # ---------------------------------------------------------------------------
 
+import argparse
 import shutil
 from pathlib import Path
 
@@ -16,7 +17,7 @@ from hydrant.dummy_study import header_text
 from hydrant.kit import load_kit
 from hydrant.benches import PED_LEVELS, PowerUp
 from hydrant.power_up import (SHORT_RECOVERY_S, TRACK_BOUND_MV, PowerUpError, misses, on_time_lines,
-                              power_up_lines, row_max, shortest_on_time)
+                              power_up_lines, row_max, seconds_list, shortest_on_time)
 from hydrant.spice import run_ngspice
 
 REPO   = Path(__file__).resolve().parents[1]
@@ -210,6 +211,13 @@ def test_study_tables_name_each_unmet_item():
     lines, shortest = on_time_lines(results, ["tt"], [20e-9, 50e-9], MID, SPREAD)
     assert shortest == 50e-9
     assert "-0.3000" in lines[1] and lines[2].endswith("none")
+
+
+def test_times_of_the_command_line():
+    assert seconds_list("35,40") == pytest.approx([35e-9, 40e-9])
+    assert seconds_list("") == []
+    with pytest.raises(argparse.ArgumentTypeError, match="4o"):
+        seconds_list("35,4o")
 
 
 def test_limits_of_a_missing_row_or_file_fail(tmp_path):
