@@ -497,7 +497,9 @@ A fresh reviewer was given the specification, the plan's channel section and
 the schematic netlists and sizing of the second form S (commit c640993) after
 it had been built, and worked cases at the worst corners in 27 ngspice runs of
 the schematic, without wiring parasitics. Its decks were scratch copies and are
-not kept. It found the eight faults below, none of which is fixed yet. It also
+not kept. It found the eight faults below. V5 and V6 are answered by the
+power-up rule and the shortest on-time that ``README.md`` states, and the other
+six are not fixed yet. It also
 found the order of MN's turn-off and DN's turn-on held at every corner (1.06 ns
 at fs_hot and 0 V, the smallest gap), the pedestal rows met on the schematic
 (0.509 mV mid-rail at sf_hot, a spread of 0.396 mV at fs_cold), the cascode and
@@ -561,15 +563,31 @@ power-up with every enable low equal to the second within 10 uV.
        not track (out 498 mV short at 0.6 V at tt), while form S still
        boosts d at turn-off (a first pedestal of 2.9 mV at 1.1 V).
      - medium
-     - A power-on reset that holds every enable low until vdd is valid.
-     - None yet. Every bench starts with the enables low.
+     - Suggested: a power-on reset that holds every enable low until vdd is
+       valid. Done instead: no reset is built, and the controller holds
+       every enable low while vdd rises and for one 50 ns off time after
+       (plan, section 1.4, and ``README.md``). A channel enabled during the
+       rise meets the pedestal rows and settles within 0.1 mV after one
+       50 ns off time at all 11 corners, and needs 35 ns at sf_cold
+       (``doc/study.rst``, section 10.8).
+     - ``tests/test_power_up.py`` at tt and sf_cold, where a 5 ns off time
+       fails. All 11 corners and the rule's own case in
+       ``runs/power-up.txt`` (commit dff3abb) and
+       ``runs/power-up-other-corners.txt`` (commit d83e74b), outside CI.
    * - V6
      - CB2 recharges slowly after its reset, so the pedestal depends on the
        on-time: at ss_cold the 0.6 V pedestal is -0.054 mV after 20 ns on
        against 0.042 mV after 200 ns.
      - low
-     - State a shortest on-time of 50 ns in the datasheet.
-     - None yet. The benches use 100 ns on.
+     - Suggested: state a shortest on-time of 50 ns. Done: ``README.md``
+       states 60 ns, because after 50 ns on the 1.1 V sample at sf_cold is
+       0.916 mV under the input and the spread 1.132 mV. With the sample
+       settled the 0.6 V pedestal moves by at most 0.116 mV between 20 and
+       100 ns on (ss_cold).
+     - The on-time table of ``runs/power-up.txt`` (commit dff3abb) at tt,
+       ss_cold, sf_cold, ff_hot and fs_hot, and 50 and 60 ns at the other
+       six corners in ``runs/power-up-other-corners.txt``, outside CI. No
+       test of ``make test`` runs a shorter on-time.
    * - V7
      - At turn-on d is reset before MN conducts at the slow cold corners
        (at sf_cold d is under 0.1 V at 6.59 ns, and g passes the input plus

@@ -946,3 +946,103 @@ it lies 0.09 to 0.17 mV over the bench at 0.6 V, where the low-threshold pass
 gate of the lift has under 0.6 V of drive and stops b short of the input
 (design review, finding V8), while the model takes b to the input. The lift
 switch of the plan's section 1.4 (finding H2) addresses the second.
+
+10.8 Power-up and on-time
+-------------------------
+
+The plan's power-up rule (section 1.4) makes the controller hold every enable
+low while vdd rises and for one off time of 50 ns after vdd is valid. The
+power-up bench shows what a channel that breaks the rule needs, the case of
+finding V5 of the design review. ``hydrant.benches.power_up_deck`` writes it
+from ``hydrant/templates/power_up_mux4.sp`` for the sign-off netlist of
+``make pex``. vdd rises from 0 to 1.2 V in 1 us with en0 following it, en0
+stays high for 100 ns after vdd is valid and then falls for an off time.
+Channel 0 is then used five times, 100 ns on and 50 ns off, at 0.6, 0.1,
+0.35, 0.85 and 1.1 V in that order, so that the first use after power-up is
+at mid-rail, the level of V5. in0 rises with vdd to 0.6 V, as do the other
+inputs, so that no input junction is forward biased. Each use's pedestal is
+read as in the pedestal bench, and its tracking error is out minus in0 1 ns
+before its enable falls. A use counts as settled when its tracking error is
+within 0.1 mV, a tenth of the ped_spread row. The rule's own case holds en0
+low while vdd rises and uses channel 0 first 50 ns after vdd is valid.
+
+The runs of this section are ``python3 -m hydrant.power_up --workers 2
+--on-times 20,30,40,50,60,70,100 --recoveries 50,30,20,10,5`` on commit
+dff3abb at tt, ss_cold, sf_cold, ff_hot and fs_hot, one ngspice run a core,
+written to ``runs/power-up.txt``. Two runs of the same command on commit
+d83e74b add to them. One, with ``--corners sf_cold --on-times ""
+--recoveries 35,40,45 --out runs/power-up-sf-cold.txt``, refines the off time
+at sf_cold. The other, with ``--corners
+tt_cold,tt_hot,ss_hot,ff_cold,sf_hot,fs_cold --on-times 50,60 --recoveries
+50,5 --out runs/power-up-other-corners.txt``, covers the other six corners.
+The decks take each corner's process and temperature but not its res and cap
+corners, which sign-off applies.
+
+At the end of the 100 ns with en0 high, out stands 383 mV (ff_hot) to 580 mV
+(ss_cold) below the 0.6 V input, 548 mV at tt, where V5 found 498 mV on the
+schematic netlist. The following table gives the worst tracking error of
+the five uses that follow each off time, in mV, at the five corners of the
+first run.
+
+.. csv-table:: Worst tracking error in mV after an off time, en0 high while vdd rises, commit dff3abb
+   :header: "Corner", "5 ns", "10 ns", "20 ns", "30 ns", "50 ns", "Rule, 50 ns"
+
+   tt, -548.030, +0.001, +0.001, +0.001, +0.001, +0.001
+   ss_cold, -580.584, -580.649, -128.671, +0.001, +0.001, +0.001
+   sf_cold, -576.740, -576.832, -576.658, -77.605, +0.001, +0.001
+   ff_hot, +0.001, +0.001, +0.001, +0.001, +0.001, +0.001
+   fs_hot, +0.002, +0.001, +0.001, +0.001, +0.001, +0.001
+
+Each error of more than 0.1 mV is the first use's, at 0.6 V, and every later
+use settles. sf_cold needs the longest off time. It settles after 35 ns
+(7.7 uV) and not after 30 ns, so one off time of 50 ns recovers the channel
+with 15 ns to spare. At the other six corners one 50 ns off time recovers it
+too, and 5 ns leaves the first use unsettled at tt_cold, ff_cold, sf_hot and
+fs_cold. After 50 ns the pedestal rows are met at all 11 corners, with the
+worst ped_mid 0.786 mV (sf_hot) and the worst ped_spread 0.777 mV (fs_hot),
+and so they are in the rule's case, 0.812 mV (sf_hot) and 0.787 mV (fs_hot).
+A shorter off time that still settles the sample raises the first pedestal.
+At tt the 0.6 V pedestal is 0.836 mV after 10 ns against 0.618 mV after
+50 ns, and at sf_cold 1.028 mV after 35 ns. At fs_hot 5 ns settles the sample
+but gives a spread of 1.040 mV, over the row.
+
+``tests/test_power_up.py`` runs the bench at tt and sf_cold in ``make test``.
+After a 50 ns off time it asserts that ped_mid, ped_spread and the 0.1 mV
+bound hold for all five uses, and after 5 ns it asserts that the first use
+misses the bound. The four runs took 84 CPU-s, 44 s at tt and 40 s at sf_cold,
+where the 5 ns case stops after its first use.
+
+The second table gives ped_mid, ped_spread and the worst tracking error, in
+mV, of the pedestal bench with its five measured uses shortened to the
+on-time given. The four early uses keep 100 ns and every off time is 50 ns.
+
+.. csv-table:: ped_mid / ped_spread / worst tracking error in mV against the on-time, commit dff3abb
+   :header: "Corner", "20 ns", "30 ns", "40 ns", "50 ns", "60 ns", "70 ns", "100 ns"
+
+   tt, 0.545 / 0.363 / 0.000, 0.597 / 0.367 / 0.000, 0.609 / 0.365 / 0.000, 0.612 / 0.366 / 0.000, 0.612 / 0.365 / 0.000, 0.612 / 0.366 / 0.000, 0.612 / 0.365 / 0.000
+   ss_cold, 0.258 / 101.917 / -194.723, 0.314 / 3.434 / -3.307, 0.352 / 0.291 / +0.005, 0.365 / 0.292 / 0.000, 0.370 / 0.292 / 0.000, 0.373 / 0.291 / 0.000, 0.374 / 0.290 / 0.000
+   sf_cold, 97.996 / 97.378 / -444.533, 0.760 / 48.531 / -224.091, 0.681 / 39.542 / -64.767, 0.701 / 1.132 / -0.916, 0.727 / 0.284 / +0.012, 0.741 / 0.260 / +0.009, 0.755 / 0.254 / +0.001
+   ff_hot, 0.688 / 0.545 / 0.000, 0.719 / 0.546 / 0.000, 0.723 / 0.545 / 0.000, 0.723 / 0.544 / 0.000, 0.723 / 0.543 / 0.000, 0.724 / 0.543 / 0.000, 0.724 / 0.542 / 0.000
+   fs_hot, 0.478 / 0.747 / +0.001, 0.503 / 0.748 / 0.000, 0.506 / 0.748 / 0.000, 0.507 / 0.748 / 0.000, 0.507 / 0.747 / 0.000, 0.507 / 0.746 / 0.000, 0.507 / 0.745 / 0.000
+
+The shortest on-time that meets ped_mid, ped_spread and the 0.1 mV bound at
+all five corners is 60 ns, and not the 50 ns that V6 suggested. The 1.1 V
+use at sf_cold sets it, with out 0.916 mV under the input after 50 ns on.
+ss_cold needs 40 ns, and tt, ff_hot and fs_hot 20 ns. Where the 0.6 V sample
+settles, its pedestal moves with the on-time by at most 0.116 mV between 20
+and 100 ns (ss_cold), the dependence that V6 found. At the other six corners
+every item is met with 50 and 60 ns on.
+
+The 100 ns column repeats the pedestal bench. It lies within 0.001 mV of the
+sign-off's figures of section 10.7 (commit c0d315b, the same circuit) at tt,
+sf_cold and fs_hot, and within 0.003 mV at ss_cold and 0.011 mV at ff_hot,
+the two of the five corners whose res and cap corners are not typical. The
+reading of the power-up deck, whose measure lines the on-time deck shares, is
+checked in ``tests/test_power_up.py`` on a deck whose out is driven by a
+source to known tracking errors and pedestals, where a swapped sign or reading
+time fails.
+Two points were run again with a maximum step of 0.2 ns in place of 1 ns,
+from the decks of commit d83e74b with the step changed by hand, which are not
+kept. The 1.1 V use at sf_cold after 50 ns on read -0.925 mV against
+-0.916 mV, and the first use at sf_cold after a 30 ns off time -77.97 mV
+against -77.61 mV.

@@ -9,13 +9,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hydrant.benches import (EARLY_USES, EDGE_S, OFF_S, PED_MOVE_S, POWER_LEVELS, POWER_RAMP_S, USE_S, BenchError,
-                             level_figure, pedestal_deck, pedestal_uses, power_up_deck, power_up_uses, read_power_up,
-                             read_tracking, track_figure)
+from hydrant.benches import (EARLY_USES, EDGE_S, OFF_S, PED_LEVELS, PED_MOVE_S, POWER_LEVELS, POWER_RAMP_S, USE_S,
+                             BenchError, PowerUp, level_figure, pedestal_deck, pedestal_uses, power_up_deck,
+                             power_up_uses, read_power_up, read_tracking, run_power_up_mux4, track_figure)
 from hydrant.corners import find_corner, load_corners
 from hydrant.dummy_study import header_text
 from hydrant.kit import load_kit
-from hydrant.benches import PED_LEVELS, PowerUp
 from hydrant.power_up import (SHORT_RECOVERY_S, TRACK_BOUND_MV, PowerUpError, misses, on_time_lines,
                               power_up_lines, row_max, seconds_list, shortest_on_time)
 from hydrant.spice import run_ngspice
@@ -26,8 +25,8 @@ VDD    = 1.2
 MID    = row_max(LIMITS, "ped_mid")
 SPREAD = row_max(LIMITS, "ped_spread")
 
-# sf_cold sets the booster's slowest turn-on: its first use after power-up
-# settles latest of the corners that were run (doc/study.rst, section 10.8)
+# sf_cold is the booster's slowest corner of those run: it needs the longest
+# off time after power-up and the longest on-time (doc/study.rst, section 10.8)
 CORNERS = ("tt", "sf_cold")
 
 
@@ -306,7 +305,6 @@ def netlist(tmp_path_factory):
 
 
 def power_up_run(netlist, name, recovery_s, levels=POWER_LEVELS):
-    from hydrant.benches import run_power_up_mux4
     corner = find_corner(load_corners(LIMITS), name)
     folder = netlist.parent / f"{name}_{recovery_s * 1e9:g}ns"
     folder.mkdir()
