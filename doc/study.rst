@@ -980,9 +980,13 @@ corners, which sign-off applies.
 
 At the end of the 100 ns with en0 high, out stands 383 mV (ff_hot) to 580 mV
 (ss_cold) below the 0.6 V input, 548 mV at tt, where V5 found 498 mV on the
-schematic netlist. The following table gives the worst tracking error of
-the five uses that follow each off time, in mV, at the five corners of the
-first run.
+schematic netlist. A probe of the same deck at tt, stopped at the end of the
+hold and not kept (commit c4d4335), read g at 0.485 V and phib at 0 V. MN's
+gate is then 0.435 V over out, under its table threshold of 0.60 V, and MP
+(pfet_01v8, table threshold 1.07 V with its source 0.6 V under its well) is
+off, so out stays near 0 V as the figure says. The following table gives the
+worst tracking error of the five uses that follow each off time, in mV, at
+the five corners of the first run.
 
 .. csv-table:: Worst tracking error in mV after an off time, en0 high while vdd rises, commit dff3abb
    :header: "Corner", "5 ns", "10 ns", "20 ns", "30 ns", "50 ns", "Rule, 50 ns"
@@ -1009,8 +1013,11 @@ but gives a spread of 1.040 mV, over the row.
 ``tests/test_power_up.py`` runs the bench at tt and sf_cold in ``make test``.
 After a 50 ns off time it asserts that ped_mid, ped_spread and the 0.1 mV
 bound hold for all five uses, and after 5 ns it asserts that the first use
-misses the bound. The four runs took 84 CPU-s, 44 s at tt and 40 s at sf_cold,
-where the 5 ns case stops after its first use.
+misses the bound. The 5 ns case stops after its first use. Measured with
+``/usr/bin/time`` on commit c4d4335 with the host busy, the two runs of a
+corner took 69 CPU-s at tt and 72 CPU-s at sf_cold. The same tests took 51
+and 59 CPU-s under a lighter load just before that commit. The ramp and the
+100 ns with en0 high took 20 CPU-s of each run in the probe above.
 
 The second table gives ped_mid, ped_spread and the worst tracking error, in
 mV, of the pedestal bench with its five measured uses shortened to the
