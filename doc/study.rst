@@ -976,7 +976,12 @@ at sf_cold. The other, with ``--corners
 tt_cold,tt_hot,ss_hot,ff_cold,sf_hot,fs_cold --on-times 50,60 --recoveries
 50,5 --out runs/power-up-other-corners.txt``, covers the other six corners.
 The decks take each corner's process and temperature but not its res and cap
-corners, which sign-off applies.
+corners, which sign-off applies. These runs used the sign-off netlist that was
+in the work tree's build when the branch began, from the same sizing and
+layout code. ``make`` at commit 62281ab extracted one with the same 248
+devices and 2604 capacitors, in which Magic split a few wires into 2621
+resistors against 2623. On it ``tests/test_power_up.py`` gave the same
+tracking errors and pedestals within 0.002 mV at tt and sf_cold.
 
 At the end of the 100 ns with en0 high, out stands 383 mV (ff_hot) to 580 mV
 (ss_cold) below the 0.6 V input, 548 mV at tt, where V5 found 498 mV on the
@@ -1016,8 +1021,10 @@ bound hold for all five uses, and after 5 ns it asserts that the first use
 misses the bound. The 5 ns case stops after its first use. Measured with
 ``/usr/bin/time`` on commit c4d4335 with the host busy, the two runs of a
 corner took 69 CPU-s at tt and 72 CPU-s at sf_cold. The same tests took 51
-and 59 CPU-s under a lighter load just before that commit. The ramp and the
-100 ns with en0 high took 20 CPU-s of each run in the probe above.
+and 59 CPU-s under a lighter load just before that commit, and 61 s and
+63 s in ``make test`` on commit 62281ab (four cores, 892.6 s for the suite).
+The ramp and the 100 ns with en0 high took 20 CPU-s of each run in the probe
+above.
 
 The second table gives ped_mid, ped_spread and the worst tracking error, in
 mV, of the pedestal bench with its five measured uses shortened to the
