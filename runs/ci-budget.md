@@ -20,7 +20,7 @@ The run of commit 7bd4b15 on 2026-12-26, the first with form S and the sign-off 
 
 The run of commit c39663d on 2026-12-26, the merge of form S into main, made with nothing else of the project running, took 3753.7 s of wall time (62.6 minutes) and 5999.2 CPU-s (100.0 CPU-minutes): `make` 80.6 s, `make test` 320.0 s (524 passed, 59 expected failures) and `make signoff` 3353.1 s (spec 2045 s, faults 1307 s), and ended with SIGNOFF OPEN, every open item on `signoff/pending`. Its sign-off table is `runs/signoff-table.md`. It is over the 60 minutes of the budget. The host ran slower during it than earlier that day: the Ron deck at tt took 119 to 191 s a run in it, two at a time, and 90.5 s alone on an idle core at its end, while the Ron deck of the spec run of commit f44c9fb at tt had taken 56.4 s and 41.8 s on single cores at about 03:55 and 04:05 that day (scratch runs with `.option acct`). The Ron decks are three quarters of the CPU time (ron, ron_model and pmos_cut, 33 runs), so they must be made cheaper before CI has margin again on this host; the row hydrant:ci:budget of `signoff/pending` holds this.
 
-The run of commit d3c9332 on 2026-12-26 (branch boost-turn-on: the 6 um top switch and the 40 ns pedestal reading of `doc/study.rst` section 10.7, and the one-copy Ron deck of section 7) was made under `taskset -c 4,5` while three other pieces of the project's work ran on the other six cores, with a load average of about 9 on the eight. It took 3747.3 s of wall time (62.5 minutes) and 6029.5 CPU-s (100.5 CPU-minutes): `make` 140.1 s, `make test` 616.0 s (538 passed, 59 expected failures) and `make signoff` 2991.2 s (spec 1968 s, faults 1022 s). A run of each sign-off bench took, in wall time two at a time, 90 to 120 s for ron, 96 to 141 s for ron_model, 28 to 58 s for pedestal and 89 to 119 s for ped_model, whose model now integrates the 40 ns to the later reading. It ended with SIGNOFF FAIL only because `signoff/pending` still held the row of no_dummies_spread, which this design catches (removed in commit 395a848). It is again over the 60 minutes of the budget, on a host loaded more heavily than in the run of c39663d, so the row hydrant:ci:budget stays open until a two-core run on a quiet host, or a cheaper pedestal model, brings it under.
+The run of commit d3c9332 on 2026-12-26 (branch boost-turn-on: the 6 um top switch and the 40 ns pedestal reading of `doc/study.rst` section 10.7, and the one-copy Ron deck of section 7) was made under `taskset -c 4,5` while three other pieces of the project's work ran on the other six cores, with a load average of about 9 on the eight. It took 3747.3 s of wall time (62.5 minutes) and 6029.5 CPU-s (100.5 CPU-minutes): `make` 140.1 s, `make test` 616.0 s (540 passed, 59 expected failures) and `make signoff` 2991.2 s (spec 1968 s, faults 1022 s). A run of each sign-off bench took, in wall time two at a time, 90 to 120 s for ron, 96 to 141 s for ron_model, 28 to 58 s for pedestal and 89 to 119 s for ped_model, whose model now integrates the 40 ns to the later reading. It ended with SIGNOFF FAIL only because `signoff/pending` still held the row of no_dummies_spread, which this design catches (removed in commit 395a848). It is again over the 60 minutes of the budget, on a host loaded more heavily than in the run of c39663d, so the row hydrant:ci:budget stays open until a two-core run on a quiet host, or a cheaper pedestal model, brings it under.
 
 ## 2 Stages, benches and tests
 
