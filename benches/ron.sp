@@ -19,13 +19,14 @@ Ven0   en0   0  PWL(0 0 1e-07 0 1.002e-07 {vdd} 2e-07 {vdd} 2.002e-07 0 2.5e-07 
 Ven1   en1   0  0
 Ven2   en2   0  0
 Ven3   en3   0  0
+Vrel   rel   0  0
 
 * ---------------------------------------------------------------------------
 * load to vss
 * ---------------------------------------------------------------------------
 Vin_lo     src_lo  0       PWL(0 0 2e-06 0 5e-05 {vdd} 5.2e-05 {vdd} 0.0001 0 0.000102 0)
 Vsense_lo  src_lo  in_lo   0
-Xlo        in_lo   in1  in2  in3  out_lo  en0  en1  en2  en3  vdd  0  mux4
+Xlo        in_lo   in1  in2  in3  out_lo  en0  en1  en2  en3  rel  vdd  0  mux4
 Chold_lo   out_lo  0       2e-12
 Rload_lo   out_lo  0       10000
 
@@ -34,7 +35,7 @@ Rload_lo   out_lo  0       10000
 * ---------------------------------------------------------------------------
 Vin_hi     src_hi  0       PWL(0 0 2e-06 0 5e-05 {vdd} 5.2e-05 {vdd} 0.0001 0 0.000102 0)
 Vsense_hi  src_hi  in_hi   0
-Xhi        in_hi   in1  in2  in3  out_hi  en0  en1  en2  en3  vdd  0  mux4
+Xhi        in_hi   in1  in2  in3  out_hi  en0  en1  en2  en3  rel  vdd  0  mux4
 Chold_hi   out_hi  0       2e-12
 Rload_hi   out_hi  vdd     10000
 

@@ -11,7 +11,7 @@ from hydrant.booster import (CASCODE_SOURCE, Parasitics, booster_vgs, channel_ch
                              junction_charge, overlap, rising_root)
 from hydrant.extracted import ExtractedError, capacitors
 from hydrant.injection import left_on_node, per_finger
-from hydrant.schematic import dummy_booster_devices, switch_devices
+from hydrant.schematic import RELEASES, dummy_booster_devices, switch_devices
 from hydrant.transient import channel_turn_off
 
 STEP_S            = 2e-12      # the time step of d's waveform
@@ -29,7 +29,7 @@ TOP    = ("t", "d")
 BOTTOM = ("b", "y")
 
 # the dummy booster's inner nets, as the channel's transient and extracted netlist name them
-INNER = {"t": "xdb_t", "b": "xdb_b", "y": "xdb_y", "c": "xdb_c"}
+INNER = {"t": "xdb_t", "b": "xdb_b", "y": "xdb_y", "c": "xdb_c", "r": "xdb_r", "s": "xdb_s"}
 
 
 class DummyBoosterError(HydrantError):
@@ -169,6 +169,10 @@ def node_charge(table, sizing, state, nets, wiring=NO_WIRING):
     return total
 
 
+# no other channel drives out through the turn-off
+RELEASED_LOW = {net: 0.0 for net in RELEASES}
+
+
 def off_state(vin, vdd, others=None):
     """The channel tracking: CB2 full (t at vdd, b at 0), d and c pulled to 0, the join off with y at vdd.
 
@@ -176,7 +180,8 @@ def off_state(vin, vdd, others=None):
     wiring reads.
     """
     return {**(others or {}), "t": vdd, "d": 0.0, "b": 0.0, "y": vdd, "c": 0.0, "in": vin, "out": vin,
-            "vdd": vdd, "phid": vdd, "phidb": 0.0, "lift": 0.0, "liftb": vdd}
+            "vdd": vdd, "phid": vdd, "phidb": 0.0, "lift": 0.0, "liftb": vdd, "guard": vdd, "r": 0.0, "s": 0.0,
+            **RELEASED_LOW}
 
 
 def held_state(vin, vdd, top, bottom=None, lift=True, cascode=None, others=None):
@@ -187,7 +192,8 @@ def held_state(vin, vdd, top, bottom=None, lift=True, cascode=None, others=None)
     bottom = vin if bottom is None else bottom
     cascode = CASCODE_SOURCE * vdd if cascode is None else cascode
     return {**(others or {}), "t": top, "d": top, "b": bottom, "y": bottom, "c": cascode, "in": vin, "out": vin,
-            "vdd": vdd, "phid": 0.0, "phidb": vdd, "lift": vdd if lift else 0.0, "liftb": 0.0 if lift else vdd}
+            "vdd": vdd, "phid": 0.0, "phidb": vdd, "lift": vdd if lift else 0.0, "liftb": 0.0 if lift else vdd,
+            "guard": 0.0 if lift else vdd, "r": bottom, "s": 0.0, **RELEASED_LOW}
 
 
 # T and c: the cascode charges c from d once d rises, so their charge together is kept

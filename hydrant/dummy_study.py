@@ -24,7 +24,7 @@ MAX_STEP_S   = 1e-9
 
 # lines of the channel that each form changes, as xschem writes them
 DUMMY_LINES = ("xtim phi phid phidb lift liftb vdd vss timer",
-               "xdb in d phid phidb lift liftb vdd vss dummy_booster")
+               "xdb in d phid phidb lift liftb liftb other0 other1 other2 rel vdd vss dummy_booster")
 SWITCH_LINE = "xsw in out g d phi phib vdd vss switch"
 PLAIN_LINE  = "xsw in out g phib phi phib vdd vss switch"
 PMOS_PAIR   = ("XMP ", "XDP1 ", "XDP2 ")
@@ -99,8 +99,8 @@ def drift_deck(vdd, header, netlist, levels=DRIFT_LEVELS):
         f"Vin0 in0 0 PWL({points(source)})",
         "Vin1 in1 0 0.6", "Vin2 in2 0 0.6", "Vin3 in3 0 0.6",
         f"Ven0 en0 0 PWL({points(enable)})",
-        "Ven1 en1 0 0", "Ven2 en2 0 0", "Ven3 en3 0 0",
-        "Xdut in0 in1 in2 in3 out en0 en1 en2 en3 vdd 0 mux4",
+        "Ven1 en1 0 0", "Ven2 en2 0 0", "Ven3 en3 0 0", "Vrel rel 0 0",
+        "Xdut in0 in1 in2 in3 out en0 en1 en2 en3 rel vdd 0 mux4",
         f"Chold out 0 {spice_number(CHOLD_F)}",
         ".control", "set num_threads=1",
         f"tran {spice_number(MAX_STEP_S)} {spice_number(time)} 0 {spice_number(MAX_STEP_S)}",

@@ -16,13 +16,16 @@ PORTS = {
     "booster": [("in", "inout"), ("g", "out"), ("phi", "in"), ("phib", "in"), ("vdd", "inout"),
                 ("vss", "inout")],
     "dummy_booster": [("in", "inout"), ("d", "out"), ("phid", "in"), ("phidb", "in"), ("lift", "in"),
-                      ("liftb", "in"), ("vdd", "inout"), ("vss", "inout")],
+                      ("liftb", "in"), ("guard", "in"), ("other0", "in"), ("other1", "in"), ("other2", "in"),
+                      ("rel", "in"), ("vdd", "inout"), ("vss", "inout")],
     "timer":   [("phi", "in"), ("phid", "out"), ("phidb", "out"), ("lift", "out"), ("liftb", "out"),
                 ("vdd", "inout"), ("vss", "inout")],
     "driver":  [("en", "in"), ("phi", "out"), ("phib", "out"), ("vdd", "inout"), ("vss", "inout")],
-    "channel": [("in", "inout"), ("out", "inout"), ("en", "in"), ("vdd", "inout"), ("vss", "inout")],
+    "channel": [("in", "inout"), ("out", "inout"), ("en", "in"), ("other0", "in"), ("other1", "in"),
+                ("other2", "in"), ("rel", "in"), ("vdd", "inout"), ("vss", "inout")],
     "mux4":    [("in0", "inout"), ("in1", "inout"), ("in2", "inout"), ("in3", "inout"), ("out", "inout"),
-                ("en0", "in"), ("en1", "in"), ("en2", "in"), ("en3", "in"), ("vdd", "inout"), ("vss", "inout")],
+                ("en0", "in"), ("en1", "in"), ("en2", "in"), ("en3", "in"), ("rel", "in"), ("vdd", "inout"),
+                ("vss", "inout")],
 }
 
 # right-hand pins of each symbol; vdd is on top, vss below, the rest on the left
@@ -113,9 +116,19 @@ def booster_devices(booster):
     ]
 
 
+# a channel's release inputs: the other three channels' enables and rel
+RELEASES = ("other0", "other1", "other2", "rel")
+
+
 def dummy_booster_devices(dummy_booster):
-    # t and b are CB2's plates, y the join's gate and c the pull-down's middle node
+    # t and b are CB2's plates, y the join's gate and c the pull-down's middle
+    # node; r and s are the middle nodes of the release stack from b to vss.
+    # The stack's device on liftb is at its foot, so that r and s are not
+    # joined to b at the lift's end, where they would pull it down by their
+    # share of its capacitance. guard is liftb on a port of its own, which the
+    # layout brings in at the top of the NMOS row, away from the bottom PMOS.
     device = _sized(dummy_booster)
+    inputs = [(f"release_{net}", dummy_booster["release_input"], "r", net, "s", "vss") for net in RELEASES]
     return [
         [device("top_charge", "vdd", "d", "t", "t"),
          device("join", "d", "y", "t", "t"),
@@ -128,6 +141,9 @@ def dummy_booster_devices(dummy_booster):
          device("cascode", "d", "vdd", "c", "vss"),
          device("pulldown", "c", "phid", "vss", "vss"),
          device("cb", "b", "t", "b", "vss")],
+        [device("release_hold", "b", "phidb", "r", "vss"),
+         *inputs,
+         device("release_lift", "s", "guard", "vss", "vss")],
     ]
 
 
@@ -185,10 +201,14 @@ def blocks(cell, sizing=None):
         return [("xdrv", "driver", ["en", "phi", "phib", "vdd", "vss"]),
                 ("xtim", "timer", ["phi", "phid", "phidb", "lift", "liftb", "vdd", "vss"]),
                 ("xbst", "booster", ["in", "g", "phi", "phib", "vdd", "vss"]),
-                ("xdb", "dummy_booster", ["in", "d", "phid", "phidb", "lift", "liftb", "vdd", "vss"]),
+                ("xdb", "dummy_booster", ["in", "d", "phid", "phidb", "lift", "liftb", "liftb", *RELEASES,
+                                          "vdd", "vss"]),
                 ("xsw", "switch", ["in", "out", "g", "d", "phi", "phib", "vdd", "vss"])]
     if cell == "mux4":
-        return [(f"xch{index}", "channel", [f"in{index}", "out", f"en{index}", "vdd", "vss"])
+        # each channel is released by the other three enables, in rising order, and by rel
+        return [(f"xch{index}", "channel", [f"in{index}", "out", f"en{index}",
+                                            *(f"en{other}" for other in range(4) if other != index),
+                                            "rel", "vdd", "vss"])
                 for index in range(4)]
     return []
 

@@ -84,6 +84,9 @@ DUMMY_BOOSTER_ROLES = {
     "cascode":       "n",
     "pulldown":      "n",
     "cb":            "n",
+    "release_lift":  "n",
+    "release_hold":  "n",
+    "release_input": "n",
 }
 TIMER_ROLES = {
     "pre_n":       "n",

@@ -34,10 +34,10 @@ REPORT   = "report.txt"
 RAW      = "soa.raw"
 TOP      = "xdut"
 BLOCK    = "mux4"
-PORTS    = ("in0", "in1", "in2", "in3", "out", "en0", "en1", "en2", "en3", "vdd", "vss")
+PORTS    = ("in0", "in1", "in2", "in3", "out", "en0", "en1", "en2", "en3", "rel", "vdd", "vss")
 
 CHOLD_F    = 2e-12
-STOP_S     = 1450e-9
+STOP_S     = 1570e-9
 
 # With reltol 1e-4 and trtol 1 (in the template), a 1 ns maximum step gave
 # every rule's worst within 2 mV of a 0.05 ns run at ss_cold and tt, the

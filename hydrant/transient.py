@@ -14,12 +14,12 @@ import numpy as np
 
 from hydrant import HydrantError
 from hydrant.injection import per_finger
-from hydrant.schematic import PORTS, blocks, devices
+from hydrant.schematic import PORTS, RELEASES, blocks, devices
 
 STEP_S   = 1e-12      # within 0.001 mV of 0.5 ps in the pedestal; at 2 ps g and the cascode's node ring at ff_cold
 VDS_STEP = 0.02
 VSB_AXIS = (0.0, 0.3, 0.6, 0.9, 1.2)
-HELD     = ("en", "vdd", "vss", "in", "out")
+HELD     = ("en", *RELEASES, "vdd", "vss", "in", "out")
 
 
 class TransientError(HydrantError):
@@ -313,14 +313,17 @@ def tracking_state(vin, vdd, boost, cascode):
             "g": on, "xbst_t": on, "xbst_x": vin, "xbst_b": vin, "xbst_c": cascode,
             "xtim_early": 0.0, "xtim_slow": vdd, "phidb": 0.0, "phid": vdd, "xtim_ends": vdd, "xtim_nand": 0.0,
             "lift": 0.0, "liftb": vdd,
-            "d": 0.0, "xdb_t": vdd, "xdb_y": vdd, "xdb_b": 0.0, "xdb_c": 0.0}
+            "d": 0.0, "xdb_t": vdd, "xdb_y": vdd, "xdb_b": 0.0, "xdb_c": 0.0, "xdb_r": 0.0, "xdb_s": 0.0}
 
 
 def channel_turn_off(table, sizing, vin, vdd, boost, times, edge_s, cascode, wiring=None):
-    """The channel's transient from its enable's fall over edge_s at time 0, with in and out at vin."""
+    """The channel's transient from its enable's fall over edge_s at time 0, with in and out at vin.
+
+    The release inputs stay low, as no other channel drives out.
+    """
     rows = channel_rows(sizing)
     enable = vdd * np.clip(1 - np.asarray(times) / edge_s, 0.0, 1.0)
-    held = {"en": enable, "vdd": vdd, "vss": 0.0, "in": vin, "out": vin}
+    held = {"en": enable, **{net: 0.0 for net in RELEASES}, "vdd": vdd, "vss": 0.0, "in": vin, "out": vin}
     dummies = sizing.switch.dummies
     run = simulate(table, rows, times, tracking_state(vin, vdd, boost, cascode), held, vdd, wiring,
                    (PULLDOWN,) if dummies else ())

@@ -14,6 +14,7 @@ from hydrant.layout.cells import switch_cell
 from hydrant.layout.channel import Parts, booster_cell, mux4_cells, switch_block
 from hydrant.layout.fet import LayoutError, fet
 from hydrant.layout.moscap import moscap
+from hydrant.schematic import devices
 from hydrant.sizing import Transistor, load_sizing
 
 REPO = Path(__file__).resolve().parents[1]
@@ -21,11 +22,12 @@ NFET = DEVICES["nfet_01v8"]
 
 PORTS = {
     "booster": ["g", "in", "phi", "phib", "vdd", "vss"],
-    "dummy_booster": ["d", "in", "lift", "liftb", "phid", "phidb", "vdd", "vss"],
+    "dummy_booster": ["d", "guard", "in", "lift", "liftb", "other0", "other1", "other2", "phid", "phidb", "rel",
+                      "vdd", "vss"],
     "timer":   ["lift", "liftb", "phi", "phid", "phidb", "vdd", "vss"],
     "driver":  ["en", "phi", "phib", "vdd", "vss"],
-    "channel": ["en", "in", "out", "vdd", "vss"],
-    "mux4":    ["en0", "en1", "en2", "en3", "in0", "in1", "in2", "in3", "out", "vdd", "vss"],
+    "channel": ["en", "in", "other0", "other1", "other2", "out", "rel", "vdd", "vss"],
+    "mux4":    ["en0", "en1", "en2", "en3", "in0", "in1", "in2", "in3", "out", "rel", "vdd", "vss"],
 }
 CONDUCTORS = ["tap", "poly", "licon", "li", "mcon", "met1", "via", "met2"]
 CONTACTS = [("tap", "licon"), ("poly", "licon"), ("licon", "li"), ("li", "mcon"),
@@ -194,12 +196,12 @@ def test_channel_places_every_block(cells):
 
 @pytest.mark.parametrize("name", ["booster", "dummy_booster", "timer", "driver"])
 def test_every_finger_is_drawn(cells, name):
-    # the gates over n and p diffusion, against the sizing's fingers of each polarity
-    sizes = getattr(load_sizing(REPO / "design" / "mux4.sizing.toml"), name)
+    # the gates over n and p diffusion, against the schematic's fingers of each polarity
+    rows = [row for group in devices(load_sizing(REPO / "design" / "mux4.sizing.toml"), name) for row in group]
     cell = cells[name]
     gates = region(cell, "poly") & region(cell, "diff")
     drawn = [(gates & region(cell, implant)).count() for implant in ("nsdm", "psdm")]
-    expected = [sum(size.fingers for size in sizes.values() if size.device.polarity == polarity)
+    expected = [sum(size.fingers for _, size, *_ in rows if size.device.polarity == polarity)
                 for polarity in ("n", "p")]
     assert drawn == expected
 

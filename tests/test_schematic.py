@@ -105,16 +105,20 @@ def test_xschem_netlist(tmp_path):
     lines = (tmp_path / "build" / "netlist" / "mux4.spice").read_text().splitlines()
     subckts = [line for line in lines if line.startswith(".subckt")]
     assert subckts == [
-        ".subckt mux4 in0 in1 in2 in3 out en0 en1 en2 en3 vdd vss",
-        ".subckt channel in out en vdd vss",
+        ".subckt mux4 in0 in1 in2 in3 out en0 en1 en2 en3 rel vdd vss",
+        ".subckt channel in out en other0 other1 other2 rel vdd vss",
         ".subckt driver en phi phib vdd vss",
         ".subckt timer phi phid phidb lift liftb vdd vss",
         ".subckt booster in g phi phib vdd vss",
-        ".subckt dummy_booster in d phid phidb lift liftb vdd vss",
+        ".subckt dummy_booster in d phid phidb lift liftb guard other0 other1 other2 rel vdd vss",
         ".subckt switch in out g d phi phib vdd vss",
     ]
     assert "xsw in out g d phi phib vdd vss switch" in lines
-    assert "xdb in d phid phidb lift liftb vdd vss dummy_booster" in lines
+    assert "xdb in d phid phidb lift liftb liftb other0 other1 other2 rel vdd vss dummy_booster" in lines
+    assert "xch2 in2 out en2 en0 en1 en3 rel vdd vss channel" in lines
+    assert "Xrelease_hold b phidb r vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1" in lines
+    assert "Xrelease_rel r rel s vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1" in lines
+    assert "Xrelease_lift s guard vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1" in lines
     assert "Xjoin d y t t sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 m=1" in lines
     assert "Xgate_set x phi vdd t sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1" in lines
     assert "Xgate_keep x g b vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1" in lines

@@ -411,21 +411,22 @@ def test_deck_is_filled_for_the_corner(deck):
     assert "{" not in deck and "}" not in deck
     assert ".lib kit.lib ss\n" in deck and ".option temp=-40\n" in deck and ".include mux4.spice\n" in deck
     assert "set num_threads=1\n" in deck
-    assert "tran 1e-09 1.45e-06 0 1e-09\n" in deck and "write soa.raw\n" in deck
+    assert "tran 1e-09 1.57e-06 0 1e-09\n" in deck and "write soa.raw\n" in deck
     assert ".option reltol=1e-4 trtol=1 klu\n" in deck
     assert re.search(r"^Xdut\s+" + r"\s+".join(PORTS) + r"\s+mux4$", deck, re.MULTILINE)
     assert re.search(r"^Chold\s+out\s+vss\s+2e-12$", deck, re.MULTILINE)
 
 
 def test_every_enable_starts_low_for_100_ns(deck):
-    for source in ("Ven0", "Ven1", "Ven2", "Ven3"):
+    for source in ("Ven0", "Ven1", "Ven2", "Ven3", "Vrel"):
         times, values = pwl(deck, source)
         assert all(value == 0 for moment, value in zip(times, values) if moment <= 100 * NS)
 
 
 @pytest.mark.parametrize("moment, high", [(99, None), (100.2, "en0"), (300.2, None), (350.2, "en1"), (550.2, None),
                                           (600.2, "en0"), (800.2, None), (900.2, "en0"), (1100.2, None),
-                                          (1150.2, "en2"), (1250.2, None), (1300.2, "en1"), (1400.2, None)])
+                                          (1150.2, "en2"), (1250.2, None), (1300.2, "en1"), (1400.2, None),
+                                          (1450, None), (1470.2, "en2"), (1520.2, None)])
 def test_sequence_turns_one_channel_on_at_a_time(deck, moment, high):
     enabled = [name for name in ("en0", "en1", "en2", "en3") if level(deck, "V" + name, moment * NS) == 1.2]
     assert enabled == ([high] if high else [])
@@ -438,7 +439,7 @@ def edges(deck, source):
             if low != high]
 
 
-@pytest.mark.parametrize("source, count", [("Ven0", 6), ("Ven1", 4), ("Ven2", 2)])
+@pytest.mark.parametrize("source, count", [("Ven0", 6), ("Ven1", 4), ("Ven2", 4), ("Vrel", 2)])
 def test_edges_take_0_2_ns(deck, source, count):
     assert [length for start, length in edges(deck, source)] == pytest.approx([0.2 * NS] * count)
 
@@ -458,6 +459,15 @@ def test_out_is_driven_to_both_rails_while_channel_0_holds_1_2_v(deck):
     # the dummy's gate of the last channel used is boosted about 20 ns after its turn-off at sf_cold
     last = max(start + length for source in ("Ven0", "Ven1", "Ven2") for start, length in edges(deck, source))
     assert soa.STOP_S - last > 40 * NS
+
+
+def test_rel_releases_a_held_channel_with_every_enable_low(deck):
+    # channel 1 last turns off at 1400 ns, and its lift ends within 30 ns at ss_cold
+    assert [level(deck, "Vrel", moment * NS) for moment in (1439, 1450, 1461)] == [0.0, 1.2, 0.0]
+    assert not [name for name in ("en0", "en1", "en2", "en3") for moment in (1430, 1450, 1465)
+                if level(deck, "V" + name, moment * NS) == 1.2]
+    assert level(deck, "Vin1", 1350 * NS) == 1.2 and level(deck, "Vin2", 1500 * NS) == 0.0
+    assert edges(deck, "Ven1")[-1][0] + 30 * NS < edges(deck, "Vrel")[0][0]
 
 
 # ---------------------------------------------------------------------------

@@ -16,7 +16,8 @@ from hydrant.kit import load_kit
 from hydrant.lut import Table
 from hydrant.sizing import Transistor
 from hydrant.spice import read_values, run_ngspice
-from hydrant.transient import (Currents, PULLDOWN, TransientError, channel_rows, channel_turn_off, meyer,
+from hydrant.schematic import RELEASES
+from hydrant.transient import (HELD, Currents, PULLDOWN, TransientError, channel_rows, channel_turn_off, meyer,
                                simulate)
 
 REPO  = Path(__file__).resolve().parents[1]
@@ -122,10 +123,11 @@ def test_missing_initial_voltage_fails(tt, sizing):
 
 def test_net_without_a_voltage_fails(tt, sizing):
     rows = channel_rows(sizing)
-    nodes = {net for row in rows for net in row[2:]} - {"en", "vdd", "vss", "in", "out"}
+    nodes = {net for row in rows for net in row[2:]} - set(HELD)
     times = np.linspace(0.0, 1e-11, 3)
-    with pytest.raises(TransientError, match="no voltage of out"):
-        simulate(tt, rows, times, {node: 0.0 for node in nodes}, {"en": 0.0, "vdd": VDD, "vss": 0.0, "in": 0.1}, VDD)
+    held = {"en": 0.0, **{net: 0.0 for net in RELEASES}, "vdd": VDD, "vss": 0.0, "in": 0.1}
+    with pytest.raises(TransientError, match="no voltage of out$"):
+        simulate(tt, rows, times, {node: 0.0 for node in nodes}, held, VDD)
 
 
 # ---------------------------------------------------------------------------

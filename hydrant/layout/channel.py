@@ -13,6 +13,7 @@ from hydrant.layout.moscap import moscap
 from hydrant.layout.route import VIA_PAD, via1
 from hydrant.layout.tech import box, label
 from hydrant.layout.well_tap import well_tap
+from hydrant.schematic import RELEASES as RELEASE_PORTS
 
 DEVICE_GAP    = 300     # diffusion to diffusion inside a row
 RING_CLEAR    = 250     # row content to the inner edge of a ring
@@ -169,6 +170,11 @@ def extend_up(cell, strip, top):
     """Carries a met1 strip up to top."""
     if strip.top < top:
         box(cell, "met1", strip.left, strip.top, strip.right, top)
+
+
+def join_strips(cell, left, right):
+    """Joins the met1 strips of two neighbouring devices across the gap between them, where both run."""
+    box(cell, "met1", left.left, max(left.bottom, right.bottom), right.right, min(left.top, right.top))
 
 
 def rail(cell, first, last, bottom):
@@ -429,28 +435,42 @@ def dummy_booster_cell(layout, sizes, parts):
     """
     cell = layout.create_cell("dummy_booster")
 
-    # NMOS row, tops on y = 0; release and keep nearest the t-well row, as in the booster
-    order = ["bottom_n", "bottom_charge", "pulldown", "cascode", "gate_release", "gate_keep"]
-    nmos = place_row(cell, [parts.fet(sizes[role]) for role in order], 0, 0, mirrored=(5,))
-    bottom_n, bottom_charge, pulldown, cascode, release, keep = nmos
+    # NMOS row, tops on y = 0; release and keep nearest the t-well row, as in the booster, and the release
+    # stack beyond them, each device's strip beside the strip of the next on the same net
+    order = ["bottom_n", "bottom_charge", "pulldown", "cascode", "gate_release", "gate_keep", "release_hold",
+             *(["release_input"] * len(RELEASE_PORTS)), "release_lift"]
+    nmos = place_row(cell, [parts.fet(sizes[role]) for role in order], 0, 0, mirrored=(5, 6, 7, 9, 11))
+    bottom_n, bottom_charge, pulldown, cascode, release, keep, hold, *inputs, guard = nmos
     n_rail = rail_level(nmos)
     for device in nmos:
         extend_down(cell, device.source, n_rail)
     extend_down(cell, pulldown.drain, n_rail)
+    extend_down(cell, guard.drain, n_rail)
     row_implant(cell, nmos)
     vss_rail = rail(cell, bottom_charge.source, pulldown.source, n_rail)
     rail(cell, pulldown.drain, cascode.source, n_rail)
     rail_y = n_rail + RAIL_HEIGHT // 2
 
+    # the release stack: b from the keep's source, r across the inputs' drains on met2, s along a rail
+    # under the inputs' sources to the guard's drain, and the guard's source down to the ring
+    join_strips(cell, keep.source, hold.drain)
+    join_strips(cell, hold.source, inputs[0].drain)
+    join_strips(cell, inputs[0].source, inputs[1].source)
+    join_strips(cell, inputs[1].drain, inputs[2].drain)
+    join_strips(cell, inputs[2].source, inputs[3].source)
+    track(cell, inputs[0].pad.center().x, inputs[-1].pad.center().x, inputs[0].pad.center().y)
+    rail(cell, inputs[0].source, guard.drain, n_rail)
+
     # tracks above the gate heads, phid and y on one level at opposite ends, lift and d on the next,
-    # vdd between d and phidb
+    # vdd between d and phidb, then the guard and the release inputs
     head_y = bottom_n.gate.center().y
-    y_level, d_level, vdd_level, phidb_level = [head_y + index * LEVEL_PITCH for index in range(4)]
+    levels = [head_y + index * LEVEL_PITCH for index in range(5 + len(RELEASE_PORTS))]
+    y_level, d_level, vdd_level, phidb_level = levels[:4]
     phid_level, lift_level = y_level, d_level
     n_content = db.Box()
     for device in nmos:
         n_content += device.bbox
-    n_content += db.Box(bottom_n.diff.left, phidb_level + VIA_PAD // 2, keep.diff.right, phidb_level + VIA_PAD // 2)
+    n_content += db.Box(bottom_n.diff.left, levels[-1] + VIA_PAD // 2, guard.diff.right, levels[-1] + VIA_PAD // 2)
     n_inner = n_content.enlarged(RING_CLEAR, RING_CLEAR)
 
     # t-well PMOS row right of the NMOS ring, the gate set first as in the booster
@@ -529,6 +549,8 @@ def dummy_booster_cell(layout, sizes, parts):
 
     # vss
     box(cell, "met1", vss_rail.left, nmos_ring.metal["bottom"].top - WIRE, vss_rail.right, vss_rail.bottom)
+    box(cell, "met1", guard.source.left, nmos_ring.metal["bottom"].top - WIRE, guard.source.right,
+        guard.source.bottom)
     left = nmos_ring.metal["left"]
     box(cell, "met1", left.left, cap_ring.metal["left"].top - WIRE, left.right, left.bottom + WIRE)
 
@@ -610,10 +632,19 @@ def dummy_booster_cell(layout, sizes, parts):
     lift_wire = track(cell, stub_x, x_lift, lift_level)
     x_phidb = release.gate.left + WIRE
     x_set = gate_set.gate.left + WIRE
-    for x in (x_phidb, x_set):
+    for x in (x_phidb, hold.gate.left + WIRE, x_set):
         riser(cell, x, head_y, phidb_level, "met1")
         via1(cell, x, phidb_level)
     phidb_wire = track(cell, stub_x, x_set, phidb_level)
+
+    # the guard and the release inputs from the left, each on a level of its own
+    release_wires = {}
+    for port, device, level in zip(("guard", *RELEASE_PORTS), [guard, *inputs], levels[4:]):
+        x = device.gate.left + WIRE
+        riser(cell, x, head_y, level, "met1")
+        via1(cell, x, level)
+        release_wires[port] = track(cell, stub_x, x, level)
+        label(cell, "met2", port, stub_x + WIRE, level)
 
     # vdd
     x_vdd = cascode.gate.left + WIRE
@@ -650,7 +681,7 @@ def dummy_booster_cell(layout, sizes, parts):
     label(cell, "met1", "vdd", *centre(pmos_ring.metal["right"]))
     label(cell, "met1", "vss", *centre(nmos_ring.metal["left"]))
     wires = {"in": in_wire, "d": d_wire, "phid": phid_wire, "lift": lift_wire, "phidb": phidb_wire,
-             "liftb": liftb_wire}
+             "liftb": liftb_wire, **release_wires}
     rings = {"vss": nmos_ring, "cap": cap_ring, "vdd": pmos_ring}
     return Block(cell, wires, rings)
 
@@ -1086,6 +1117,10 @@ def channel_cell(layout, booster, driver, switch, dummy=None, timer=None):
                    "lift": x_in - 3 * COLUMN_PITCH}
     x_phib = x_in - (len(columns) or 1) * COLUMN_PITCH
     x_phi = x_phib - COLUMN_PITCH
+    # the guard and the release inputs left of phi; the inputs run down to leave at the bottom beside en
+    releases = {}
+    if dummy:
+        releases = {net: x_phi - (index + 1) * COLUMN_PITCH for index, net in enumerate(("guard", *RELEASE_PORTS))}
 
     # in, into the switch between its rings
     in_gap = switch_vss.top + 2 * WIRE
@@ -1104,6 +1139,20 @@ def channel_cell(layout, booster, driver, switch, dummy=None, timer=None):
                 track(cell, x, stub.left, stub.center().y)
             via1(cell, x, stub.center().y)
         riser(cell, x, stubs[0].center().y, stubs[1].center().y, "met1")
+
+    # the guard from the timer's liftb, and the release inputs down to the channel's bottom
+    release_wires = {}
+    for net, x in releases.items():
+        stub = dummies[net]
+        track(cell, x, stub.left, stub.center().y)
+        via1(cell, x, stub.center().y)
+        if net == "guard":
+            liftb = timed["liftb"]
+            track(cell, x, liftb.left, liftb.center().y)
+            via1(cell, x, liftb.center().y)
+            riser(cell, x, liftb.center().y, stub.center().y, "met1")
+        else:
+            release_wires[net] = riser(cell, x, driven["en"].bottom, stub.center().y, "met1")
 
     # phib, to the switch's main PMOS gate
     top_phib = switch_vdd.top - WIRE // 2
@@ -1194,9 +1243,11 @@ def channel_cell(layout, booster, driver, switch, dummy=None, timer=None):
                                              driven["en"].bottom + 2 * WIRE)))
     label(cell, "met1", "vdd", x_vdd, jogs[0])
     label(cell, "met1", "vss", *centre(left))
+    for net, wire in release_wires.items():
+        label(cell, "met1", net, wire.center().x, wire.bottom + WIRE)
     wires = {"in": db.Box(x_in - WIRE // 2, booster.wires["in"].center().y, x_in + WIRE // 2, in_gap),
              "out": out_wire, "en": driven["en"], "vdd": vdd_wire, "vss": left,
-             "vss_bottom": driven_vss["left"]}
+             "vss_bottom": driven_vss["left"], **release_wires}
     return Block(cell, wires)
 
 
@@ -1211,7 +1262,8 @@ RAIL_GAP      = 150     # channel content to the vdd rail
 
 
 def mux4_cell(layout, channel):
-    """Four channels side by side on one out bus, vdd rail above, vss rail below."""
+    """Four channels side by side on one out bus, vdd rail above, vss rail below, and under it a line of each
+    enable and of rel, to which every channel's enable and release inputs drop."""
     cell = layout.create_cell("mux4")
     frame = channel.cell.bbox()
     pitch = frame.width() + CHANNEL_GAP
@@ -1237,11 +1289,27 @@ def mux4_cell(layout, channel):
         box(cell, "met1", vss.left, vss_y, vss.right, vss.bottom + WIRE)
         via1(cell, vss.center().x, vss_y)
 
+    # enables and rel on met2 lines under the channels
+    names = [f"en{index}" for index in range(CHANNELS)] + ["rel"]
+    lines = {name: frame.bottom - (index + 1) * LEVEL_PITCH for index, name in enumerate(names)}
+    right = (shifts[-1] * frame).right
+    for name, y in lines.items():
+        line = track(cell, frame.left, right, y)
+        label(cell, "met2", name, line.left + WIRE, y)
+    for index, shift in enumerate(shifts):
+        others = [name for name in names[:CHANNELS] if name != f"en{index}"]
+        drops = {"en": f"en{index}", **dict(zip(RELEASE_PORTS, others + ["rel"]))}
+        for port, name in drops.items():
+            if port not in channel.wires:
+                continue
+            wire = shift * channel.wires[port]
+            x = wire.center().x
+            riser(cell, x, lines[name], wire.bottom + WIRE, "met1")
+            via1(cell, x, lines[name])
+
     # port labels
     for index, shift in enumerate(shifts):
         label(cell, "met1", f"in{index}", *centre(shift * channel.wires["in"]))
-        en = shift * channel.wires["en"]
-        label(cell, "met1", f"en{index}", en.center().x, en.bottom + WIRE)
     label(cell, "met2", "out", *centre(bus))
     label(cell, "met1", "vdd", *centre(vdd_rail))
     label(cell, "met2", "vss", *centre(vss_rail))

@@ -25,18 +25,22 @@ Vin0  in0  0  PWL(0 0 820n 0 880n {vdd})
 * charged before its channel first turns on. From 1100 ns channel 0 holds a
 * 1.2 V input, its dummy's gate boosted to about 2.3 V, while channel 2 drives
 * out to 0 V and channel 1, boosted the same way since 550 ns, drives it back
-* to 1.2 V. Channel 3 is never used, so its dummy booster stays as it powered up.
+* to 1.2 V. Channel 2's enable releases both held dummies. From 1400 ns
+* channel 1 holds 1.2 V, boosted again, and rel releases it at 1440 ns with
+* every enable low; channel 2 then drives out to 0 V once more. Channel 3 is
+* never used, so its dummy booster stays as it powered up but for the releases.
 Ven0  en0  0  PWL(0 0 100n 0 100.2n {vdd} 300n {vdd} 300.2n 0 600n 0 600.2n {vdd} 800n {vdd} 800.2n 0
 +                 900n 0 900.2n {vdd} 1100n {vdd} 1100.2n 0)
 Ven1  en1  0  PWL(0 0 350n 0 350.2n {vdd} 550n {vdd} 550.2n 0
 +                 1300n 0 1300.2n {vdd} 1400n {vdd} 1400.2n 0)
-Ven2  en2  0  PWL(0 0 1150n 0 1150.2n {vdd} 1250n {vdd} 1250.2n 0)
+Ven2  en2  0  PWL(0 0 1150n 0 1150.2n {vdd} 1250n {vdd} 1250.2n 0 1470n 0 1470.2n {vdd} 1520n {vdd} 1520.2n 0)
 Ven3  en3  0  0
+Vrel  rel  0  PWL(0 0 1440n 0 1440.2n {vdd} 1460n {vdd} 1460.2n 0)
 
 * ---------------------------------------------------------------------------
 * multiplexer and hold capacitor
 * ---------------------------------------------------------------------------
-Xdut   in0 in1 in2 in3 out en0 en1 en2 en3 vdd vss mux4
+Xdut   in0 in1 in2 in3 out en0 en1 en2 en3 rel vdd vss mux4
 Chold  out vss {chold}
 
 * ---------------------------------------------------------------------------

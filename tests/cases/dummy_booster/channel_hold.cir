@@ -13,8 +13,9 @@ One channel held after its third use, for tests/test_dummy_booster.py
 
 Vvdd  vdd  0  1.2
 Vin   in   0  {vin}
+Vrel  rel  0  0
 Ven   en   0  PWL(0 0 100n 0 100.2n 1.2 200n 1.2 200.2n 0 250n 0 250.2n 1.2 350n 1.2 350.2n 0 400n 0 400.2n 1.2 500n 1.2 500.2n 0)
-Xch   in   out  en  vdd  0  channel
+Xch   in   out  en  rel  rel  rel  rel  vdd  0  channel
 Chold out  0  2p
 
 .control

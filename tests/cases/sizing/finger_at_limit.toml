@@ -199,6 +199,24 @@ w       = 9.0
 l       = 4.0
 fingers = 3
 
+[dummy_booster.release_lift]
+device  = "nfet_01v8"
+w       = 2.0
+l       = 0.15
+fingers = 1
+
+[dummy_booster.release_hold]
+device  = "nfet_01v8"
+w       = 2.0
+l       = 0.15
+fingers = 1
+
+[dummy_booster.release_input]
+device  = "nfet_01v8"
+w       = 2.0
+l       = 0.15
+fingers = 1
+
 [timer.pre_n]
 device  = "nfet_01v8"
 w       = 0.42

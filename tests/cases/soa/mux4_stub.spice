@@ -11,7 +11,7 @@ XN in en out vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1
 XP in enb out vdd sky130_fd_pr__pfet_01v8 L=0.35 W=4 nf=2
 .ends
 
-.subckt mux4 in0 in1 in2 in3 out en0 en1 en2 en3 vdd vss
+.subckt mux4 in0 in1 in2 in3 out en0 en1 en2 en3 rel vdd vss
 Xch0 in0 out en0 vdd vss gate
 Xch1 in1 out en1 vdd vss gate
 Xch2 in2 out en2 vdd vss gate
