@@ -86,6 +86,7 @@ DUMMY_BOOSTER_ROLES = {
     "cb":            "n",
     "release_lift":  "n",
     "release_hold":  "n",
+    "release_clear": "n",
     "release_input": "n",
 }
 TIMER_ROLES = {

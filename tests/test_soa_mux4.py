@@ -17,42 +17,42 @@ CORNERS = load_corners(REPO / "signoff" / "mux4.limits.toml")
 RULES   = tuple(soa.RULES)
 
 # Listed misses, also open in signoff/pending (hydrant:check:soa), each with the
-# worst figure of its corner and rule, from the run of the extracted mux4 of
-# form S in runs/soa-report.txt. Every rule but drain-source fails at every
-# corner. The worst device of each is channel 1's, named by its function.
+# worst figure of its corner and rule, from the run of the extracted mux4 in
+# runs/soa-report.txt. Gate-source, gate-drain and drain-source hold at every
+# corner since the release; the junction rules fail at every corner and the
+# gate-bulk rule at four.
 #
-# DN of a channel that last passed 1.2 V keeps its gate near 2.2 V until that
-# channel turns on again, so another channel driving out to 0 V puts more than
-# 1.95 V between DN's gate and out. When a channel first turns on, CB2 has never
-# been charged, and the fall of its bottom plate takes the top plate t well
-# under vdd, forward biasing the vdd junction of the top charge in that well.
-# The dummy gate set, a PMOS in the t well, is counted off at its threshold
-# with its well boosted, and so are the booster's gate set and its switch on g
-# at the cold slow corners (design review, section 6). The timer's long NMOS
-# delay kicks its output past the rails at every edge.
-#            DN oxide  gate-bulk off                     top plate  drain junction
+# When a channel first turns on, CB2 has never been charged, and the fall of
+# its bottom plate takes the top plate t well under vdd, forward biasing the
+# vdd junction of the top charge or the gate set in that well (channel 1's).
+# The timer's long NMOS delay kicks its output past the rails at its edges.
+# The booster's gate set and gate keep are counted off at their threshold with
+# their well or gate boosted at the cold slow corners, and at fs_cold channel
+# 1's DN is counted off at the instant channel 0's enable releases it, its
+# gate still boosted, before channel 0 has pulled out down (design review,
+# section 6).
+#            gate-bulk off                       t well junction             drain junction
 FIGURES = {
-    "tt":      (2.153,    "dummy gate set 2.078 V",          0.714,     "dummy gate set 0.596 V"),
-    "tt_cold": (2.143,    "dummy gate set 2.092 V",          0.667,     "timer end 0.624 V"),
-    "tt_hot":  (2.163,    "dummy gate set 2.015 V",          0.681,     "timer end 0.552 V"),
-    "ss_cold": (2.141,    "booster switch on g 2.127 V",     0.639,     "timer end 0.637 V"),
-    "ss_hot":  (2.160,    "dummy gate set 2.053 V",          0.671,     "timer end 0.569 V"),
-    "ff_cold": (2.144,    "dummy gate set 2.079 V",          0.705,     "timer end 0.607 V"),
-    "ff_hot":  (2.182,    "dummy gate set 1.990 V",          0.691,     "dummy gate set 0.542 V"),
-    "sf_cold": (2.138,    "booster gate set 2.137 V",        0.674,     "timer end 0.653 V"),
-    "sf_hot":  (2.157,    "dummy gate set 2.080 V",          0.702,     "timer end 0.607 V"),
-    "fs_cold": (2.148,    "dummy gate set 2.081 V",          0.683,     "dummy gate set 0.563 V"),
-    "fs_hot":  (2.190,    "dummy gate set 1.977 V",          0.652,     "dummy gate set 0.546 V"),
+    "tt":      (None,                             "dummy gate set 0.686 V",   "timer end 0.585 V"),
+    "tt_cold": ("booster gate set 1.983 V",       "dummy top charge 0.641 V", "timer end 0.622 V"),
+    "tt_hot":  (None,                             "dummy top charge 0.654 V", "timer end 0.548 V"),
+    "ss_cold": ("booster gate keep 2.122 V",      "dummy top charge 0.618 V", "timer end 0.634 V"),
+    "ss_hot":  (None,                             "dummy top charge 0.645 V", "timer end 0.566 V"),
+    "ff_cold": (None,                             "dummy gate set 0.692 V",   "timer end 0.604 V"),
+    "ff_hot":  (None,                             "dummy top charge 0.663 V", "timer end 0.525 V"),
+    "sf_cold": ("booster gate set 2.138 V",       "dummy top charge 0.658 V", "timer end 0.652 V"),
+    "sf_hot":  (None,                             "dummy top charge 0.674 V", "timer end 0.605 V"),
+    "fs_cold": ("DN released while boosted 2.019 V", "dummy gate set 0.663 V", "timer end 0.557 V"),
+    "fs_hot":  (None,                             "dummy gate set 0.632 V",   "timer end 0.470 V"),
 }
 
 
 def listed_misses():
     misses = {}
-    for corner, (oxide, gate_bulk, top_plate, drain) in FIGURES.items():
-        for rule in ("gate-source", "gate-drain"):
-            misses[corner, rule] = f"DN's gate held boosted while out is driven to 0 V: {oxide:.3f} V"
-        misses[corner, "gate-bulk off"] = f"counted off at the threshold with a boosted gate or well: {gate_bulk}"
-        misses[corner, "source junction"] = f"dummy top charge as CB2 first charges: {top_plate:.3f} V"
+    for corner, (gate_bulk, top_plate, drain) in FIGURES.items():
+        if gate_bulk:
+            misses[corner, "gate-bulk off"] = f"counted off at the threshold with a boosted gate or well: {gate_bulk}"
+        misses[corner, "source junction"] = f"t well's vdd junction as CB2 first charges: {top_plate}"
         misses[corner, "drain junction"] = f"kicked past a rail: {drain}"
     return misses
 
