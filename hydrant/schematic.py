@@ -125,10 +125,8 @@ def dummy_booster_devices(dummy_booster):
     # node; r and s are the middle nodes of the release stack from b to vss.
     # The stack's device on liftb is at its foot, so that r and s are not
     # joined to b at the lift's end, where they would pull it down by their
-    # share of its capacitance. The release clear empties r while the channel
-    # tracks, so that r brings no charge of the previous hold onto b at the
-    # next turn-off. guard is liftb on a port of its own, which the layout
-    # brings in at the top of the NMOS row, away from the bottom PMOS.
+    # share of its capacitance. guard is liftb on a port of its own, which the
+    # layout brings in at the top of the NMOS row, away from the bottom PMOS.
     device = _sized(dummy_booster)
     inputs = [(f"release_{net}", dummy_booster["release_input"], "r", net, "s", "vss") for net in RELEASES]
     return [
@@ -144,7 +142,6 @@ def dummy_booster_devices(dummy_booster):
          device("pulldown", "c", "phid", "vss", "vss"),
          device("cb", "b", "t", "b", "vss")],
         [device("release_hold", "b", "phidb", "r", "vss"),
-         device("release_clear", "r", "phid", "vss", "vss"),
          *inputs,
          device("release_lift", "s", "guard", "vss", "vss")],
     ]

@@ -86,7 +86,6 @@ DUMMY_BOOSTER_ROLES = {
     "cb":            "n",
     "release_lift":  "n",
     "release_hold":  "n",
-    "release_clear": "n",
     "release_input": "n",
 }
 TIMER_ROLES = {

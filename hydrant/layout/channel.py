@@ -438,9 +438,9 @@ def dummy_booster_cell(layout, sizes, parts):
     # NMOS row, tops on y = 0; release and keep nearest the t-well row, as in the booster, and the release
     # stack beyond them, each device's strip beside the strip of the next on the same net
     order = ["bottom_n", "bottom_charge", "pulldown", "cascode", "gate_release", "gate_keep", "release_hold",
-             "release_clear", *(["release_input"] * len(RELEASE_PORTS)), "release_lift"]
-    nmos = place_row(cell, [parts.fet(sizes[role]) for role in order], 0, 0, mirrored=(5, 6, 7, 8, 10, 12))
-    bottom_n, bottom_charge, pulldown, cascode, release, keep, hold, clear, *inputs, guard = nmos
+             *(["release_input"] * len(RELEASE_PORTS)), "release_lift"]
+    nmos = place_row(cell, [parts.fet(sizes[role]) for role in order], 0, 0, mirrored=(5, 6, 7, 9, 11))
+    bottom_n, bottom_charge, pulldown, cascode, release, keep, hold, *inputs, guard = nmos
     n_rail = rail_level(nmos)
     for device in nmos:
         extend_down(cell, device.source, n_rail)
@@ -451,21 +451,20 @@ def dummy_booster_cell(layout, sizes, parts):
     rail(cell, pulldown.drain, cascode.source, n_rail)
     rail_y = n_rail + RAIL_HEIGHT // 2
 
-    # the release stack: b from the keep's source, r from the clear's drain across the inputs' drains on
-    # met2, s along a rail under the inputs' sources to the guard's drain, and the clear's and the guard's
-    # sources down to the ring
+    # the release stack: b from the keep's source, r across the inputs' drains on met2, s along a rail
+    # under the inputs' sources to the guard's drain, and the guard's source down to the ring
     join_strips(cell, keep.source, hold.drain)
-    join_strips(cell, hold.source, clear.drain)
+    join_strips(cell, hold.source, inputs[0].drain)
     join_strips(cell, inputs[0].source, inputs[1].source)
     join_strips(cell, inputs[1].drain, inputs[2].drain)
     join_strips(cell, inputs[2].source, inputs[3].source)
-    track(cell, clear.pad.center().x, inputs[-1].pad.center().x, clear.pad.center().y)
+    track(cell, inputs[0].pad.center().x, inputs[-1].pad.center().x, inputs[0].pad.center().y)
     rail(cell, inputs[0].source, guard.drain, n_rail)
 
     # tracks above the gate heads, phid and y on one level at opposite ends, lift and d on the next,
-    # vdd between d and phidb, then the guard and the release inputs, and phid to the release clear on top
+    # vdd between d and phidb, then the guard and the release inputs
     head_y = bottom_n.gate.center().y
-    levels = [head_y + index * LEVEL_PITCH for index in range(6 + len(RELEASE_PORTS))]
+    levels = [head_y + index * LEVEL_PITCH for index in range(5 + len(RELEASE_PORTS))]
     y_level, d_level, vdd_level, phidb_level = levels[:4]
     phid_level, lift_level = y_level, d_level
     n_content = db.Box()
@@ -550,9 +549,8 @@ def dummy_booster_cell(layout, sizes, parts):
 
     # vss
     box(cell, "met1", vss_rail.left, nmos_ring.metal["bottom"].top - WIRE, vss_rail.right, vss_rail.bottom)
-    for device in (clear, guard):
-        box(cell, "met1", device.source.left, nmos_ring.metal["bottom"].top - WIRE, device.source.right,
-            device.source.bottom)
+    box(cell, "met1", guard.source.left, nmos_ring.metal["bottom"].top - WIRE, guard.source.right,
+        guard.source.bottom)
     left = nmos_ring.metal["left"]
     box(cell, "met1", left.left, cap_ring.metal["left"].top - WIRE, left.right, left.bottom + WIRE)
 
@@ -628,12 +626,6 @@ def dummy_booster_cell(layout, sizes, parts):
     x_phid = bottom_charge.gate.left + WIRE
     via1(cell, x_phid, phid_level)
     phid_wire = track(cell, stub_x, x_phid, phid_level)
-    x_clear = clear.gate.left + WIRE
-    for x in (x_phid, x_clear):
-        via1(cell, x, levels[-1])
-    riser(cell, x_phid, phid_level, levels[-1], "met1")
-    riser(cell, x_clear, head_y, levels[-1], "met1")
-    track(cell, x_phid, x_clear, levels[-1])
     x_lift = bottom_n.gate.left + WIRE
     riser(cell, x_lift, head_y, lift_level, "met1")
     via1(cell, x_lift, lift_level)
@@ -647,7 +639,7 @@ def dummy_booster_cell(layout, sizes, parts):
 
     # the guard and the release inputs from the left, each on a level of its own
     release_wires = {}
-    for port, device, level in zip(("guard", *RELEASE_PORTS), [guard, *inputs], levels[4:-1]):
+    for port, device, level in zip(("guard", *RELEASE_PORTS), [guard, *inputs], levels[4:]):
         x = device.gate.left + WIRE
         riser(cell, x, head_y, level, "met1")
         via1(cell, x, level)

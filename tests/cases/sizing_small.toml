@@ -211,12 +211,6 @@ w       = 2.0
 l       = 0.15
 fingers = 1
 
-[dummy_booster.release_clear]
-device  = "nfet_01v8"
-w       = 2.0
-l       = 0.15
-fingers = 1
-
 [dummy_booster.release_input]
 device  = "nfet_01v8"
 w       = 2.0
