@@ -518,10 +518,13 @@ power-up with every enable low equal to the second within 10 uV.
        channel 0 floats at 2.20 to 2.23 V, so DN's gate oxide sees 2.216 V
        at tt and 2.228 V at ss_hot for the whole time channel 1 is on.
      - high
-     - Reset d and b of every other channel of the group when a channel is
-       enabled.
-     - The same case as S1, a listed miss of ``tests/test_soa_mux4.py``
-       (hydrant:check:soa).
+     - Done in the form of finding H1 (section 12): CB2's bottom plate b of
+       every held channel is reset to vss while another channel of the group
+       is enabled or ``rel`` is high, and d is left alone. d falls to about
+       VDD, and DN's oxide sees at most 1.13 V.
+     - ``tests/test_release.py`` at tt, ss_cold and ff_hot on the extracted
+       ``mux4``, and the SOA check's gate-source and gate-drain items at
+       every corner, which no longer fail (``runs/soa-report.txt``).
    * - V2
      - A channel holds 0 V and its input then rises to 1.2 V. b leaks up
        towards the input through the low-threshold pass gate and d follows:
@@ -657,7 +660,9 @@ its benches on both netlists.
        junctions forward biased by 0.674 and 0.653 V, and the timer's node
        ends at -0.651 V.
      - high
-     - The fixes of V1, V3 and V4 (section 10).
+     - The fixes of V1, V3 and V4 (section 10). V1 is fixed by the release
+       (section 12), and DN's gate-source and gate-drain items pass at every
+       corner. V3 and V4 are not yet fixed.
      - The listed misses of ``tests/test_soa_mux4.py`` (hydrant:check:soa).
    * - N6
      - ped_model misses at sf_cold, 0.560 mV at 1.1 V, where the bench's
@@ -680,3 +685,93 @@ its benches on both netlists.
        latest (ss_cold).
      - ``tests/test_hold.py``, the lift's end before the reading at every
        corner of the switching sequence, with cases just past the reading.
+
+12 Review of the hold, release and power-up section
+====================================================
+
+Form S met the pedestal rows after extraction, but the findings of sections 10
+and 11 showed it over-stressed and drifting outside the benches' sequence. The
+plan's section on the hold, the release and power-up was written for them and
+given, with the requirements, to one reviewer who had no part in it. The
+reviewer's probes used the schematic netlist of ``mux4``, with the release
+built by hand from 1/0.15 devices and an ideal OR of the other enables. The
+reviewer found the five faults below. H1 and H3 are fixed by the release of
+issue 17 (``doc/study.rst``, section 10.9), and H2, H4 and H5 are not yet
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 38 8 22 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - H1
+     - The plan's first release reset d and b of every other channel when a
+       channel was enabled. With the channel off, the gate release holds the
+       join on, so the reset of d dragged t to 0.64 to 0.79 V against the
+       top charge, forward biasing the t well's vdd p+ by 0.41 to 0.56 V, and
+       at the next turn-off the released dummies took charge from out.
+       Channel 0 held 1.1 V, then channel 1 sampled 0.1 V: channel 1's
+       pedestal went from 0.51 to 1.23 mV at tt, 0.41 to 1.60 mV at ss_cold
+       and 0.61 to 1.63 mV at ff_hot, and drifted 0.84 mV in the next 220 ns
+       at ff_hot.
+     - high
+     - Done: only CB2's bottom plate b is reset, through a stack from b to
+       vss of the release hold on phidb, four release inputs in parallel on
+       the other three enables and ``rel``, and the release lift on liftb,
+       which starts the release only after the channel's own lift has
+       ended. d, the join and the top charge are left alone.
+     - ``tests/test_release.py``: DN's oxide, channel 1's pedestal after a
+       release by its enable and by ``rel`` against the same pedestal
+       without the preceding hold (bound 0.18 mV, derived in
+       ``hydrant/release.py``), and the release's wait for the lift, at tt,
+       ss_cold and ff_hot on the extracted ``mux4``. The SOA sequence
+       holds a release by another channel's enable. The pedestal bench
+       does not yet sample a level after another channel's hold.
+   * - H2
+     - A low-leakage lift switch, a standard-threshold pass gate of today's
+       sizes (nfet_01v8 3/0.15, pfet_01v8 7.5/0.6) with the lift unchanged,
+       stopped b at 0.454 V for a 0.6 V input and 0.471 V for 0.85 V at
+       ss_cold, and the pedestals at 0.1 to 1.1 V spread over 1.70 mV.
+     - high
+     - A standard-threshold NMOS lift switch whose gate is boosted during
+       the lift and grounded in the hold, with a stated margin of b at the
+       lift's end at ss_cold and sf_cold. Not yet built.
+     - None yet.
+   * - H3
+     - Out is shared across the 8:1 tile, so a release made from the
+       group's own enables misses a channel of the other group driving out:
+       channel 0 of one group holds 1.2 V, a channel of the other group
+       drives out to 0 V, and DN's oxide sees 2.216 V at tt, 2.228 V at
+       ss_hot and 2.191 V at fs_hot for the whole on-time.
+     - high
+     - Done: ``mux4`` has the input ``rel``, active high, which drives one
+       of the four parallel release inputs of every channel. Benches of
+       ``mux4`` alone hold it low except where they test it.
+     - ``tests/test_release.py``, the release by a ``rel`` pulse with every
+       enable low at tt, ss_cold and ff_hot. The SOA sequence holds a
+       ``rel`` pulse while channel 1 holds 1.2 V, before channel 2 drives
+       out to 0 V (``runs/soa-report.txt``).
+   * - H4
+     - A held 0 V sample whose input steps to 1.2 V leaves MN at Vgs = 0
+       and Vds = 1.2 V, leaking 7.46, 2.88 and 0.94 nA at ff, sf and tt at
+       85 C, 3.73, 1.44 and 0.47 mV/us on 2 pF, so the drift bound of the
+       constant-input case cannot hold for the whole drift.
+     - medium
+     - The bound applies to the dummy's share, the drift less that of the
+       same channel with its dummy drive held off, and MN's droop goes to
+       the datasheet. Not yet built.
+     - None yet (hydrant:case:held_input_step).
+   * - H5
+     - The isolated p-well MN attempt still fails a row: a body moved to
+       vss while out holds moves out by about 2.5 mV per volt, and a body
+       kept on the input couples it onto out at about -52 dB and forward
+       biases MN's out junction by up to 1.2 V when a held input steps.
+     - medium
+     - The body may move only while out is driven, and the attempt counts
+       only if it passes the turn-on with out at the opposite rail, a held
+       input stepped, and the isolation row. Not yet attempted.
+     - None yet.

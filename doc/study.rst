@@ -946,3 +946,131 @@ it lies 0.09 to 0.17 mV over the bench at 0.6 V, where the low-threshold pass
 gate of the lift has under 0.6 V of drive and stops b short of the input
 (design review, finding V8), while the model takes b to the input. The lift
 switch of the plan's section 1.4 (finding H2) addresses the second.
+
+10.9 Release
+------------
+
+Form S leaves the dummy's gate d boosted through the hold. A channel that had
+held 1.2 V kept d near 2.2 V, so that DN's oxide saw up to 2.19 V while another
+channel drove out to 0 V (design review, finding V1). The block now releases
+every held dummy while another channel drives out. CB2's bottom plate b is
+reset to vss, and d, the join and the top charge are left alone, so that d and
+t fall by the input to about VDD (finding H1). The following table lists the
+parts that the release adds to each channel's dummy booster.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Part
+     - Devices
+     - Role
+   * - Release hold
+     - nfet_01v8 2/0.15, gate on phidb, drain on b
+     - joins the stack to b once the channel is off
+   * - Release inputs
+     - four nfet_01v8 2/0.15 in parallel, gates on the other three
+       channels' enables and on ``rel``
+     - conduct while another channel of the group, or of the tile through
+       ``rel``, drives out
+   * - Release lift
+     - nfet_01v8 2/0.15, gate on liftb, source on vss
+     - holds the stack open through the lift, so that a release starts only
+       after the channel's own lift has ended
+
+The release inputs are four parallel devices in each channel rather than one
+device on a release signal made in ``mux4``. The parallel form needs no logic
+gate, so it adds no PMOS, n-well or ring and no gate delay. Each channel takes
+the other three enables and ``rel`` on ports of its own, and ``mux4`` runs a
+met2 line of each enable and of ``rel`` under the channels, to which every
+channel's enable and release inputs drop. b never exceeds vdd, so the stack has
+no cascode. ``rel`` is a port of ``mux4`` (plan, section 1.3), and the benches
+of ``mux4`` alone hold it at vss through a 0 V source.
+
+The device on liftb sits at the foot of the stack. With it on top, the stack's
+middle nodes were joined to b at the lift's end and pulled b down by their
+share of its capacitance. On the schematic of ``mux4`` at ss_cold b then ended
+the lift at 1.042 V for a 1.1 V input, against 1.101 V with the device at the
+foot, and in the channel's schematic transient of
+``tests/test_dummy_booster.py`` at tt d lay 57 mV under the charge model at
+1.1 V, against the test's 20 mV. The stack's middle node r keeps the previous
+hold's level while the channel tracks and meets b at the next turn-off, before
+the lift. A device that emptied r on phid moved the pedestal bench's levels at
+tt by under 4 uV (scratch builds of commits 9e555a0 and 2c81e3b), so it is not
+drawn. On the schematic at ss_cold b falls from 1.10 V through half of it
+0.58 ns after another enable starts to rise, and under 10 mV after 1.55 ns.
+
+``tests/test_release.py`` runs one transient of the extracted ``mux4`` at each
+of tt, ss_cold and ff_hot. Channel 1 samples 0.1 V after a hold of its own,
+then after channel 0 has held 1.1 V and been released by channel 1's enable,
+then after channel 0 has held 1.1 V again and been released by a ``rel`` pulse
+with every enable low. Each pedestal is read as the bench reads it. The
+pedestal after a release may differ from the one without the preceding hold by
+less than 0.18 mV. A level sampled right after another channel has held out at
+the opposite rail moves the spread by that difference, and the spread row has
+1 mV - 0.812 mV = 0.188 mV left at its worst corner (fs_hot, table below). The
+following table gives the figures of the run of commit 14f9563
+(``python -m pytest -s tests/test_release.py``, 168 s on one core for the
+three runs and the extraction).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - DN's oxide, largest (V)
+     - Channel 1 without the preceding hold (mV)
+     - After a release by its enable (mV)
+     - After a release by ``rel`` (mV)
+     - Lift's end after the fall (ns)
+   * - tt
+     - 1.128
+     - +0.802
+     - +0.765
+     - +0.765
+     - 21.39
+   * - ss_cold
+     - 1.135
+     - +0.650
+     - +0.654
+     - +0.655
+     - 30.48
+   * - ff_hot
+     - 1.109
+     - +0.952
+     - +0.897
+     - +0.897
+     - 15.96
+
+A released d settles at 1.09 to 1.11 V, and DN's largest oxide voltage over
+the run comes at channel 0's own lift with out at 1.1 V. In the last case of
+the run channel 1 is enabled 5 ns after channel 0's fall, inside channel 0's
+lift. b then stays on the input until the lift has ended and is reset 0.36 to
+0.46 ns after it. Until then out is driven to 0.1 V while d is boosted, and
+DN's oxide sees 2.02 to 2.03 V. The release cannot remove this, so the
+controller must keep the plan's 50 ns between a channel's fall and the next
+rise, which the datasheet is to state.
+
+The switching sequence of the SOA check adds a ``rel`` pulse from 1440 to
+1460 ns while channel 1 holds 1.2 V with every enable low, and channel 2 then
+drives out to 0 V again. The sequence is 1570 ns long, against 1450 ns.
+``make soa`` on commit 9e555a0, whose design is that of commit 14f9563,
+finds gate-source, gate-drain and drain-source within 1.95 V at every corner
+(worst 1.837, 1.848 and 1.844 V, at sf_cold, in channel 1's and channel 0's
+timers), where DN's gate had reached 2.190 V (``runs/soa-report.txt``). The
+gate-bulk rule now fails at tt_cold, ss_cold, sf_cold and fs_cold only, up to
+2.138 V at the booster's gate set at sf_cold. At fs_cold channel 1's DN is
+counted off at 2.019 V at the instant channel 0's enable releases it, before
+channel 0 has pulled out down. The junction rules fail at every corner, as
+before. The t well's vdd junction is forward biased by up to 0.692 V as CB2
+first charges, and the timer's drain junction by up to 0.652 V (findings V3
+and V4).
+
+The following table gives the pedestal and Ron benches before the release
+(commit f38f0cf) and after it (commit 14f9563), from ``signoff sim
+signoff/mux4.toml pedestal`` and ``ron`` at each corner on the sign-off
+netlist of each build, one ngspice run a core. Every row is still met.
+
+.. csv-table:: Bench figures before / after the release
+   :header: "Corner", "ped_mid (mV)", "ped_spread (mV)", "Pedestal at 1.1 V (mV)", "ron_max (ohm)", "ron_ratio", "ron_method (%)"
+

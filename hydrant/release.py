@@ -10,11 +10,12 @@ from hydrant.hold import HoldError, crossing
 from hydrant.soa import OXIDE_V
 
 # The specification's ped_spread row is 1 mV, and the pedestal bench's worst
-# spread after extraction is 0.744 mV (fs_hot, commit c0d315b, doc/study.rst
-# section 10.7). A level sampled right after another channel has held out at
-# the opposite rail moves the spread by its own shift, so the shift may take
-# what is left of the row, 0.256 mV, rounded down.
-SHIFT_BOUND_MV = 0.25
+# spread after extraction with the release is 0.812 mV (fs_hot, commit
+# 14f9563, doc/study.rst section 10.9). A level sampled right after another
+# channel has held out at the opposite rail moves the spread by its own
+# shift, so the shift may take what is left of the row, 0.188 mV, rounded
+# down.
+SHIFT_BOUND_MV = 0.18
 
 
 class ReleaseError(HydrantError):

@@ -195,6 +195,15 @@ def test_couplings_of_out_by_role(tmp_path):
     assert couplings.still == pytest.approx(7e-15, rel=1e-6, abs=0)
 
 
+def test_out_to_rel_and_the_other_enables_is_held_still(tmp_path):
+    # the release inputs of channel 1 are en0, en2, en3 and rel, which stay low through its turn-off
+    netlist = tmp_path / "mux4.spice"
+    netlist.write_text("* couplings\nC1 out rel 1f\nC2 en0 out 2f\nC3 out en1 3f\nC4 out__a en3 4f\n")
+    couplings = out_couplings(netlist, channel=1)
+    assert couplings.moving == pytest.approx({"en": 3e-15}, rel=1e-6, abs=0)
+    assert couplings.still == pytest.approx(7e-15, rel=1e-6, abs=0)
+
+
 @pytest.mark.parametrize("text, message", [
     ("C1 out xch0_g 1x\n", "not understood"),
     ("C1 xch0_g vss 1f\n", "no capacitor on out"),

@@ -105,6 +105,14 @@ def test_rows_name_inner_nets_as_extraction_does(sizing):
     assert rows["xdb.join"] == ("d", "xdb_y", "xdb_t", "xdb_t")
     assert rows["xsw.DN1"] == ("out", "d", "out", "vss")
     assert rows["xtim.nand_nb"] == ("xtim_nand", "xtim_ends", "vss", "vss")
+    assert rows["xdb.release_lift"] == ("xdb_s", "liftb", "vss", "vss")
+
+
+def test_release_inputs_are_held_through_the_turn_off(sizing):
+    # another channel's enable or rel would reset b; the turn-off holds them at 0
+    stack = [row for row in channel_rows(sizing) if row[0].startswith("xdb.release_")]
+    gates = {row[3] for row in stack if row[0] != "xdb.release_lift"}
+    assert gates - {"phidb"} == set(RELEASES) and set(RELEASES) <= set(HELD)
 
 
 def test_channel_without_dummies_has_no_dummy_booster(sizing):

@@ -1,6 +1,6 @@
 # hydrant-mux
 
-hydrant sizes the CMOS switches of a sensor front end's analog multiplexer on SKY130 (1.2 V supply, 2 pF hold capacitor) from the kit's models. It builds lookup tables of the kit's devices at every corner of the specification with ngspice, predicts the switch's Ron and pedestal from them, writes the xschem schematics, LVS netlists and sign-off benches from a sizing file, and draws the layout with klayout.db from its own primitives. The sizing is hand-written until the solver exists. The first block is `mux4`, a 4:1 channel group of bootstrapped switches, which is taken through DRC, LVS and RC extraction. Each channel has a boosted dummy (form S): the dummy DN's gate is lifted from its own capacitor CB2 after the main switch has closed, under an NMOS-delay timer. Today `mux4` and its cells (`channel`, `booster`, `dummy_booster`, `timer`, `driver`, `switch`) pass DRC and LVS, and its Ron rows, its pedestal rows at 0.6 V and over the input range and the pedestal prediction's row are met after extraction at every corner. The pedestal is read 40 ns after the enable falls, once the dummy's lift has ended. What is not built or not met yet is listed in `signoff/pending`.
+hydrant sizes the CMOS switches of a sensor front end's analog multiplexer on SKY130 (1.2 V supply, 2 pF hold capacitor) from the kit's models. It builds lookup tables of the kit's devices at every corner of the specification with ngspice, predicts the switch's Ron and pedestal from them, writes the xschem schematics, LVS netlists and sign-off benches from a sizing file, and draws the layout with klayout.db from its own primitives. The sizing is hand-written until the solver exists. The first block is `mux4`, a 4:1 channel group of bootstrapped switches, which is taken through DRC, LVS and RC extraction. Each channel has a boosted dummy (form S): the dummy DN's gate is lifted from its own capacitor CB2 after the main switch has closed, under an NMOS-delay timer. While a channel holds, CB2's bottom plate is reset to vss whenever another channel of the group is enabled or the input `rel` is high, so that the held dummy's gate falls back to about VDD. `rel` is driven when a channel of another group drives out, and is held low in a lone `mux4`. Today `mux4` and its cells (`channel`, `booster`, `dummy_booster`, `timer`, `driver`, `switch`) pass DRC and LVS, and its Ron rows, its pedestal rows at 0.6 V and over the input range and the pedestal prediction's row are met after extraction at every corner. The pedestal is read 40 ns after the enable falls, once the dummy's lift has ended. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Use
 
