@@ -521,7 +521,7 @@ power-up with every enable low equal to the second within 10 uV.
      - Done in the form of finding H1 (section 12): CB2's bottom plate b of
        every held channel is reset to vss while another channel of the group
        is enabled or ``rel`` is high, and d is left alone. d falls to about
-       VDD, and DN's oxide sees at most 1.13 V.
+       VDD, and DN's oxide sees at most 1.135 V.
      - ``tests/test_release.py`` at tt, ss_cold and ff_hot on the extracted
        ``mux4``, and the SOA check's gate-source and gate-drain items at
        every corner, which no longer fail (``runs/soa-report.txt``).

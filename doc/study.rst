@@ -996,7 +996,7 @@ foot, and in the channel's schematic transient of
 1.1 V, against the test's 20 mV. The stack's middle node r keeps the previous
 hold's level while the channel tracks and meets b at the next turn-off, before
 the lift. A device that emptied r on phid moved the pedestal bench's levels at
-tt by under 4 uV (scratch builds of commits 9e555a0 and 2c81e3b), so it is not
+tt by under 4 uV (builds of commits 9e555a0 and 2c81e3b), so it is not
 drawn. On the schematic at ss_cold b falls from 1.10 V through half of it
 0.58 ns after another enable starts to rise, and under 10 mV after 1.55 ns.
 
@@ -1074,3 +1074,33 @@ netlist of each build, one ngspice run a core. Every row is still met.
 .. csv-table:: Bench figures before / after the release
    :header: "Corner", "ped_mid (mV)", "ped_spread (mV)", "Pedestal at 1.1 V (mV)", "ron_max (ohm)", "ron_ratio", "ron_method (%)"
 
+   tt, 0.612 / 0.582, 0.365 / 0.414, +0.418 / +0.366, 301.8 / 317.0, 1.199 / 1.236, 0.093 / 0.093
+   ss_cold, 0.371 / 0.349, 0.292 / 0.314, +0.543 / +0.510, 341.1 / 345.3, 1.417 / 1.408, 0.092 / 0.092
+   sf_cold, 0.755 / 0.737, 0.254 / 0.318, +0.759 / +0.728, 242.6 / 254.1, 1.204 / 1.233, 0.092 / 0.093
+   fs_hot, 0.507 / 0.461, 0.744 / 0.812, -0.086 / -0.164, 370.1 / 374.5, 1.189 / 1.186, 0.239 / 0.239
+   ff_hot, 0.732 / 0.710, 0.541 / 0.604, +0.376 / +0.308, 283.3 / 287.8, 1.105 / 1.103, 0.117 / 0.117
+
+The pedestal at the upper levels fell by 0.02 to 0.08 mV and the spread grew
+by up to 0.068 mV (fs_hot, 0.812 mV). In the extracted ``mux4`` the wiring of
+d grew from 8.96 to 11.08 fF and that of t from 10.20 to 10.75 fF, since the
+wires of d and y now cross the release stack. The cause of the pedestal's
+change was not separated further. ped_model stays met at the five corners:
+0.152, 0.180, 0.156, 0.146 and 0.167 mV at tt, ss_cold, sf_cold, fs_hot and
+ff_hot (``signoff sim signoff/mux4.toml ped_model``, commit 14f9563), against
+0.162, 0.172, 0.100, 0.170 and 0.188 mV in section 10.7.
+
+Ron rose by 4.2 to 15.2 ohm. About 4.7 ohm of it is the longer out bus: each
+channel is 3.7 um wider, and the resistance from channel 0's MN to the out port
+of the extracted netlist rose from 48.9 to 53.6 ohm. At tt and sf_cold the rest
+grows with the input. In the Ron deck at tt channel 0's boosted gate was
+10.8 mV lower 45 us into the ramp (2.071 against 2.082 V at a 1.075 V input),
+although its booster's devices and the wiring capacitance of its nodes are the
+same in both netlists. The cause was not traced. The other six corners were not
+run after the change.
+
+The release adds 127.7 um2 to the dummy booster (387.2 against 259.5 um2) and
+306.8 um2 to a channel (1933.4 against 1626.6 um2), and ``mux4`` takes
+8123.4 um2 against 6591.8 um2, of which the lines of the enables and ``rel``
+under the channels are 2.4 um of its height (``signoff run signoff/mux4.toml
+--only drc,lvs,pex`` on commit 14f9563, which passes DRC, LVS and extraction
+for every cell).

@@ -430,8 +430,8 @@ def dummy_booster_cell(layout, sizes, parts):
     """Form S dummy booster, drawn as the booster: NMOS row, t-well PMOS row and CB2, each group in its ring.
 
     The bottom PMOS sits beside CB2 in the capacitor's ring, in an n-well of its own tapped to vdd. Returns
-    the cell with the stubs of in, phid, lift, phidb and liftb on the left, the d stub out of the right, and
-    the three rings.
+    the cell with the stubs of in, phid, lift, phidb, liftb, guard and the release inputs on the left, the d
+    stub out of the right, and the three rings.
     """
     cell = layout.create_cell("dummy_booster")
 
