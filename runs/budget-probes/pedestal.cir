@@ -21,7 +21,8 @@ Ven0  en0  0  PULSE(0 1.2 100n 0.2n 0.2n 100n 150n 9)
 Ven1  en1  0  0
 Ven2  en2  0  0
 Ven3  en3  0  0
-Xdut  in0 in1 in2 in3 out en0 en1 en2 en3 vdd 0 mux4
+Vrel  rel  0  0
+Xdut  in0 in1 in2 in3 out en0 en1 en2 en3 rel vdd 0 mux4
 Chold out 0 2p
 
 .control

@@ -19,7 +19,8 @@ Ven0  en0  0  PWL(0 0 100n 0 100.2n 1.2)
 Ven1  en1  0  0
 Ven2  en2  0  0
 Ven3  en3  0  0
-Xdut  in0 in1 in2 in3 out en0 en1 en2 en3 vdd 0 mux4
+Vrel  rel  0  0
+Xdut  in0 in1 in2 in3 out en0 en1 en2 en3 rel vdd 0 mux4
 Chold out 0 2p
 Vref  ref 0 0.6
 Rload out ref 10k
