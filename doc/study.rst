@@ -1010,8 +1010,8 @@ less than 0.18 mV. A level sampled right after another channel has held out at
 the opposite rail moves the spread by that difference, and the spread row has
 1 mV - 0.812 mV = 0.188 mV left at its worst corner (fs_hot, table below). The
 following table gives the figures of the run of commit 14f9563
-(``python -m pytest -s tests/test_release.py``, 168 s on one core for the
-three runs and the extraction).
+(``python -m pytest -s tests/test_release.py``). A run takes 42 CPU-s at tt
+on the shared host, where the SOA sequence takes 52 CPU-s.
 
 .. list-table::
    :header-rows: 1
@@ -1089,14 +1089,17 @@ change was not separated further. ped_model stays met at the five corners:
 ff_hot (``signoff sim signoff/mux4.toml ped_model``, commit 14f9563), against
 0.162, 0.172, 0.100, 0.170 and 0.188 mV in section 10.7.
 
-Ron rose by 4.2 to 15.2 ohm. About 4.7 ohm of it is the longer out bus: each
-channel is 3.7 um wider, and the resistance from channel 0's MN to the out port
-of the extracted netlist rose from 48.9 to 53.6 ohm. At tt and sf_cold the rest
-grows with the input. In the Ron deck at tt channel 0's boosted gate was
-10.8 mV lower 45 us into the ramp (2.071 against 2.082 V at a 1.075 V input),
-although its booster's devices and the wiring capacitance of its nodes are the
-same in both netlists. The cause was not traced. The other six corners were not
-run after the change.
+ron_max rose by 4.2 to 15.2 ohm in the benches. About 4.7 ohm of it is the
+longer out bus. Each channel is 3.7 um wider, and the resistance from channel
+0's MN to the out port of the extracted netlist rose from 48.9 to 53.6 ohm. The
+rest, at tt and sf_cold, is the bench's tolerance. In the Ron deck at tt before
+the change, channel 0's boosted gate drooped by 1.7 mV over the ramp, and by
+26.5 mV after it. With reltol 1e-5 in place of the bench's 1e-4, both decks
+give the larger droop (2.0708 and 2.0712 V 45 us into the ramp) and ron_max is
+312.6 ohm before and 317.0 ohm after the change. The bench's ron_max at tt
+before the change thus lay 10.8 ohm low for its tolerance alone, and the change
+adds 4.4 ohm there (scratch copies of the sign-off's decks of both builds). The
+other six corners were not run after the change.
 
 The release adds 127.7 um2 to the dummy booster (387.2 against 259.5 um2) and
 306.8 um2 to a channel (1933.4 against 1626.6 um2), and ``mux4`` takes

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 # Three ngspice runs of the extracted mux4, one a corner at tt, ss_cold and
 # ff_hot, one thread each, of tests/cases/release/mux4_release.cir (1.19 us,
-# about 25 CPU-s a run at tt).
+# 42 CPU-s a run at tt on the shared host, where the SOA sequence took 52).
 
 from pathlib import Path
 
