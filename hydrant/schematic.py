@@ -122,7 +122,7 @@ RELEASES = ("other0", "other1", "other2", "rel")
 
 def dummy_booster_devices(dummy_booster):
     # t and b are CB2's plates, y the join's gate and c the pull-down's middle
-    # node; r and s are the middle nodes of the release stack from b to vss.
+    # node. r and s are the middle nodes of the release stack from b to vss.
     # The stack's device on liftb is at its foot, so that r and s are not
     # joined to b at the lift's end, where they would pull it down by their
     # share of its capacitance. guard is liftb on a port of its own, which the

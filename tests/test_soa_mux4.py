@@ -19,7 +19,7 @@ RULES   = tuple(soa.RULES)
 # Listed misses, also open in signoff/pending (hydrant:check:soa), each with the
 # worst figure of its corner and rule, from the run of the extracted mux4 in
 # runs/soa-report.txt. Gate-source, gate-drain and drain-source hold at every
-# corner since the release; the junction rules fail at every corner and the
+# corner since the release. The junction rules fail at every corner and the
 # gate-bulk rule at four.
 #
 # When a channel first turns on, CB2 has never been charged, and the fall of

@@ -109,7 +109,7 @@ def test_rows_name_inner_nets_as_extraction_does(sizing):
 
 
 def test_release_inputs_are_held_through_the_turn_off(sizing):
-    # another channel's enable or rel would reset b; the turn-off holds them at 0
+    # another channel's enable or rel would reset b, so the turn-off holds them at 0
     stack = [row for row in channel_rows(sizing) if row[0].startswith("xdb.release_")]
     gates = {row[3] for row in stack if row[0] != "xdb.release_lift"}
     assert gates - {"phidb"} == set(RELEASES) and set(RELEASES) <= set(HELD)

@@ -1117,7 +1117,7 @@ def channel_cell(layout, booster, driver, switch, dummy=None, timer=None):
                    "lift": x_in - 3 * COLUMN_PITCH}
     x_phib = x_in - (len(columns) or 1) * COLUMN_PITCH
     x_phi = x_phib - COLUMN_PITCH
-    # the guard and the release inputs left of phi; the inputs run down to leave at the bottom beside en
+    # the guard and the release inputs left of phi, the inputs down to leave at the bottom beside en
     releases = {}
     if dummy:
         releases = {net: x_phi - (index + 1) * COLUMN_PITCH for index, net in enumerate(("guard", *RELEASE_PORTS))}

@@ -27,7 +27,7 @@ Vin0  in0  0  PWL(0 0 820n 0 880n {vdd})
 * out to 0 V and channel 1, boosted the same way since 550 ns, drives it back
 * to 1.2 V. Channel 2's enable releases both held dummies. From 1400 ns
 * channel 1 holds 1.2 V, boosted again, and rel releases it at 1440 ns with
-* every enable low; channel 2 then drives out to 0 V once more. Channel 3 is
+* every enable low. Channel 2 then drives out to 0 V once more. Channel 3 is
 * never used, so its dummy booster stays as it powered up but for the releases.
 Ven0  en0  0  PWL(0 0 100n 0 100.2n {vdd} 300n {vdd} 300.2n 0 600n 0 600.2n {vdd} 800n {vdd} 800.2n 0
 +                 900n 0 900.2n {vdd} 1100n {vdd} 1100.2n 0)
