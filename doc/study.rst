@@ -1095,11 +1095,12 @@ longer out bus. Each channel is 3.7 um wider, and the resistance from channel
 rest, at tt and sf_cold, is the bench's tolerance. In the Ron deck at tt before
 the change, channel 0's boosted gate drooped by 1.7 mV over the ramp, and by
 26.5 mV after it. With reltol 1e-5 in place of the bench's 1e-4, both decks
-give the larger droop (2.0708 and 2.0712 V 45 us into the ramp) and ron_max is
-312.6 ohm before and 317.0 ohm after the change. The bench's ron_max at tt
-before the change thus lay 10.8 ohm low for its tolerance alone, and the change
-adds 4.4 ohm there (scratch copies of the sign-off's decks of both builds). The
-other six corners were not run after the change.
+give the larger droop (2.0708 and 2.0712 V 45 us into the ramp), and ron_max
+before and after the change is 312.6 and 317.0 ohm at tt, and 249.6 and
+254.1 ohm at sf_cold (scratch copies of the sign-off's decks of both builds).
+The bench's ron_max before the change thus lay 10.8 and 7.0 ohm low for its
+tolerance alone, and the change adds 4.4 and 4.5 ohm. The other six corners
+were not run after the change.
 
 The release adds 127.7 um2 to the dummy booster (387.2 against 259.5 um2) and
 306.8 um2 to a channel (1933.4 against 1626.6 um2), and ``mux4`` takes
