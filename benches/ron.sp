@@ -19,13 +19,14 @@ Ven0   en0   0  PWL(0 0 1e-07 0 1.002e-07 {vdd} 2e-07 {vdd} 2.002e-07 0 2.5e-07 
 Ven1   en1   0  0
 Ven2   en2   0  0
 Ven3   en3   0  0
+Vrel   rel   0  0
 
 * ---------------------------------------------------------------------------
 * switch and load
 * ---------------------------------------------------------------------------
 Vin     src   0     PWL(0 0 2e-06 0 5e-05 {vdd} 5.2e-05 {vdd} 0.0001 0 0.000102 0)
 Vsense  src   in0   0
-Xdut    in0   in1  in2  in3  out  en0  en1  en2  en3  vdd  0  mux4
+Xdut    in0   in1  in2  in3  out  en0  en1  en2  en3  rel  vdd  0  mux4
 Chold   out   0     2e-12
 Rload   out   rail  10000
 Vrail   rail  0     {vdd}

@@ -1070,3 +1070,165 @@ from the decks of commit d83e74b with the step changed by hand, which are not
 kept. The 1.1 V use at sf_cold after 50 ns on read -0.925 mV against
 -0.916 mV, and the first use at sf_cold after a 30 ns off time -77.97 mV
 against -77.61 mV.
+
+10.9 Release
+------------
+
+Form S leaves the dummy's gate d boosted through the hold. A channel that had
+held 1.2 V kept d near 2.2 V, so that DN's oxide saw up to 2.19 V while another
+channel drove out to 0 V (design review, finding V1). The block now releases
+every held dummy while another channel drives out. CB2's bottom plate b is
+reset to vss, and d, the join and the top charge are left alone, so that d and
+t fall by the input to about VDD (finding H1). The following table lists the
+parts that the release adds to each channel's dummy booster.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Part
+     - Devices
+     - Role
+   * - Release hold
+     - nfet_01v8 2/0.15, gate on phidb, drain on b
+     - joins the stack to b once the channel is off
+   * - Release inputs
+     - four nfet_01v8 2/0.15 in parallel, gates on the other three
+       channels' enables and on ``rel``
+     - conduct while another channel of the group, or of the tile through
+       ``rel``, drives out
+   * - Release lift
+     - nfet_01v8 2/0.15, gate on liftb, source on vss
+     - holds the stack open through the lift, so that a release starts only
+       after the channel's own lift has ended
+
+The release inputs are four parallel devices in each channel rather than one
+device on a release signal made in ``mux4``. The parallel form needs no logic
+gate, so it adds no PMOS, n-well or ring and no gate delay. Each channel takes
+the other three enables and ``rel`` on ports of its own, and ``mux4`` runs a
+met2 line of each enable and of ``rel`` under the channels, to which every
+channel's enable and release inputs drop. b never exceeds vdd, so the stack has
+no cascode. ``rel`` is a port of ``mux4`` (plan, section 1.3), and the benches
+of ``mux4`` alone hold it at vss through a 0 V source.
+
+The device on liftb sits at the foot of the stack. With it on top, the stack's
+middle nodes were joined to b at the lift's end and pulled b down by their
+share of its capacitance. On the schematic of ``mux4`` at ss_cold b then ended
+the lift at 1.042 V for a 1.1 V input, against 1.101 V with the device at the
+foot, and in the channel's schematic transient of
+``tests/test_dummy_booster.py`` at tt d lay 57 mV under the charge model at
+1.1 V, against the test's 20 mV. The stack's middle node r keeps the previous
+hold's level while the channel tracks and meets b at the next turn-off, before
+the lift. A device that emptied r on phid moved the pedestal bench's levels at
+tt by under 4 uV (builds of commits 9e555a0 and 2c81e3b), so it is not
+drawn. On the schematic at ss_cold b falls from 1.10 V through half of it
+0.58 ns after another enable starts to rise, and under 10 mV after 1.55 ns.
+
+``tests/test_release.py`` runs one transient of the extracted ``mux4`` at each
+of tt, ss_cold and ff_hot. Channel 1 samples 0.1 V after a hold of its own,
+then after channel 0 has held 1.1 V and been released by channel 1's enable,
+then after channel 0 has held 1.1 V again and been released by a ``rel`` pulse
+with every enable low. Each pedestal is read as the bench reads it. The
+pedestal after a release may differ from the one without the preceding hold by
+less than 0.18 mV. A level sampled right after another channel has held out at
+the opposite rail moves the spread by that difference, and the spread row has
+1 mV - 0.812 mV = 0.188 mV left at its worst corner (fs_hot, table below). The
+following table gives the figures of the run of commit 14f9563
+(``python -m pytest -s tests/test_release.py``). A run takes 42 CPU-s at tt
+on the shared host, where the SOA sequence takes 52 CPU-s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - DN's oxide, largest (V)
+     - Channel 1 without the preceding hold (mV)
+     - After a release by its enable (mV)
+     - After a release by ``rel`` (mV)
+     - Lift's end after the fall (ns)
+   * - tt
+     - 1.128
+     - +0.802
+     - +0.765
+     - +0.765
+     - 21.39
+   * - ss_cold
+     - 1.135
+     - +0.650
+     - +0.654
+     - +0.655
+     - 30.48
+   * - ff_hot
+     - 1.109
+     - +0.952
+     - +0.897
+     - +0.897
+     - 15.96
+
+A released d settles at 1.09 to 1.11 V, and DN's largest oxide voltage over
+the run comes at channel 0's own lift with out at 1.1 V. In the last case of
+the run channel 1 is enabled 5 ns after channel 0's fall, inside channel 0's
+lift. b then stays on the input until the lift has ended and is reset 0.36 to
+0.46 ns after it. Until then out is driven to 0.1 V while d is boosted, and
+DN's oxide sees 2.02 to 2.03 V. The release cannot remove this, so the
+controller must keep the plan's 50 ns between a channel's fall and the next
+rise, which the datasheet is to state.
+
+The switching sequence of the SOA check adds a ``rel`` pulse from 1440 to
+1460 ns while channel 1 holds 1.2 V with every enable low, and channel 2 then
+drives out to 0 V again. The sequence is 1570 ns long, against 1450 ns.
+``make soa`` on commit 9e555a0, whose design is that of commit 14f9563,
+finds gate-source, gate-drain and drain-source within 1.95 V at every corner
+(worst 1.837, 1.848 and 1.844 V, at sf_cold, in channel 1's and channel 0's
+timers), where DN's gate had reached 2.190 V (``runs/soa-report.txt``). The
+gate-bulk rule now fails at tt_cold, ss_cold, sf_cold and fs_cold only, up to
+2.138 V at the booster's gate set at sf_cold. At fs_cold channel 1's DN is
+counted off at 2.019 V at the instant channel 0's enable releases it, before
+channel 0 has pulled out down. The junction rules fail at every corner, as
+before. The t well's vdd junction is forward biased by up to 0.692 V as CB2
+first charges, and the timer's drain junction by up to 0.652 V (findings V3
+and V4).
+
+The following table gives the pedestal and Ron benches before the release
+(commit f38f0cf) and after it (commit 14f9563), from ``signoff sim
+signoff/mux4.toml pedestal`` and ``ron`` at each corner on the sign-off
+netlist of each build, one ngspice run a core. Every row is still met.
+
+.. csv-table:: Bench figures before / after the release
+   :header: "Corner", "ped_mid (mV)", "ped_spread (mV)", "Pedestal at 1.1 V (mV)", "ron_max (ohm)", "ron_ratio", "ron_method (%)"
+
+   tt, 0.612 / 0.582, 0.365 / 0.414, +0.418 / +0.366, 301.8 / 317.0, 1.199 / 1.236, 0.093 / 0.093
+   ss_cold, 0.371 / 0.349, 0.292 / 0.314, +0.543 / +0.510, 341.1 / 345.3, 1.417 / 1.408, 0.092 / 0.092
+   sf_cold, 0.755 / 0.737, 0.254 / 0.318, +0.759 / +0.728, 242.6 / 254.1, 1.204 / 1.233, 0.092 / 0.093
+   fs_hot, 0.507 / 0.461, 0.744 / 0.812, -0.086 / -0.164, 370.1 / 374.5, 1.189 / 1.186, 0.239 / 0.239
+   ff_hot, 0.732 / 0.710, 0.541 / 0.604, +0.376 / +0.308, 283.3 / 287.8, 1.105 / 1.103, 0.117 / 0.117
+
+The pedestal at the upper levels fell by 0.02 to 0.08 mV and the spread grew
+by up to 0.068 mV (fs_hot, 0.812 mV). In the extracted ``mux4`` the wiring of
+d grew from 8.96 to 11.08 fF and that of t from 10.20 to 10.75 fF, since the
+wires of d and y now cross the release stack. The cause of the pedestal's
+change was not separated further. ped_model stays met at the five corners:
+0.152, 0.180, 0.156, 0.146 and 0.167 mV at tt, ss_cold, sf_cold, fs_hot and
+ff_hot (``signoff sim signoff/mux4.toml ped_model``, commit 14f9563), against
+0.162, 0.172, 0.100, 0.170 and 0.188 mV in section 10.7.
+
+ron_max rose by 4.2 to 15.2 ohm in the benches. About 4.7 ohm of it is the
+longer out bus. Each channel is 3.7 um wider, and the resistance from channel
+0's MN to the out port of the extracted netlist rose from 48.9 to 53.6 ohm. The
+rest, at tt and sf_cold, is the bench's tolerance. In the Ron deck at tt before
+the change, channel 0's boosted gate drooped by 1.7 mV over the ramp, and by
+26.5 mV after it. With reltol 1e-5 in place of the bench's 1e-4, both decks
+give the larger droop (2.0708 and 2.0712 V 45 us into the ramp), and ron_max
+before and after the change is 312.6 and 317.0 ohm at tt, and 249.6 and
+254.1 ohm at sf_cold (scratch copies of the sign-off's decks of both builds).
+The bench's ron_max before the change thus lay 10.8 and 7.0 ohm low for its
+tolerance alone, and the change adds 4.4 and 4.5 ohm. The other six corners
+were not run after the change.
+
+The release adds 127.7 um2 to the dummy booster (387.2 against 259.5 um2) and
+306.8 um2 to a channel (1933.4 against 1626.6 um2), and ``mux4`` takes
+8123.4 um2 against 6591.8 um2, of which the lines of the enables and ``rel``
+under the channels are 2.4 um of its height (``signoff run signoff/mux4.toml
+--only drc,lvs,pex`` on commit 14f9563, which passes DRC, LVS and extraction
+for every cell).

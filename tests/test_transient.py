@@ -16,7 +16,8 @@ from hydrant.kit import load_kit
 from hydrant.lut import Table
 from hydrant.sizing import Transistor
 from hydrant.spice import read_values, run_ngspice
-from hydrant.transient import (Currents, PULLDOWN, TransientError, channel_rows, channel_turn_off, meyer,
+from hydrant.schematic import RELEASES
+from hydrant.transient import (HELD, Currents, PULLDOWN, TransientError, channel_rows, channel_turn_off, meyer,
                                simulate)
 
 REPO  = Path(__file__).resolve().parents[1]
@@ -104,6 +105,14 @@ def test_rows_name_inner_nets_as_extraction_does(sizing):
     assert rows["xdb.join"] == ("d", "xdb_y", "xdb_t", "xdb_t")
     assert rows["xsw.DN1"] == ("out", "d", "out", "vss")
     assert rows["xtim.nand_nb"] == ("xtim_nand", "xtim_ends", "vss", "vss")
+    assert rows["xdb.release_lift"] == ("xdb_s", "liftb", "vss", "vss")
+
+
+def test_release_inputs_are_held_through_the_turn_off(sizing):
+    # another channel's enable or rel would reset b, so the turn-off holds them at 0
+    stack = [row for row in channel_rows(sizing) if row[0].startswith("xdb.release_")]
+    gates = {row[3] for row in stack if row[0] != "xdb.release_lift"}
+    assert gates - {"phidb"} == set(RELEASES) and set(RELEASES) <= set(HELD)
 
 
 def test_channel_without_dummies_has_no_dummy_booster(sizing):
@@ -122,10 +131,11 @@ def test_missing_initial_voltage_fails(tt, sizing):
 
 def test_net_without_a_voltage_fails(tt, sizing):
     rows = channel_rows(sizing)
-    nodes = {net for row in rows for net in row[2:]} - {"en", "vdd", "vss", "in", "out"}
+    nodes = {net for row in rows for net in row[2:]} - set(HELD)
     times = np.linspace(0.0, 1e-11, 3)
-    with pytest.raises(TransientError, match="no voltage of out"):
-        simulate(tt, rows, times, {node: 0.0 for node in nodes}, {"en": 0.0, "vdd": VDD, "vss": 0.0, "in": 0.1}, VDD)
+    held = {"en": 0.0, **{net: 0.0 for net in RELEASES}, "vdd": VDD, "vss": 0.0, "in": 0.1}
+    with pytest.raises(TransientError, match="no voltage of out$"):
+        simulate(tt, rows, times, {node: 0.0 for node in nodes}, held, VDD)
 
 
 # ---------------------------------------------------------------------------
