@@ -51,11 +51,9 @@ DEVICES = (
     SweptDevice("pfet_01v8",     "p", 0.15),
     SweptDevice("pfet_01v8",     "p", 0.35),
     SweptDevice("nfet_03v3_nvt", "n", 0.5),
-    SweptDevice("nfet_01v8",     "n", 1.0),    # the booster's pull-down
+    SweptDevice("nfet_01v8",     "n", 1.0),    # the pull-downs and the timer's capacitors
     SweptDevice("pfet_01v8",     "p", 1.0),    # the booster's gate hold
-    SweptDevice("nfet_01v8",     "n", 4.0),    # the booster's MOS capacitor
-    SweptDevice("nfet_01v8",     "n", 8.0),    # the timer's delay
-    SweptDevice("nfet_01v8",     "n", 10.0),   # the timer's end
+    SweptDevice("nfet_01v8",     "n", 4.0),    # CB, CB2 and the timer's tails
     SweptDevice("pfet_01v8_lvt", "p", 0.6),    # the dummy booster's bottom PMOS
 )
 FINGER_WIDTHS = tuple(round(0.5 + 0.25 * step, 2) for step in range(15))   # 0.5 to 4 um

@@ -132,10 +132,12 @@ def dummy_booster_devices(dummy_booster):
 
 
 def timer_devices(timer):
-    # Every slow edge is an NMOS pull-down, so that the delay tracks the
-    # booster's pull-down of g across the skew corners. early is phi inverted,
-    # slow falls through the long delay NMOS when phi falls, and ends falls
-    # through the long end NMOS once phidb has risen; nand is the middle of
+    # Every slow edge is a current-starved NMOS pull-down, so that the delay
+    # tracks the booster's pull-down of g across the skew corners. early is phi
+    # inverted. slow falls through the delay switch once phi has fallen, and
+    # ends through the end switch once phidb has risen, both into the tail,
+    # whose gate stays on vdd. Each output has its own MOS capacitor to vss, so
+    # that no switching gate couples onto a slow node. nand is the middle of
     # the NAND's NMOS stack.
     device = _sized(timer)
     return [
@@ -148,10 +150,13 @@ def timer_devices(timer):
          device("nand_pb", "liftb", "ends", "vdd", "vdd"),
          device("lift_p", "lift", "liftb", "vdd", "vdd")],
         [device("pre_n", "early", "phi", "vss", "vss"),
-         device("delay_n", "slow", "early", "vss", "vss"),
+         device("delay_n", "slow", "early", "tail", "vss"),
+         device("delay_cap", "vss", "slow", "vss", "vss"),
          device("lead_n", "phidb", "slow", "vss", "vss"),
          device("phase_n", "phid", "phidb", "vss", "vss"),
-         device("end_n", "ends", "phidb", "vss", "vss"),
+         device("end_n", "ends", "phidb", "tail", "vss"),
+         device("end_cap", "vss", "ends", "vss", "vss"),
+         device("tail", "tail", "vdd", "vss", "vss"),
          device("nand_na", "liftb", "phidb", "nand", "vss"),
          device("nand_nb", "nand", "ends", "vss", "vss"),
          device("lift_n", "lift", "liftb", "vss", "vss")],

@@ -311,7 +311,8 @@ def tracking_state(vin, vdd, boost, cascode):
     on = vin + boost
     return {"xdrv_enb": 0.0, "phi": vdd, "phib": 0.0,
             "g": on, "xbst_t": on, "xbst_x": vin, "xbst_b": vin, "xbst_c": cascode,
-            "xtim_early": 0.0, "xtim_slow": vdd, "phidb": 0.0, "phid": vdd, "xtim_ends": vdd, "xtim_nand": 0.0,
+            "xtim_early": 0.0, "xtim_slow": vdd, "phidb": 0.0, "phid": vdd, "xtim_ends": vdd,
+            "xtim_tail": 0.0, "xtim_nand": 0.0,
             "lift": 0.0, "liftb": vdd,
             "d": 0.0, "xdb_t": vdd, "xdb_y": vdd, "xdb_b": 0.0, "xdb_c": 0.0}
 

@@ -131,15 +131,13 @@ def test_net_without_a_voltage_fails(tt, sizing):
 # ---------------------------------------------------------------------------
 # against a transient of the channel
 # ---------------------------------------------------------------------------
-# One ngspice run of the channel's schematic at tt with 0.1 V in. Since the
-# timer's slow edges were moved onto long NMOS devices (nfet_01v8 0.42/8 and
-# 0.42/10), the model's timer runs fast: the slow node of the first delay falls
-# through 0.6 V at 1.76 ns in the model and 3.01 ns in ngspice, although the
-# model's current at 0.42/8 is within 7 % of the kit's, so the long devices'
-# charge is under-modelled about twice. g still lies within 6 %. phid, the lift
-# and the release are listed misses below, with their figures, and so is the
-# pull-down's loss, which follows the early phid. They stay failing cases until
-# the model is mended; the pedestal prediction's accuracy is held by ped_model.
+# One ngspice run of the channel's schematic at tt with 0.1 V in. The timer's
+# slow edges are current-starved pull-downs onto MOS capacitors, and the
+# model's phid, lift and release lie 6 to 7 % early. The pull-down's loss is a
+# listed miss with its figures. It missed by as much when the model's timer ran
+# 20 % fast on the first timer's long NMOS delays, so the timer is not its
+# cause. It stays a failing case until the model is mended; the pedestal
+# prediction's accuracy is held by ped_model.
 
 EVENT_TOLERANCE = 0.15
 LOSS_TOLERANCE  = 0.25
@@ -166,15 +164,10 @@ def first_crossing(times, wave, level, falling):
     return float(times[found[0]])
 
 
-TIMER_MISS = "the model's timer runs fast on the long NMOS delays"
-
-
 @pytest.mark.parametrize("event, node, falling", [
     ("g_s", "g", True),
-    pytest.param("phid_s", "phid", True, marks=pytest.mark.xfail(
-        strict=True, reason=f"{TIMER_MISS}: phid at 4.92 ns in ngspice, 3.80 ns in the model")),
-    pytest.param("lifted_s", "lift", False, marks=pytest.mark.xfail(
-        strict=True, reason=f"{TIMER_MISS}: lift at 5.26 ns in ngspice, 4.23 ns in the model")),
+    ("phid_s", "phid", True),
+    ("lifted_s", "lift", False),
 ])
 def test_edge_against_the_transient(channel_edges, model_edges, event, node, falling):
     model = first_crossing(model_edges.times, model_edges[node], 0.6, falling)
@@ -182,14 +175,14 @@ def test_edge_against_the_transient(channel_edges, model_edges, event, node, fal
     assert model == pytest.approx(channel_edges[event], rel=EVENT_TOLERANCE)
 
 
-@pytest.mark.xfail(strict=True, reason=f"{TIMER_MISS}: the lift released at 9.55 ns in ngspice, 7.47 ns in the model")
 def test_release_against_the_transient(channel_edges, model_edges):
     print(f"tt, 0.1 V: lift released at {channel_edges['released_s'] * 1e9:.2f} ns, "
           f"model {model_edges.released_s * 1e9:.2f} ns")
     assert model_edges.released_s == pytest.approx(channel_edges["released_s"], rel=EVENT_TOLERANCE)
 
 
-@pytest.mark.xfail(strict=True, reason=f"{TIMER_MISS}: the pull-down takes 0.34 fC in ngspice, -0.13 fC in the model")
+@pytest.mark.xfail(strict=True, reason="the model's pull-down loss: the pull-down takes 0.30 fC in ngspice, "
+                                      "-0.08 fC in the model")
 def test_pulldown_loss_against_the_transient(channel_edges, model_edges):
     print(f"tt, 0.1 V: the pull-down takes {channel_edges['lost'] * 1e15:.2f} fC from d, "
           f"model {model_edges.lost * 1e15:.2f} fC ({PULLDOWN})")

@@ -214,7 +214,13 @@ fingers = 1
 [timer.delay_n]
 device  = "nfet_01v8"
 w       = 0.42
-l       = 8.0
+l       = 0.15
+fingers = 1
+
+[timer.delay_cap]
+device  = "nfet_01v8"
+w       = 2.5
+l       = 1.0
 fingers = 1
 
 [timer.delay_p]
@@ -250,7 +256,19 @@ fingers = 1
 [timer.end_n]
 device  = "nfet_01v8"
 w       = 0.42
-l       = 5.0
+l       = 0.15
+fingers = 1
+
+[timer.end_cap]
+device  = "nfet_01v8"
+w       = 2.5
+l       = 1.0
+fingers = 1
+
+[timer.tail]
+device  = "nfet_01v8"
+w       = 0.42
+l       = 4.0
 fingers = 1
 
 [timer.end_p]
