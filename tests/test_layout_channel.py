@@ -272,8 +272,27 @@ def test_timer_nand_stack_meets_off_the_supplies(cells):
     ports = {nets.at(*labels(timer)[name]) for name in ("vdd", "vss", "liftb", "phidb", "phid", "lift", "phi")}
     strips = region(timer, "li") & region(timer, "diff") & region(timer, "nsdm")
     inner = {nets.on("li", strip) for strip in strips.each()} - ports
-    # early, slow and ends are drains of the inverters; the fourth is the NAND's middle
-    assert len(inner) == 4
+    # early, slow and ends are drains of the inverters, and the tail meets both delay switches;
+    # the fifth is the NAND's middle
+    assert len(inner) == 5
+
+
+def test_timer_tail_on_vdd_and_capacitors_on_vss(cells):
+    # the tail's gate on vdd; the two capacitors' strips on vss and their gates on neither supply
+    sizes = load_sizing(REPO / "design" / "mux4.sizing.toml").timer
+    timer = cells["timer"]
+    nets = Nets(timer)
+    vdd, vss = (nets.at(*labels(timer)[name]) for name in ("vdd", "vss"))
+    gates = region(timer, "poly") & region(timer, "diff") & region(timer, "nsdm")
+    on_vdd = [gate for gate in gates.each() if nets.on("poly", gate) == vdd]
+    assert [gate.bbox().width() for gate in on_vdd] == [tech.nm(sizes["tail"].l)]
+    plates = [gate for gate in gates.each() if gate.bbox().height() == tech.nm(sizes["delay_cap"].finger_w)]
+    assert len(plates) == 2
+    strips = region(timer, "li") & region(timer, "diff")
+    for plate in plates:
+        assert nets.on("poly", plate) not in (vdd, vss)
+        beside = strips.interacting(db.Region(plate.bbox().enlarged(400, 0)))
+        assert {nets.on("li", strip) for strip in beside.each()} == {vss}
 
 
 def test_driver_pass_gate_is_always_on(cells):

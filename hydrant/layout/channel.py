@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from hydrant.layout import tech
-from hydrant.layout.fet import SOURCE_BUS_GAP, LayoutError, fet
+from hydrant.layout.fet import SOURCE_BUS_GAP, SOURCE_BUS_HEIGHT, LayoutError, fet
 from hydrant.layout.guard_ring import guard_ring
 from hydrant.layout.moscap import moscap
 from hydrant.layout.route import VIA_PAD, via1
@@ -104,6 +104,10 @@ class Device:
     @property
     def drain(self):
         return self._placed(self.part.strips[-1])
+
+    @property
+    def strips(self):
+        return [self._placed(strip) for strip in self.part.strips]
 
     @property
     def pad(self):
@@ -783,113 +787,124 @@ def driver_cell(layout, driver, parts):
 # ---------------------------------------------------------------------------
 
 # Columns of the timer, NMOS under PMOS, with the nets of their gates and drains. A mirrored column has
-# its drains on the left. The NAND's NMOS in series meet on a rail under the row, so nand_nb's drain has
-# no wire. The two long NMOS lie in a row of their own under the others, under the slot of their column.
+# its drains on the left. Every NMOS source but those of the two delay switches is on vss. The switches'
+# sources meet the tail's drain on a rail of their own under the row, as do the NAND's NMOS in series,
+# so those drains have no wire. The tail and the MOS capacitors stand under no PMOS.
 TIMER_COLUMNS = [
-    # NMOS,      PMOS,      gate,    NMOS drain, PMOS drain, mirrored, long
-    ("nand_na", "nand_pa", "phidb", "liftb",    "liftb",    True,     False),
-    ("nand_nb", "nand_pb", "ends",  None,       "liftb",    True,     False),
-    ("lift_n",  "lift_p",  "liftb", "lift",     "lift",     False,    False),
-    ("phase_n", "phase_p", "phidb", "phid",     "phid",     False,    False),
-    ("end_n",   "end_p",   "phidb", "ends",     "ends",     False,    True),
-    ("delay_n", "delay_p", "early", "slow",     "slow",     True,     True),
-    ("lead_n",  "lead_p",  "slow",  "phidb",    "phidb",    False,    False),
-    ("pre_n",   "pre_p",   "phi",   "early",    "early",    False,    False),
+    # NMOS,        PMOS,      gate,    NMOS drain, PMOS drain, mirrored
+    ("nand_na",   "nand_pa", "phidb", "liftb",    "liftb",    True),
+    ("nand_nb",   "nand_pb", "ends",  None,       "liftb",    True),
+    ("lift_n",    "lift_p",  "liftb", "lift",     "lift",     False),
+    ("phase_n",   "phase_p", "phidb", "phid",     "phid",     False),
+    ("end_cap",   None,      "ends",  None,       None,       False),
+    ("tail",      None,      "vdd",   None,       None,       False),
+    ("end_n",     "end_p",   "phidb", "ends",     "ends",     True),
+    ("delay_n",   "delay_p", "early", "slow",     "slow",     False),
+    ("delay_cap", None,      "slow",  None,       None,       False),
+    ("lead_n",    "lead_p",  "slow",  "phidb",    "phidb",    False),
+    ("pre_n",     "pre_p",   "phi",   "early",    "early",    False),
 ]
+# nets on the rail under the NMOS row, by device: (source net, drain net or None)
+TIMER_RAILS = {"nand_na": ("nand", None), "nand_nb": ("vss", "nand"), "tail": ("vss", "tail"),
+               "end_n": ("tail", None), "delay_n": ("tail", None)}
+TIMER_CAPACITORS = ("end_cap", "delay_cap")
 # met2 level of each net between the rows; nets that share one lie apart along it
 TIMER_LEVELS = {"phi": 0, "phidb": 1, "phid": 2, "early": 2, "lift": 3, "liftb": 4, "ends": 5, "slow": 5}
 TIMER_PORTS = ("phi", "phidb", "phid", "liftb", "lift")
 
 
+def timer_rails(cell, nmos):
+    """Joins the rail strips of the NMOS row, left to right, into one rail per run of strips on one net,
+    a source bus's gap under the lowest diffusion. Returns the rails as (net, box)."""
+    strips = []
+    for (role, *_), device in zip(TIMER_COLUMNS, nmos):
+        if role in TIMER_CAPACITORS:
+            strips += [("vss", strip) for strip in device.strips]
+            continue
+        source, drain = TIMER_RAILS.get(role, ("vss", None))
+        strips.append((source, device.source))
+        if drain is not None:
+            strips.append((drain, device.drain))
+    bottom = min(device.diff.bottom for device in nmos) - SOURCE_BUS_GAP - SOURCE_BUS_HEIGHT
+    for _, strip in strips:
+        extend_down(cell, strip, bottom)
+
+    runs = []
+    for net, strip in sorted(strips, key=lambda item: item[1].left):
+        if runs and runs[-1][0] == net:
+            runs[-1][1].append(strip)
+        else:
+            runs.append((net, [strip]))
+    return [(net, rail(cell, group[0], group[-1], bottom)) for net, group in runs]
+
+
 def timer_cell(layout, timer, parts):
-    """Timer of form S: the NMOS rows in a p+ ring, the PMOS row above them upside down in a tapped n-well
+    """Timer of form S: the NMOS row in a p+ ring, the PMOS row above it upside down in a tapped n-well
     in an n+ ring, as in the driver; the gate heads face each other across the wires between the rows.
 
-    Each column holds an NMOS under a PMOS on one gate net. Gates and drains cross between the rows on met1
-    and join along met2 levels, which run out to the stubs on the left. The long NMOS lie upside down
-    under the others, on their source rail, and reach up through the empty slots of their columns on met2.
+    Each column holds an NMOS under a PMOS on one gate net, or the tail or a capacitor alone. Gates and drains
+    cross between the rows on met1 and join along met2 levels, which run out to the stubs on the left.
+    The tail's gate rises on met1 through the PMOS row to the vdd rail.
     Returns the cell with the stubs of phi, phidb, phid, liftb and lift, and the two rings.
     """
     cell = layout.create_cell("timer")
-    n_parts = [parts.fet(timer[column[0]]) for column in TIMER_COLUMNS]
-    p_parts = [parts.fet(timer[column[1]]) for column in TIMER_COLUMNS]
+    n_parts = [parts.moscap(timer[column[0]]).part if column[0] in TIMER_CAPACITORS
+               else parts.fet(timer[column[0]]) for column in TIMER_COLUMNS]
+    p_parts = [parts.fet(timer[column[1]]) if column[1] else None for column in TIMER_COLUMNS]
 
-    # columns left to right, a long NMOS's drain under that of its PMOS
-    lefts, widths, long_lefts, x, long_x = [], [], [], 0, 0
-    for (*_, mirrored, long), n_part, p_part in zip(TIMER_COLUMNS, n_parts, p_parts):
-        width = p_part.diff.width() if long else max(n_part.diff.width(), p_part.diff.width())
-        left = x
-        if long:
-            left = max(x, long_x) if mirrored else max(x, long_x + n_part.diff.width() - width)
-            long_left = left if mirrored else left + width - n_part.diff.width()
-            long_lefts.append(long_left)
-            long_x = long_left + n_part.diff.width() + DEVICE_GAP
-        lefts.append(left)
+    # columns left to right, NMOS row with tops on y = 0
+    nmos, lefts, widths, x = [], [], [], 0
+    for (*_, mirrored), n_part, p_part in zip(TIMER_COLUMNS, n_parts, p_parts):
+        width = max(n_part.diff.width(), p_part.diff.width() if p_part else 0)
+        shift = 0 if mirrored else width - n_part.diff.width()
+        nmos.append(place(cell, n_part, x + shift, 0, mirror=mirrored))
+        lefts.append(x)
         widths.append(width)
-        x = left + width + DEVICE_GAP
-
-    # upper NMOS row, tops on y = 0
-    upper = {}
-    for index, ((*_, mirrored, long), n_part) in enumerate(zip(TIMER_COLUMNS, n_parts)):
-        if not long:
-            shift = 0 if mirrored else widths[index] - n_part.diff.width()
-            upper[index] = place(cell, n_part, lefts[index] + shift, 0, mirror=mirrored)
-    row = list(upper.values())
-    row_implant(cell, row)
-    n_rail = rail_level(row)
-    nand_na, nand_nb = upper[0], upper[1]
-    for device in row:
-        extend_down(cell, device.source, n_rail)
-    extend_down(cell, nand_nb.drain, n_rail)
-    rail(cell, nand_na.source, nand_nb.drain, n_rail)
-
-    # long NMOS row, upside down, its source buses on the rail of the row above
-    lower = {}
-    longs = [(index, column[5]) for index, column in enumerate(TIMER_COLUMNS) if column[6]]
-    top = n_rail - SOURCE_BUS_GAP
-    for (index, mirrored), left in zip(longs, long_lefts):
-        part = n_parts[index]
-        lower[index] = place_flipped(cell, part, left, top - part.diff.height(), mirror=mirrored)
-    row_implant(cell, list(lower.values()))
-    nmos = [upper.get(index) or lower[index] for index in range(len(TIMER_COLUMNS))]
-    last = max((device.source for device in nmos if device is not nand_na), key=lambda strip: strip.right)
-    vss_rail = rail(cell, nand_nb.source, last, n_rail)
+        x += width + DEVICE_GAP
+    row_implant(cell, nmos)
+    rails = timer_rails(cell, nmos)
 
     # levels between the rows: the NMOS drains turn to met1 clear of the heads, then the met2 levels
     levels_count = max(TIMER_LEVELS.values()) + 1
-    n_turn = max(device.gate.top for device in row) + tech.MET1_SPACE + VIA_PAD // 2
+    n_turn = max(device.gate.top for device in nmos) + tech.MET1_SPACE + VIA_PAD // 2
     # a level clear of the turns' vias on every net, since a drain may have both at one place
     first = n_turn + VIA_PAD + tech.MET2_SPACE
     levels = [first + index * LEVEL_PITCH for index in range(levels_count)]
     p_turn = levels[-1] + VIA_PAD + tech.MET2_SPACE
     head_bottom = p_turn + VIA_PAD // 2 + tech.MET1_SPACE
-    # the long NMOS gates turn to met1 just above the rail
-    long_turn = n_rail + RAIL_HEIGHT + tech.MET1_SPACE + VIA_PAD // 2
 
-    # the p+ ring round the NMOS rows, and how high that puts the PMOS well
+    # the p+ ring round the NMOS row, and how high that puts the PMOS well
     n_content = db.Box()
     for device in nmos:
         n_content += device.bbox
+    for _, shape in rails:
+        n_content += shape
     n_inner = n_content.enlarged(RING_CLEAR, RING_CLEAR)
     well_bottom = n_inner.top + tech.TAP_WIDTH + RING_GAP + RING_WELL + tech.TAP_WIDTH + WELL_CLEAR
-    p_bottom = max(head_bottom + max(part.gate_head.top - part.diff.top for part in p_parts),
+    p_bottom = max(head_bottom + max(part.gate_head.top - part.diff.top for part in p_parts if part),
                    well_bottom + max(tech.NWELL_PDIFF_ENC, RING_WELL))
 
     # PMOS row, upside down, bottoms on p_bottom, sources up to a rail
-    pmos = []
-    for (*_, mirrored, _), part, left, width in zip(TIMER_COLUMNS, p_parts, lefts, widths):
-        shift = 0 if mirrored else width - part.diff.width()
-        pmos.append(place_flipped(cell, part, left + shift, p_bottom, mirror=mirrored))
-    row_implant(cell, pmos)
+    columns = {}
+    for index, ((*_, mirrored), part) in enumerate(zip(TIMER_COLUMNS, p_parts)):
+        if part:
+            shift = 0 if mirrored else widths[index] - part.diff.width()
+            columns[index] = place_flipped(cell, part, lefts[index] + shift, p_bottom, mirror=mirrored)
+    pmos = list(columns.values())
+    middle = [column[0] for column in TIMER_COLUMNS].index("tail")
+    # p+ implant either side of the well tap, which stands over the tail
+    row_implant(cell, [device for index, device in columns.items() if index < middle])
+    row_implant(cell, [device for index, device in columns.items() if index > middle])
     p_rail = max(device.source.top for device in pmos)
     for device in pmos:
         extend_up(cell, device.source, p_rail)
     vdd_rail = rail(cell, pmos[0].source, pmos[-1].source, p_rail - RAIL_HEIGHT)
 
-    # well tap on the right, vdd over the rail to it and on to the n+ ring
+    # The well tap stands in the gap over the tail, mid-row, because the row is too long for every
+    # PMOS to lie within the latch-up distance of a tap at its end.
     highest = max(device.diff.top for device in pmos)
     tap = well_tap(layout, (highest - p_bottom) / 1000, name="timer_well_tap")
-    tap_trans = db.Trans(db.Trans.R90, pmos[-1].diff.right + TAP_GAP + tap.tap.height(), p_bottom)
+    tap_trans = db.Trans(db.Trans.R90, lefts[middle] + widths[middle] // 2 + tap.tap.height() // 2, p_bottom)
     cell.insert(db.CellInstArray(tap.cell.cell_index(), tap_trans))
     tap_metal = tap_trans * tap.metal
     well = well_around(cell, [device.diff.enlarged(tech.NWELL_PDIFF_ENC, tech.NWELL_PDIFF_ENC) for device in pmos]
@@ -910,29 +925,30 @@ def timer_cell(layout, timer, parts):
     join_corner(cell, nmos_ring.metal["right"], nmos_ring.metal["bottom"])
     track(cell, vdd_rail.left, pmos_ring.metal["right"].right, bar_y, "met1")
 
-    # vss: the rail out to the ring's right side, the first long NMOS's source, left of the NAND's rail,
-    # out to its left side
-    box(cell, "met1", vss_rail.right, vss_rail.bottom, nmos_ring.metal["right"].right, vss_rail.top)
-    for device in lower.values():
-        if device.source.right <= nand_na.source.left:
-            box(cell, "met1", nmos_ring.metal["left"].left, n_rail, device.source.right, n_rail + RAIL_HEIGHT)
+    # vss: every vss rail down to the ring's bottom side
+    ring_top = nmos_ring.metal["bottom"].top
+    for net, vss_rail in rails:
+        if net == "vss":
+            box(cell, "met1", vss_rail.left, ring_top, vss_rail.right, vss_rail.bottom)
 
     # gates and drains across, each column's on one met1 wire, and the met2 levels along
     stops = {}
-    for (_, _, gate, n_drain, p_drain, mirrored, long), n_dev, p_dev in zip(TIMER_COLUMNS, nmos, pmos):
+    for index, ((_, _, gate, n_drain, p_drain, mirrored), n_dev) in enumerate(zip(TIMER_COLUMNS, nmos)):
+        p_dev = columns.get(index)
+        heads = [n_dev.gate] + ([p_dev.gate] if p_dev else [])
         if mirrored:
-            x_gate = min(n_dev.gate.right, p_dev.gate.right) - WIRE // 2
+            x_gate = min(head.right for head in heads) - WIRE // 2
         else:
-            x_gate = max(n_dev.gate.left, p_dev.gate.left) + WIRE // 2
-        bottom = n_dev.gate.center().y
-        if long:
-            via1(cell, x_gate, bottom)
-            riser(cell, x_gate, bottom, long_turn, "met2")
-            via1(cell, x_gate, long_turn)
-            bottom = long_turn
-        riser(cell, x_gate, bottom, p_dev.gate.center().y, "met1")
-        stops.setdefault(gate, []).append(x_gate)
+            x_gate = max(head.left for head in heads) + WIRE // 2
+        if gate == "vdd":
+            riser(cell, x_gate, n_dev.gate.center().y, p_rail, "met1")
+        else:
+            top = p_dev.gate.center().y if p_dev else levels[TIMER_LEVELS[gate]]
+            riser(cell, x_gate, n_dev.gate.center().y, top, "met1")
+            stops.setdefault(gate, []).append(x_gate)
 
+        if n_drain is None and p_drain is None:
+            continue
         x_drain = (p_dev if n_drain is None else n_dev).pad.center().x
         net = n_drain or p_drain
         if n_drain is not None and p_drain is not None and p_drain != n_drain:
