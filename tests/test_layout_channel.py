@@ -286,7 +286,8 @@ def test_timer_tail_on_vdd_and_capacitors_on_vss(cells):
     gates = region(timer, "poly") & region(timer, "diff") & region(timer, "nsdm")
     on_vdd = [gate for gate in gates.each() if nets.on("poly", gate) == vdd]
     assert [gate.bbox().width() for gate in on_vdd] == [tech.nm(sizes["tail"].l)]
-    plates = [gate for gate in gates.each() if gate.bbox().height() == tech.nm(sizes["delay_cap"].finger_w)]
+    heights = {tech.nm(sizes[role].finger_w) for role in ("delay_cap", "end_cap")}
+    plates = [gate for gate in gates.each() if gate.bbox().height() in heights and gate not in on_vdd]
     assert len(plates) == 2
     strips = region(timer, "li") & region(timer, "diff")
     for plate in plates:
