@@ -28,21 +28,21 @@ RULES   = tuple(soa.RULES)
 # under vdd, forward biasing the vdd junction of the top charge in that well.
 # The dummy gate set, a PMOS in the t well, is counted off at its threshold
 # with its well boosted, and so are the booster's gate set and its switch on g
-# at the cold slow corners (design review, section 6). The timer's long NMOS
-# delay kicks its output past the rails at every edge.
+# at the cold slow corners (design review, section 6). The dummy gate set's
+# drain y is forward biased against its t well at every corner.
 #            DN oxide  gate-bulk off                     top plate  drain junction
 FIGURES = {
-    "tt":      (2.153,    "dummy gate set 2.078 V",          0.714,     "dummy gate set 0.596 V"),
-    "tt_cold": (2.143,    "dummy gate set 2.092 V",          0.667,     "timer end 0.624 V"),
-    "tt_hot":  (2.163,    "dummy gate set 2.015 V",          0.681,     "timer end 0.552 V"),
-    "ss_cold": (2.141,    "booster switch on g 2.127 V",     0.639,     "timer end 0.637 V"),
-    "ss_hot":  (2.160,    "dummy gate set 2.053 V",          0.671,     "timer end 0.569 V"),
-    "ff_cold": (2.144,    "dummy gate set 2.079 V",          0.705,     "timer end 0.607 V"),
-    "ff_hot":  (2.182,    "dummy gate set 1.990 V",          0.691,     "dummy gate set 0.542 V"),
-    "sf_cold": (2.138,    "booster gate set 2.137 V",        0.674,     "timer end 0.653 V"),
-    "sf_hot":  (2.157,    "dummy gate set 2.080 V",          0.702,     "timer end 0.607 V"),
-    "fs_cold": (2.148,    "dummy gate set 2.081 V",          0.683,     "dummy gate set 0.563 V"),
-    "fs_hot":  (2.190,    "dummy gate set 1.977 V",          0.652,     "dummy gate set 0.546 V"),
+    "tt":      (2.151,    "dummy gate set 2.058 V",          0.713,     "dummy gate set 0.602 V"),
+    "tt_cold": (2.143,    "dummy gate set 2.101 V",          0.667,     "dummy gate set 0.504 V"),
+    "tt_hot":  (2.160,    "dummy gate set 1.985 V",          0.683,     "dummy gate set 0.538 V"),
+    "ss_cold": (2.141,    "booster switch on g 2.127 V",     0.639,     "dummy gate set 0.476 V"),
+    "ss_hot":  (2.157,    "dummy gate set 2.021 V",          0.674,     "dummy gate set 0.525 V"),
+    "ff_cold": (2.144,    "dummy gate set 2.094 V",          0.705,     "dummy gate set 0.573 V"),
+    "ff_hot":  (2.178,    "dummy gate set 1.962 V",          0.692,     "dummy gate set 0.544 V"),
+    "sf_cold": (2.138,    "booster gate set 2.137 V",        0.674,     "dummy gate set 0.501 V"),
+    "sf_hot":  (2.154,    "dummy gate set 2.052 V",          0.702,     "dummy gate set 0.511 V"),
+    "fs_cold": (2.148,    "dummy gate set 2.088 V",          0.683,     "dummy gate set 0.567 V"),
+    "fs_hot":  (2.187,    "dummy gate set 1.957 V",          0.657,     "dummy gate set 0.553 V"),
 }
 
 
@@ -53,7 +53,7 @@ def listed_misses():
             misses[corner, rule] = f"DN's gate held boosted while out is driven to 0 V: {oxide:.3f} V"
         misses[corner, "gate-bulk off"] = f"counted off at the threshold with a boosted gate or well: {gate_bulk}"
         misses[corner, "source junction"] = f"dummy top charge as CB2 first charges: {top_plate:.3f} V"
-        misses[corner, "drain junction"] = f"kicked past a rail: {drain}"
+        misses[corner, "drain junction"] = f"drain forward biased against its well: {drain}"
     return misses
 
 

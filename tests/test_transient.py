@@ -133,7 +133,7 @@ def test_net_without_a_voltage_fails(tt, sizing):
 # ---------------------------------------------------------------------------
 # One ngspice run of the channel's schematic at tt with 0.1 V in. The timer's
 # slow edges are current-starved pull-downs onto MOS capacitors, and the
-# model's phid, lift and release lie 6 to 7 % early. The pull-down's loss is a
+# model's phid, lift and release lie 5 to 7 % early. The pull-down's loss is a
 # listed miss with its figures. It missed by as much when the model's timer ran
 # 20 % fast on the first timer's long NMOS delays, so the timer is not its
 # cause. It stays a failing case until the model is mended; the pedestal
