@@ -32,17 +32,17 @@ RULES   = tuple(soa.RULES)
 # drain y is forward biased against its t well at every corner.
 #            DN oxide  gate-bulk off                     top plate  drain junction
 FIGURES = {
-    "tt":      (2.151,    "dummy gate set 2.058 V",          0.713,     "dummy gate set 0.602 V"),
-    "tt_cold": (2.143,    "dummy gate set 2.101 V",          0.667,     "dummy gate set 0.504 V"),
-    "tt_hot":  (2.160,    "dummy gate set 1.985 V",          0.683,     "dummy gate set 0.538 V"),
-    "ss_cold": (2.141,    "booster switch on g 2.127 V",     0.639,     "dummy gate set 0.476 V"),
-    "ss_hot":  (2.157,    "dummy gate set 2.021 V",          0.674,     "dummy gate set 0.525 V"),
-    "ff_cold": (2.144,    "dummy gate set 2.094 V",          0.705,     "dummy gate set 0.573 V"),
-    "ff_hot":  (2.178,    "dummy gate set 1.962 V",          0.692,     "dummy gate set 0.544 V"),
-    "sf_cold": (2.138,    "booster gate set 2.137 V",        0.674,     "dummy gate set 0.501 V"),
-    "sf_hot":  (2.154,    "dummy gate set 2.052 V",          0.702,     "dummy gate set 0.511 V"),
-    "fs_cold": (2.148,    "dummy gate set 2.088 V",          0.683,     "dummy gate set 0.567 V"),
-    "fs_hot":  (2.187,    "dummy gate set 1.957 V",          0.657,     "dummy gate set 0.553 V"),
+    "tt":      (2.146,    "dummy gate set 2.051 V",          0.713,     "dummy gate set 0.602 V"),
+    "tt_cold": (2.137,    "dummy gate set 2.095 V",          0.667,     "dummy gate set 0.504 V"),
+    "tt_hot":  (2.156,    "dummy gate set 1.982 V",          0.683,     "dummy gate set 0.537 V"),
+    "ss_cold": (2.136,    "booster switch on g 2.127 V",     0.639,     "dummy gate set 0.475 V"),
+    "ss_hot":  (2.152,    "dummy gate set 2.014 V",          0.674,     "dummy gate set 0.526 V"),
+    "ff_cold": (2.139,    "dummy gate set 2.087 V",          0.705,     "dummy gate set 0.572 V"),
+    "ff_hot":  (2.177,    "dummy gate set 1.962 V",          0.692,     "dummy gate set 0.543 V"),
+    "sf_cold": (2.131,    "booster gate set 2.137 V",        0.674,     "dummy gate set 0.500 V"),
+    "sf_hot":  (2.149,    "dummy gate set 2.045 V",          0.703,     "dummy gate set 0.512 V"),
+    "fs_cold": (2.143,    "dummy gate set 2.083 V",          0.683,     "dummy gate set 0.567 V"),
+    "fs_hot":  (2.187,    "dummy gate set 1.956 V",          0.657,     "dummy gate set 0.553 V"),
 }
 
 
