@@ -497,7 +497,7 @@ A fresh reviewer was given the specification, the plan's channel section and
 the schematic netlists and sizing of the second form S (commit c640993) after
 it had been built, and worked cases at the worst corners in 27 ngspice runs of
 the schematic, without wiring parasitics. Its decks were scratch copies and are
-not kept. It found the eight faults below, none of which is fixed yet. It also
+not kept. It found the eight faults below, none of which was fixed then. It also
 found the order of MN's turn-off and DN's turn-on held at every corner (1.06 ns
 at fs_hot and 0 V, the smallest gap), the pedestal rows met on the schematic
 (0.509 mV mid-rail at sf_hot, a spread of 0.396 mV at fs_cold), the cascode and
@@ -539,12 +539,15 @@ power-up with every enable low equal to the second within 10 uV.
        -0.765 to 1.813 V, the drain junctions are forward biased by 0.43 to
        0.77 V at every corner, and end_p sees 1.965 V drain-source.
      - medium
-     - Rebuild the delay so that the long device's channel charge stays off
-       the output, for example a current-starved inverter with an explicit
-       MOS capacitor, and time it again. A series switch with a long tail
-       removed the overshoot but made phidb rise before MN was off.
-     - The timer's drain-junction items of ``tests/test_soa_mux4.py``, listed
-       with the schematic figures of the first form S.
+     - Done: each slow edge is a short switch into a tail (nfet_01v8
+       0.42/4) whose gate is on vdd, with a MOS capacitor on each slow node
+       (``doc/study.rst``, section 10.10). On the extracted ``mux4`` of
+       commit 1c5e1c2 every timer node stays within 0.18 V of the rails,
+       the worst timer drain-source voltage is 1.371 V, and DN still turns
+       on 3.02 ns after MN has closed at ff_hot.
+     - The junction and drain-source items of ``tests/test_soa_mux4.py``,
+       whose listed misses name no timer device, and the order and lift
+       tests of ``tests/test_hold.py``.
    * - V4
      - At turn-on the gate keep holds y at b against the weak gate set, so
        the join stays on while the pull-down drags d and t down together. t

@@ -613,9 +613,11 @@ is on. The following table lists the parts that this adds to each channel.
      - charges CB2, joins t to d after MN has closed, lifts b onto the input
        for the pulse, and resets b and d at turn-on
    * - Timer
-     - an inverter, a delay inverter whose NMOS is nfet_01v8 0.42/8, two
-       inverters to phidb and phid, an end inverter whose NMOS is
-       nfet_01v8 0.42/10, a NAND and an inverter
+     - an inverter, a delay inverter and an end inverter whose NMOS
+       switches (nfet_01v8 0.42/0.15) share a tail (nfet_01v8 0.42/4) with
+       its gate on vdd, a MOS capacitor on each of their outputs (nfet_01v8
+       2.5/1 and 3.75/1), two inverters to phidb and phid, a NAND and an
+       inverter
      - delays phi to phidb and phid, and makes the lift pulse, high from
        phidb's rise until the end inverter's output has fallen
    * - Booster gate set
@@ -632,8 +634,9 @@ other sizes (CB2 of 9/4, the pass gate's PMOS of 0.6 um, the gate set of
 1 um and the NMOS delays of the timer) are kept as comments in
 ``design/mux4.sizing.toml``. The first timer, whose slow edges were long
 PMOS devices, put phid 21 ns after phi at sf_cold, after the pedestal's
-reading; the slow edges are now long NMOS devices, so that the delay follows
-the booster's NMOS pull-down of g over the skew corners.
+reading. The slow edges are NMOS pull-downs, so that the delay follows the
+booster's NMOS pull-down of g over the skew corners. They were long NMOS
+devices gated by the edge until section 10.10.
 
 10.1 Pedestal of the two forms
 ------------------------------
@@ -788,7 +791,8 @@ delays the edge with a long NMOS (nfet_01v8 0.42/8), and its margin was not
 measured again: ``tests/test_hold.py`` measures the delay on the extracted
 ``mux4`` at ff_hot and ss_cold at every turn-off of the switching sequence,
 but it was not run on the drawn form S, whose extracted netlist is too slow
-for the test suite (``runs/ci-budget.md``, section 6).
+for the test suite (``runs/ci-budget.md``, section 6). Section 10.10 gives the
+margin of the rebuilt timer on the extracted ``mux4``.
 
 10.5 Booster turn-on at the slow-PMOS cold corners
 --------------------------------------------------
@@ -946,3 +950,113 @@ it lies 0.09 to 0.17 mV over the bench at 0.6 V, where the low-threshold pass
 gate of the lift has under 0.6 V of drive and stops b short of the input
 (design review, finding V8), while the model takes b to the input. The lift
 switch of the plan's section 1.4 (finding H2) addresses the second.
+
+10.10 Timer
+-----------
+
+The first timer of form S pulled slow and ends down through long NMOS
+devices (nfet_01v8 0.42/8 and 0.42/10) whose gates carried the edges that
+start each delay. As such a gate switched, its channel charge and gate-drain
+overlap went onto the output, so both outputs were kicked past the rails at
+every edge (design review, finding V3). In scratch runs of one channel's
+schematic (``netlist/channel.spice`` of commit d3c9332) at every corner, with
+the input at 0 and 0.6 V, ends reached -0.766 V and slow 1.826 V (sf_hot).
+
+Each slow edge is now a current-starved pull-down. A short switch (nfet_01v8
+0.42/0.15) on the edge's input sinks into a tail (nfet_01v8 0.42/4) whose
+gate is tied to vdd, and the slow node carries a MOS capacitor of its own to
+vss (nfet_01v8 2.5/1 on slow and 3.75/1 on ends). No switching gate lies over
+a long channel, and the switch's overlap is small against the capacitor, so
+the input edge hardly reaches the output. The tail sets the current, so the
+delay still follows the booster's NMOS pull-down of g over the skew corners.
+The two switches share one tail, because ends starts to fall only once slow
+is close to ground, and a second tail would have widened the timer, and every
+channel with it, by 4.9 um. The NAND's PMOS on ends is 0.42 um wide, so that
+liftb rises only once ends is well down. With it 1 um wide (commit ed142c7)
+ped_model gave a bench pedestal 0.085 mV lower than before at sf_cold and
+0.85 V. Scratch runs of its deck on the extracted netlists, which are not
+kept, showed the lift 1.5 ns shorter than the first timer's there, and b
+67 mV short of the input at the lift's end against 41 mV before. In the same scratch
+runs on the netlist of commit 1c5e1c2 every timer node stays between -0.108
+and 1.374 V.
+
+The timer is drawn in one NMOS row, with the tail and both capacitors under
+no PMOS. The tail's gate rises on met1 through the gap in the PMOS row to the
+vdd rail, and the n-well's tap stands in that gap, so that every PMOS lies
+within the latch-up distance of it. The switches' sources meet the tail's
+drain on a rail of their own under the row. The timer is 21.2 um wide and
+306.8 um2, against 22.7 um and 294.8 um2, so a channel is 1581.7 um2 and
+``mux4`` 6410.8 um2, against 6591.8 um2 before. DRC and LVS pass for every
+cell under ``signoff run signoff/mux4.toml --only drc,lvs`` on commit 1c5e1c2.
+
+The following table gives channel 0's edges and the timer's junctions in the
+switching sequence of the SOA check on the extracted ``mux4``, from ``make
+soa`` on commit c0d315b (before) and 1c5e1c2 (after). phidb through half of
+vdd and the lift's length are read at the first turn-off, and the lift's end
+is the latest of the three, read as ``tests/test_hold.py`` reads it. The
+junction is the largest forward bias of a source or drain junction of any
+timer device in the four channels. These readings were taken from the runs'
+raw files by scratch scripts on the functions of ``hydrant.hold``, which are
+not kept.
+
+.. csv-table:: Timer edges in ns and junction in V, before / after
+   :header: "Corner", "phidb", "Lift length", "Lift end", "Junction"
+
+   tt, 8.88 / 7.74, 9.10 / 11.21, 20.86 / 22.18, 0.588 / 0.115
+   tt_cold, 9.60 / 7.88, 9.71 / 11.05, 22.44 / 22.23, 0.624 / 0.158
+   tt_hot, 8.32 / 7.36, 8.47 / 11.46, 19.53 / 22.20, 0.552 / 0.073
+   ss_cold, 12.79 / 10.84, 12.83 / 15.65, 29.59 / 30.69, 0.637 / 0.172
+   ss_hot, 10.61 / 9.92, 10.87 / 15.30, 24.78 / 29.13, 0.569 / 0.096
+   ff_cold, 7.31 / 5.95, 7.42 / 8.15, 17.27 / 16.74, 0.607 / 0.137
+   ff_hot, 6.56 / 5.57, 6.65 / 8.90, 15.50 / 17.38, 0.531 / 0.042
+   sf_cold, 11.30 / 7.82, 11.24 / 14.44, 25.91 / 26.76, 0.653 / 0.135
+   sf_hot, 8.87 / 6.89, 9.38 / 11.67, 20.90 / 21.98, 0.607 / 0.069
+   fs_cold, 8.97 / 9.36, 8.73 / 11.96, 20.81 / 24.43, 0.562 / 0.173
+   fs_hot, 7.95 / 8.26, 7.70 / 13.12, 18.51 / 25.02, 0.477 / 0.061
+
+No timer device fails a rule of the SOA check at any corner
+(``runs/soa-report.txt``). The worst junction is the lift inverter's NMOS at
+fs_cold, where lift dips to -0.173 V, and the worst timer drain-source voltage
+is 1.371 V (ss_cold), where end_p had 1.846 V (sf_cold). phidb now rises 0.7
+to 3.5 ns earlier at nine corners and 0.3 to 0.4 ns later at fs_cold and
+fs_hot. DN still turns on after MN has closed, at ff_hot 3.02 ns after (4.07
+ns before) and at ss_cold 8.10 ns after (10.69 ns before), the smallest gaps
+over the turn-offs, read as ``tests/test_hold.py`` reads them. The lift is
+longer than the first timer's at every corner and ends 16.7 ns (ff_cold) to
+30.7 ns (ss_cold) after the enable falls, before the pedestal's reading at
+40 ns. On the schematic the model's phid, lift and release now lie within
+7 % of ngspice at tt, so the three listed misses of ``tests/test_transient.py``
+on the timer are removed. The pull-down's loss stays a listed miss (0.30 fC in
+ngspice, -0.08 fC in the model).
+
+The pedestal rows were measured again on the extracted ``mux4`` of commit
+1c5e1c2 (``make`` and ``make pex``), with ``signoff sim signoff/mux4.toml
+pedestal`` and ``ped_model`` at five corners, one ngspice run a core. The
+following table gives the bench and the model in mV at each level, with the
+figures of section 10.7 (commit c0d315b) above them.
+
+.. csv-table:: Bench and model pedestal in mV at each level, before and after the rebuilt timer
+   :header: "Corner", "Commit", "0.1 V", "0.35 V", "0.6 V", "0.85 V", "1.1 V", "Worst error"
+
+   tt, c0d315b, +0.783 / +0.774, +0.692 / +0.690, +0.612 / +0.572, +0.582 / +0.463, +0.418 / +0.256, 0.162
+   tt, 1c5e1c2, +0.779 / +0.773, +0.686 / +0.689, +0.616 / +0.569, +0.571 / +0.456, +0.401 / +0.233, 0.168
+   ss_cold, c0d315b, +0.663 / +0.663, +0.590 / +0.584, +0.371 / +0.543, +0.573 / +0.525, +0.543 / +0.467, 0.172
+   ss_cold, 1c5e1c2, +0.662 / +0.662, +0.583 / +0.582, +0.381 / +0.540, +0.573 / +0.521, +0.530 / +0.462, 0.159
+   sf_cold, c0d315b, +0.891 / +0.910, +0.797 / +0.827, +0.755 / +0.767, +0.636 / +0.736, +0.759 / +0.713, 0.100
+   sf_cold, 1c5e1c2, +0.888 / +0.910, +0.796 / +0.826, +0.759 / +0.766, +0.666 / +0.734, +0.741 / +0.709, 0.068
+   fs_hot, c0d315b, +0.658 / +0.622, +0.574 / +0.549, +0.507 / +0.390, +0.302 / +0.132, -0.086 / -0.203, 0.170
+   fs_hot, 1c5e1c2, +0.658 / +0.609, +0.571 / +0.535, +0.492 / +0.372, +0.275 / +0.101, -0.122 / -0.242, 0.174
+   ff_hot, c0d315b, +0.917 / +0.888, +0.855 / +0.858, +0.732 / +0.695, +0.627 / +0.476, +0.376 / +0.188, 0.188
+   ff_hot, 1c5e1c2, +0.916 / +0.886, +0.851 / +0.855, +0.721 / +0.690, +0.606 / +0.460, +0.348 / +0.161, 0.187
+
+Every row is met at these corners. The pedestal bench gives the same bench
+figures, with ped_mid at most 0.759 mV (sf_cold) and ped_spread at most
+0.780 mV (fs_hot), against 0.755 and 0.744 mV at the same corners before.
+The worst model error is 0.187 mV (ff_hot), against 0.188 mV. The bench at
+sf_cold and 0.85 V rose by 0.030 mV, towards the model. Elsewhere the bench
+moved by at most 0.036 mV (fs_hot at 1.1 V) and the model by at most
+0.039 mV, in the same sense. ``signoff sim signoff/mux4.toml ron`` on the
+same build gives ron_max 385.5 ohm, a ratio of 1.218 and ron_method 0.093 %
+at ss_hot (386.4 ohm in section 10.7), and 340.6 ohm, a ratio of 1.418 and
+0.092 % at ss_cold, so the Ron rows are met. The other six corners of the
+pedestal rows were not run again.
