@@ -17,43 +17,44 @@ CORNERS = load_corners(REPO / "signoff" / "mux4.limits.toml")
 RULES   = tuple(soa.RULES)
 
 # Listed misses, also open in signoff/pending (hydrant:check:soa), each with the
-# worst figure of its corner and rule, from the run of the extracted mux4 of
-# form S in runs/soa-report.txt. Every rule but drain-source fails at every
-# corner. The worst device of each is channel 1's, named by its function.
+# worst figure of its corner and rule, from the run of the extracted mux4 in
+# runs/soa-report.txt. Gate-source, gate-drain and drain-source hold at every
+# corner since the release of held dummies and the rebuilt timer. The source
+# junction rule fails at every corner, the drain junction rule at the six cold
+# or room corners and the gate-bulk rule at four.
 #
-# DN of a channel that last passed 1.2 V keeps its gate near 2.2 V until that
-# channel turns on again, so another channel driving out to 0 V puts more than
-# 1.95 V between DN's gate and out. When a channel first turns on, CB2 has never
-# been charged, and the fall of its bottom plate takes the top plate t well
-# under vdd, forward biasing the vdd junction of the top charge in that well.
-# The dummy gate set, a PMOS in the t well, is counted off at its threshold
-# with its well boosted, and so are the booster's gate set and its switch on g
-# at the cold slow corners (design review, section 6). The dummy gate set's
-# drain y is forward biased against its t well at every corner.
-#            DN oxide  gate-bulk off                     top plate  drain junction
+# When a channel first turns on, CB2 has never been charged, and the fall of
+# its bottom plate takes the top plate t well under vdd, forward biasing the
+# vdd junction of the dummy top charge in that well (channel 1's), and the
+# drain y of the dummy gate set against the same well. The booster's gate set
+# and gate keep are counted off at their threshold with their well or gate
+# boosted at the cold slow corners, and at fs_cold channel 1's DN is counted
+# off at the instant channel 0's enable releases it, its gate still boosted,
+# before channel 0 has pulled out down (design review, section 6).
+#            gate-bulk off                          t well junction              drain junction
 FIGURES = {
-    "tt":      (2.146,    "dummy gate set 2.051 V",          0.713,     "dummy gate set 0.602 V"),
-    "tt_cold": (2.137,    "dummy gate set 2.095 V",          0.667,     "dummy gate set 0.504 V"),
-    "tt_hot":  (2.156,    "dummy gate set 1.982 V",          0.683,     "dummy gate set 0.537 V"),
-    "ss_cold": (2.136,    "booster switch on g 2.127 V",     0.639,     "dummy gate set 0.475 V"),
-    "ss_hot":  (2.152,    "dummy gate set 2.014 V",          0.674,     "dummy gate set 0.526 V"),
-    "ff_cold": (2.139,    "dummy gate set 2.087 V",          0.705,     "dummy gate set 0.572 V"),
-    "ff_hot":  (2.177,    "dummy gate set 1.962 V",          0.692,     "dummy gate set 0.543 V"),
-    "sf_cold": (2.131,    "booster gate set 2.137 V",        0.674,     "dummy gate set 0.500 V"),
-    "sf_hot":  (2.149,    "dummy gate set 2.045 V",          0.703,     "dummy gate set 0.512 V"),
-    "fs_cold": (2.143,    "dummy gate set 2.083 V",          0.683,     "dummy gate set 0.567 V"),
-    "fs_hot":  (2.187,    "dummy gate set 1.956 V",          0.657,     "dummy gate set 0.553 V"),
+    "tt":      (None,                                "dummy top charge 0.686 V",  "dummy gate set 0.361 V"),
+    "tt_cold": ("booster gate set 1.983 V",          "dummy top charge 0.642 V",  "dummy gate set 0.400 V"),
+    "tt_hot":  (None,                                "dummy top charge 0.654 V",  None),
+    "ss_cold": ("booster gate keep 2.123 V",         "dummy top charge 0.619 V",  "dummy gate set 0.378 V"),
+    "ss_hot":  (None,                                "dummy top charge 0.645 V",  None),
+    "ff_cold": (None,                                "dummy top charge 0.692 V",  "dummy gate set 0.433 V"),
+    "ff_hot":  (None,                                "dummy top charge 0.663 V",  None),
+    "sf_cold": ("booster gate set 2.138 V",          "dummy top charge 0.658 V",  "dummy gate set 0.407 V"),
+    "sf_hot":  (None,                                "dummy top charge 0.674 V",  None),
+    "fs_cold": ("DN released while boosted 2.019 V", "dummy top charge 0.663 V",  "dummy gate set 0.411 V"),
+    "fs_hot":  (None,                                "dummy top charge 0.632 V",  None),
 }
 
 
 def listed_misses():
     misses = {}
-    for corner, (oxide, gate_bulk, top_plate, drain) in FIGURES.items():
-        for rule in ("gate-source", "gate-drain"):
-            misses[corner, rule] = f"DN's gate held boosted while out is driven to 0 V: {oxide:.3f} V"
-        misses[corner, "gate-bulk off"] = f"counted off at the threshold with a boosted gate or well: {gate_bulk}"
-        misses[corner, "source junction"] = f"dummy top charge as CB2 first charges: {top_plate:.3f} V"
-        misses[corner, "drain junction"] = f"drain forward biased against its well: {drain}"
+    for corner, (gate_bulk, top_plate, drain) in FIGURES.items():
+        if gate_bulk:
+            misses[corner, "gate-bulk off"] = f"counted off at the threshold with a boosted gate or well: {gate_bulk}"
+        misses[corner, "source junction"] = f"t well's vdd junction as CB2 first charges: {top_plate}"
+        if drain:
+            misses[corner, "drain junction"] = f"drain forward biased against its t well: {drain}"
     return misses
 
 
