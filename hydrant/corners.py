@@ -26,15 +26,21 @@ class Corner:
     cap: str = "typical"
 
 
+def read_limits(path=LIMITS, error=CornerError):
+    """The limits file as a dictionary; a missing or garbled file raises error."""
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: no such limits file") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: not TOML ({problem})") from None
+
+
 def load_corners(path=LIMITS):
     """Corners in the order of the limits file."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CornerError(f"{path}: no such limits file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path}: not TOML ({error})") from None
+    data = read_limits(path)
 
     corners = []
     for entry in data.get("corner", []):

@@ -4,14 +4,13 @@
 
 import argparse
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from hydrant import HydrantError
 from hydrant.benches import OFF_S, PED_LEVELS, PED_MID, POWER_LEVELS, pedestal_rows, run_pedestal_on_time, \
     run_power_up_mux4
-from hydrant.corners import LIMITS, find_corner, load_corners
+from hydrant.corners import LIMITS, find_corner, load_corners, read_limits
 from hydrant.dummy_study import header_text
 from hydrant.kit import load_kit
 
@@ -35,12 +34,7 @@ class PowerUpError(HydrantError):
 def row_max(limits, name):
     """The max of one spec row of the limits file."""
     path = Path(limits)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise PowerUpError(f"{path}: no such limits file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise PowerUpError(f"{path}: not TOML ({error})") from None
+    data = read_limits(path, PowerUpError)
     for row in data.get("spec", []):
         if row.get("name") == name:
             if not isinstance(row.get("max"), (int, float)):

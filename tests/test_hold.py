@@ -144,12 +144,17 @@ def thresholds(corner, vin):
             float(table.threshold(dn.device.name, dn.l, dn.finger_w, vin)))
 
 
+def channel_falls(mux4_sequence, corner):
+    """The switching sequence's waveforms at a corner, with the times at which en0 falls."""
+    waves = read_waveforms(mux4_sequence.raw(corner))
+    falls = enable_falls(waves.time, waves.voltages["en0"], 1.2)
+    assert falls, "channel 0 never turns off in the sequence"
+    return waves.voltages, waves.time, falls
+
+
 @pytest.mark.parametrize("corner", ORDER_CORNERS)
 def test_dn_turns_on_after_mn_has_closed(mux4_sequence, corner):
-    waves = read_waveforms(mux4_sequence.raw(corner))
-    volts, times = waves.voltages, waves.time
-    falls = enable_falls(times, volts["en0"], 1.2)
-    assert falls, "channel 0 never turns off in the sequence"
+    volts, times, falls = channel_falls(mux4_sequence, corner)
     for fall in falls:
         vin = float(np.interp(fall, times, volts["in0"]))
         mn_threshold, dn_threshold = thresholds(corner, vin)
@@ -179,10 +184,7 @@ def test_held_sample_drift_at_ff_hot(mux4_sequence):
 
 @pytest.mark.parametrize("corner", [corner.name for corner in CORNERS])
 def test_lift_ends_before_the_pedestal_reading(mux4_sequence, corner):
-    waves = read_waveforms(mux4_sequence.raw(corner))
-    volts, times = waves.voltages, waves.time
-    falls = enable_falls(times, volts["en0"], 1.2)
-    assert falls, "channel 0 never turns off in the sequence"
+    volts, times, falls = channel_falls(mux4_sequence, corner)
     for fall in falls:
         ended = lift_end(times, volts["xdut.xch0_lift"], fall, 1.2)
         print(f"{corner}, fall at {fall * 1e9:.1f} ns: lift ended {ended * 1e9:.2f} ns after it")
