@@ -19,11 +19,12 @@ Ven0   en0   0  PWL({enable})
 Ven1   en1   0  0
 Ven2   en2   0  0
 Ven3   en3   0  0
+Vrel   rel   0  0
 
 * ---------------------------------------------------------------------------
 * multiplexer and hold capacitor
 * ---------------------------------------------------------------------------
-Xdut   in0  in1  in2  in3  out  en0  en1  en2  en3  vdd  0  mux4
+Xdut   in0  in1  in2  in3  out  en0  en1  en2  en3  rel  vdd  0  mux4
 Chold  out  0  {chold}
 
 * ---------------------------------------------------------------------------
