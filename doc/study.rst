@@ -1346,3 +1346,18 @@ same build gives ron_max 385.5 ohm, a ratio of 1.218 and ron_method 0.093 %
 at ss_hot (386.4 ohm in section 10.7), and 340.6 ohm, a ratio of 1.418 and
 0.092 % at ss_cold, so the Ron rows are met. The other six corners of the
 pedestal rows were not run again.
+
+10.11 The channel with the release and the rebuilt timer
+---------------------------------------------------------
+
+Sections 10.9 and 10.10 were measured on branches that each held one of the
+two changes. The merged channel was taken through the whole sign-off in the
+``.ci/run`` of commit 427a23c on a clean clone (``runs/signoff-table.md``).
+Every row with a bench is met at every corner: ron_max 390.72 ohm (ss_hot),
+ron_ratio 1.409 (ss_cold), ron_method 0.239 % (fs_hot), ron_model 8.79 %
+(fs_cold), ped_mid 0.767 mV (sf_hot), ped_spread 0.834 mV (fs_hot) and
+ped_model 0.177 mV (tt_hot). ``mux4`` is 8295.3 um2. Of the planted faults,
+no_dummies_mid is caught (2.45 to 2.77 mV at 0.6 V) and no_dummies_spread is
+caught by 1.020 mV at sf_cold, 20 uV past the row, so a later change of the
+channel can let it escape again. pmos_cut escapes, with a worst ratio of
+1.382 against 1.409 at ss_cold.

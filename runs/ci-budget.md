@@ -22,6 +22,10 @@ The run of commit c39663d on 2026-12-26, the merge of form S into main, made wit
 
 The run of commit d3c9332 on 2026-12-26 (branch boost-turn-on: the 6 um top switch and the 40 ns pedestal reading of `doc/study.rst` section 10.7, and the one-copy Ron deck of section 7) was made under `taskset -c 4,5` while three other pieces of the project's work ran on the other six cores, with a load average of about 9 on the eight. It took 3747.3 s of wall time (62.5 minutes) and 6029.5 CPU-s (100.5 CPU-minutes): `make` 140.1 s, `make test` 616.0 s (540 passed, 59 expected failures) and `make signoff` 2991.2 s (spec 1968 s, faults 1022 s). A run of each sign-off bench took, in wall time two at a time, 90 to 120 s for ron, 96 to 141 s for ron_model, 28 to 58 s for pedestal and 89 to 119 s for ped_model, whose model now integrates the 40 ns to the later reading. It ended with SIGNOFF FAIL only because `signoff/pending` still held the row of no_dummies_spread, which this design catches (removed in commit 395a848). It is again over the 60 minutes of the budget, on a host loaded more heavily than in the run of c39663d, so the row hydrant:ci:budget stays open until a two-core run on a quiet host, or a cheaper pedestal model, brings it under.
 
+The run of commit f2685b4 (the same with the power-up bench and its tests of `doc/study.rst` section 10.8, and the stale pending row removed) was made the same way under `taskset -c 4,5` on 2026-12-26, while two other `.ci/run` clones used five and six of the other cores. It ended with exit 0 and SIGNOFF OPEN, every open item on `signoff/pending`, in 3818.8 s of wall time (63.6 minutes) and 6097.6 CPU-s (101.6 CPU-minutes): `make` 176.8 s, `make test` 819.3 s (576 passed, 59 expected failures) and `make signoff` 2822.7 s (spec 1870 s, faults 952 s). The tests of the power-up bench added about 200 s to `make test`, which runs its ngspice tests one after another, so that one of the two cores is idle for most of the stage.
+
+The run of commit 427a23c, which adds the release of held dummies (`doc/study.rst` section 10.9) and the rebuilt timer (section 10.10), was made under `taskset -c 0-3,6` on five cores on 2026-12-26, with the two-core run of f2685b4 on two of the other cores for its first 13 minutes. It ended with exit 0 and SIGNOFF OPEN, every open item on `signoff/pending`, in 3758.3 s of wall time (62.6 minutes) and 8744.4 CPU-s (145.7 CPU-minutes): `make` 88.8 s, `make test` 919.5 s (643 passed, 22 expected failures) and `make signoff` 2750.0 s (spec 1151 s). It was not run on two cores. Its 145.7 CPU-minutes, against 101.6 for f2685b4, put a two-core run at about 75 minutes or more, so the budget is further from being met with the release and the rebuilt timer. The growth has not been traced yet: the release adds six devices to every channel and three transients of tests/test_release.py, and the SOA sequence is 8 % longer.
+
 ## 2 Stages, benches and tests
 
 The table gives every item of the 7e66c6e run that takes more than a few seconds. CPU-s a run is the item's CPU time divided by its runs. Every run is one ngspice thread, two at a time. The sign-off benches are timed by the time stamps of their run folders, the lookup tables by their own log lines in the eefd33e run, and the SOA runs by `make soa` on the eefd33e clone under `taskset -c 0,1` (`runs/soa-report.txt`). The faults are the rest of the sign-off's CPU time. A ron run took 21.7 s here and 32.1 s in the eefd33e run, so a single bench's figure moves by up to a third with the mix of runs that share the cores, while the totals hold.
