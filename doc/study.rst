@@ -1134,9 +1134,10 @@ then after channel 0 has held 1.1 V and been released by channel 1's enable,
 then after channel 0 has held 1.1 V again and been released by a ``rel`` pulse
 with every enable low. Each pedestal is read as the bench reads it. The
 pedestal after a release may differ from the one without the preceding hold by
-less than 0.18 mV. A level sampled right after another channel has held out at
+less than 0.16 mV. A level sampled right after another channel has held out at
 the opposite rail moves the spread by that difference, and the spread row has
-1 mV - 0.812 mV = 0.188 mV left at its worst corner (fs_hot, table below). The
+1 mV - 0.834 mV = 0.166 mV left at its worst corner (fs_hot in the sign-off of
+the merged channel, section 10.11; 0.812 mV in the table below). The
 following table gives the figures of the run of commit 14f9563
 (``python -m pytest -s tests/test_release.py``). A run takes 42 CPU-s at tt
 on the shared host, where the SOA sequence takes 52 CPU-s.

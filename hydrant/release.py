@@ -10,12 +10,12 @@ from hydrant.hold import HoldError, crossing
 from hydrant.soa import OXIDE_V
 
 # The specification's ped_spread row is 1 mV, and the pedestal bench's worst
-# spread after extraction with the release is 0.812 mV (fs_hot, commit
-# 14f9563, doc/study.rst section 10.9). A level sampled right after another
-# channel has held out at the opposite rail moves the spread by its own
-# shift, so the shift may take what is left of the row, 0.188 mV, rounded
-# down.
-SHIFT_BOUND_MV = 0.18
+# spread after extraction with the release and the rebuilt timer is 0.834 mV
+# (fs_hot, the CI run of commit 427a23c, doc/study.rst section 10.11). A level
+# sampled right after another channel has held out at the opposite rail moves
+# the spread by its own shift, so the shift may take what is left of the row,
+# 0.166 mV, rounded down.
+SHIFT_BOUND_MV = 0.16
 
 
 class ReleaseError(HydrantError):
