@@ -1,6 +1,6 @@
 # hydrant-mux
 
-hydrant sizes the CMOS switches of a sensor front end's analog multiplexer on SKY130 (1.2 V supply, 2 pF hold capacitor) from the kit's models. It builds lookup tables of the kit's devices at every corner of the specification with ngspice, predicts the switch's Ron and pedestal from them, writes the xschem schematics, LVS netlists and sign-off benches from a sizing file, and draws the layout with klayout.db from its own primitives. The sizing is hand-written until the solver exists. The first block is `mux4`, a 4:1 channel group of bootstrapped switches, which is taken through DRC, LVS and RC extraction. Each channel has a boosted dummy (form S): the dummy DN's gate is lifted from its own capacitor CB2 after the main switch has closed, under a timer of current-starved delays. While a channel holds, CB2's bottom plate is reset to vss whenever another channel of the group is enabled or the input `rel` is high, so that the held dummy's gate falls back to about VDD. `rel` is driven when a channel of another group drives out, and is held low in a lone `mux4`. Today `mux4` and its cells (`channel`, `booster`, `dummy_booster`, `timer`, `driver`, `switch`) pass DRC and LVS, and its Ron rows, its pedestal rows at 0.6 V and over the input range and the pedestal prediction's row are met after extraction at every corner. The pedestal is read 40 ns after the enable falls, once the dummy's lift has ended. What is not built or not met yet is listed in `signoff/pending`.
+hydrant sizes the CMOS switches of a sensor front end's analog multiplexer on SKY130 (1.2 V supply, 2 pF hold capacitor) from the kit's models. It builds lookup tables of the kit's devices at every corner of the specification with ngspice, predicts the switch's Ron and pedestal from them, writes the xschem schematics, LVS netlists and sign-off benches from a sizing file, and draws the layout with klayout.db from its own primitives. The sizing is hand-written until the solver exists. The first block is `mux4`, a 4:1 channel group of bootstrapped switches, which is taken through DRC, LVS and RC extraction. Each channel has a boosted dummy (form S): the dummy DN's gate is lifted from its own capacitor CB2 after the main switch has closed, under a timer of current-starved delays. While a channel holds, CB2's bottom plate is reset to vss whenever another channel of the group is enabled or the input `rel` is high, so that the held dummy's gate falls back to about VDD. `rel` is driven when a channel of another group drives out, and is held low in a lone `mux4`. Today `mux4` and its cells (`channel`, `booster`, `dummy_booster`, `timer`, `driver`, `switch`) pass DRC and LVS, and its Ron rows, its pedestal rows at 0.6 V and over the input range and the pedestal prediction's row are met after extraction at every corner once every channel of the group has been used since power-up; in the uses before that the pedestal spread fails its row at fs_hot and ff_hot. The pedestal is read 40 ns after the enable falls, once the dummy's lift has ended. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Use
 
@@ -11,7 +11,7 @@ On a new machine, from the project's root:
 
 `make` builds the lookup tables (`build/lut/CORNER.npz`, one ngspice run per corner of the specification, as many at once as there are cores), the tables of the candidate study (`doc/study.rst`), and the schematics, netlists, sign-off benches and GDS of `design/mux4.sizing.toml`. `make characterise` runs the Ron bench of the extracted switch at every corner and writes its agreement with the tool's prediction to `runs/ron_agreement.csv`. `make test` also runs the project's own safe-operating-area check of the extracted `mux4` at every corner, with its listed misses marked as expected failures, and `make soa` runs that check alone and writes `build/soa/report.txt`.
 
-The controller must hold every enable low while vdd rises and for 50 ns after vdd is valid, after which a channel that was enabled during the rise tracks again at all 11 corners (`runs/power-up.txt` of commit dff3abb and `runs/power-up-other-corners.txt` of commit d83e74b, from `python3 -m hydrant.power_up`). Between one channel's enable falling and another's rising the controller must keep an off time of 50 ns, so that the held channel's dummy lift has ended before the new channel releases it (`doc/study.rst`, section 10.9). Each use must keep its enable high for at least 60 ns, the shortest on-time at which the pedestal rows hold and the sample settles within 0.1 mV at every corner (the same two runs, `doc/study.rst`, section 10.8).
+The controller must hold every enable low while vdd rises and for 50 ns after vdd is valid, after which a channel that was enabled during the rise tracks again at all 11 corners (`runs/power-up.txt` of commit dff3abb and `runs/power-up-other-corners.txt` of commit d83e74b, from `python3 -m hydrant.power_up`). Between one channel's enable falling and another's rising the controller must keep an off time of 50 ns, so that the held channel's dummy lift has ended before the new channel releases it (`doc/study.rst`, section 10.9). Each use must keep its enable high for at least 60 ns, the shortest on-time at which the pedestal rows hold and the sample settles within 0.1 mV at every corner (the same two runs, `doc/study.rst`, section 10.8). Every figure is measured with the inputs driven from ideal voltage sources. The booster draws a current pulse from the input as the channel turns off, so a source resistance of 100 ohm already makes the pedestal at 0.6 V fail its row, and the 60 ns settling holds only for a stiff source. Every figure holds at a supply of 1.2 V. No supply tolerance is characterised, and at sf_cold a 60 ns use no longer settles at 1.18 V.
 
 `make` needs Python 3.11 or later, ngspice, xschem, and the sky130A kit under `$PDK_ROOT`. Where `python3` lacks klayout, numpy or pytest, `make` creates a venv in `build/venv`, installs the project's packages there (`pip install ".[test]"`), and puts it first on the PATH of every command that it runs, the sign-off's command benches included. `make test` also needs `signoff extract` for the extracted cells. `make signoff` runs the sign-off with that PATH.
 
