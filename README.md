@@ -15,7 +15,7 @@ The controller must hold every enable low while vdd rises and for 50 ns after vd
 
 `make` needs Python 3.11 or later, ngspice, xschem, and the sky130A kit under `$PDK_ROOT`. Where `python3` lacks klayout, numpy or pytest, `make` creates a venv in `build/venv`, installs the project's packages there (`pip install ".[test]"`), and puts it first on the PATH of every command that it runs, the sign-off's command benches included. `make test` also needs `signoff extract` for the extracted cells. `make signoff` runs the sign-off with that PATH.
 
-CI (`.ci/run`) runs `make`, `make test` and `make signoff` on a clean clone and prints the time of each. `runs/ci-budget.md` holds the measured time of every stage against the budget of 60 minutes on two cores. Its last two-core run, of commit f2685b4 on a loaded host, took 63.6 minutes of wall time and 101.6 CPU-minutes, and commit 427a23c, with the release and the rebuilt timer, took 145.7 CPU-minutes on five cores, both over the budget (section 1 of the budget and hydrant:ci:budget in `signoff/pending`).
+CI (`.ci/run`) runs `make`, `make test` and `make signoff` on a clean clone and prints the time of each. `runs/ci-budget.md` holds the measured time of every stage against the budget of 60 minutes on two cores. Its last two-core run, of commit 16518b0 on a quiet host, took 99.2 minutes of wall time and 154.8 CPU-minutes, over the budget (section 1 of the budget and hydrant:ci:budget in `signoff/pending`).
 
 ## Sign-off
 

@@ -26,6 +26,8 @@ The run of commit f2685b4 (the same with the power-up bench and its tests of `do
 
 The run of commit 427a23c, which adds the release of held dummies (`doc/study.rst` section 10.9) and the rebuilt timer (section 10.10), was made under `taskset -c 0-3,6` on five cores on 2026-12-26, with the two-core run of f2685b4 on two of the other cores for its first 13 minutes. It ended with exit 0 and SIGNOFF OPEN, every open item on `signoff/pending`, in 3758.3 s of wall time (62.6 minutes) and 8744.4 CPU-s (145.7 CPU-minutes): `make` 88.8 s, `make test` 919.5 s (643 passed, 22 expected failures) and `make signoff` 2750.0 s (spec 1151 s). It was not run on two cores. Its 145.7 CPU-minutes, against 101.6 for f2685b4, put a two-core run at about 75 minutes or more, so the budget is further from being met with the release and the rebuilt timer. The growth has not been traced yet: the release adds six devices to every channel and three transients of tests/test_release.py, and the SOA sequence is 8 % longer.
 
+The run of commit 16518b0, whose circuits, benches and tests are those of 427a23c (it changes only the README and one reason in `signoff/pending`), was made under `taskset -c 0,1` on 2026-12-26 with nothing else running on the machine (load average 2.0 during the sign-off). It ended with exit 0 and SIGNOFF OPEN, every open item on `signoff/pending`, in 5954 s of wall time (99.2 minutes) and 9285.9 CPU-s (154.8 CPU-minutes): `make` 164.8 s, `make test` 1200.2 s (643 passed, 22 expected failures) and `make signoff` 4589.9 s (spec 2856 s, faults 1732 s). This is the first two-core run of the release and the rebuilt timer, and it is 39 minutes over the budget on a quiet host; `make signoff` alone takes 76.5 minutes.
+
 ## 2 Stages, benches and tests
 
 The table gives every item of the 7e66c6e run that takes more than a few seconds. CPU-s a run is the item's CPU time divided by its runs. Every run is one ngspice thread, two at a time. The sign-off benches are timed by the time stamps of their run folders, the lookup tables by their own log lines in the eefd33e run, and the SOA runs by `make soa` on the eefd33e clone under `taskset -c 0,1` (`runs/soa-report.txt`). The faults are the rest of the sign-off's CPU time. A ron run took 21.7 s here and 32.1 s in the eefd33e run, so a single bench's figure moves by up to a third with the mix of runs that share the cores, while the totals hold.
