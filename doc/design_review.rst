@@ -747,7 +747,7 @@ built.
        ended. d, the join and the top charge are left alone.
      - ``tests/test_release.py``: DN's oxide, channel 1's pedestal after a
        release by its enable and by ``rel`` against the same pedestal
-       without the preceding hold (bound 0.18 mV, derived in
+       without the preceding hold (bound 0.16 mV, derived in
        ``hydrant/release.py``), and the release's wait for the lift, at tt,
        ss_cold and ff_hot on the extracted ``mux4``. The SOA sequence
        holds a release by another channel's enable. The pedestal bench
